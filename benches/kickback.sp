@@ -1,0 +1,27 @@
+Habcom kickback: one slice, 8 kOhm sources, 300 mV step towards mid-range
+.include ../netlist/habcom_slice.spice
+.include ../netlist/habcom_comparator.spice
+.include ../netlist/habcom_srlatch.spice
+.include ../netlist/habcom_ladder_unit.spice
+.include ../netlist/habcom_bias.spice
+.include ../netlist/habcom_clock.spice
+.include clock_drive.inc
+.include slice_fixture.inc
+.param vstep = {vtap < 1.2 ? 0.3 : -0.3}
+
+* input and tap through their own 8 kOhm; the far end of the ladder unit stays open
+Vsrc src 0 PWL(0 {vtap} 15n {vtap} 15.1n {vtap + vstep})
+Rsrc src vin 8k
+Vtapsrc tapsrc 0 {vtap}
+Rtap tapsrc tap 8k
+Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom_slice
+
+.control
+set num_threads=1
+tran 5p 75n
+let acm = (v(xdut.xcomp.a1) + v(xdut.xcomp.a2)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata kickback.dat v(vin) v(src) v(tap) v(tapsrc) acm v(clk) v(conn) v(equalise) v(clkb) v(connb) v(xdut.xcomp.a1) v(xdut.xcomp.a2) v(xdut.outp) v(xdut.outn) v(q)
+.endc
+.end

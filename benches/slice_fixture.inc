@@ -1,0 +1,23 @@
+* slice fixture, shared by the slice benches: supplies, bias, clock block and loads
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* bias from a bench current
+Iibias vdda ibias 10u
+Xbias ibias vbn 0 habcom_bias
+* the other fourteen tails on vbn
+XTL1 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
+
+* clock block with the whole converter's clock load
+Xclock clk_pin clk clkb conn connb equalise equaliseb vddd 0 habcom_clock
+* The other fourteen slices' gate load on each phase, estimated from their device areas, plus the wire.
+Cl_clk clk 0 190f
+Cl_clkb clkb 0 340f
+Cl_conn conn 0 170f
+Cl_connb connb 0 190f
+Cl_equalise equalise 0 160f
+Cl_equaliseb equaliseb 0 130f
+
+* next stage: one encoder majority gate and its wire
+Xq_load q 0 0 0 0 vddd vddd q_load_out sky130_fd_sc_hd__maj3_1
+Cw_q q 0 10f

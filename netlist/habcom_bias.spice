@@ -1,0 +1,12 @@
+* habcom_bias: tail bias for the fifteen comparators
+.subckt habcom_bias ibias vbn vss
+
+* diode
+* one fifth of a comparator tail at its length, so that 10 uA sets 50 uA in every tail
+XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vbn filter
+* about 5.5 kOhm and 0.8 pF, so that the tails' clock kicks on vbn are held by the capacitor, not by the diode
+XRF ibias vbn vss sky130_fd_pr__res_high_po w=0.35 l=5
+XCF vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends habcom_bias

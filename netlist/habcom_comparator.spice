@@ -1,0 +1,73 @@
+* habcom_comparator: low-kickback Class-AB latched comparator
+* Device names follow Fig. 1 (c) of Zhang et al., "A low-kickback-noise and low-voltage latched
+* comparator for high-speed folding and interpolating ADC". Junctions: ad = as = 0.29 w, pd = ps = 2 w + 0.58.
+.subckt habcom_comparator inp inn clk clkb conn connb equalise equaliseb vbn outp outn vdd vss
+
+* tail
+* 50 uA, five times the bias diode at equal density; l = 1 keeps vdsat near 0.1 V for the lowest tap at ss_m40
+XM8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* source-coupled pair under the input pair
+* same gate as M1/M2, so the pair holds s1/s2 still against a1/a2; its area also adds to M1's for matching
+XM13 s1 inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM14 s2 inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* input pair
+* 5 um2 each for a pair sigma under 2.5 mV; regular threshold keeps M1 saturated at the highest tap at ss_m40
+XM1 a1 inp s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 a2 inn s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* neutralisation
+* MOS capacitors at M1's length from each input to the opposite source, 0.73 of M1's width (design review R11)
+XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.5 ad=2.117 as=2.117 pd=15.18 ps=15.18
+XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.5 ad=2.117 as=2.117 pd=15.18 ps=15.18
+
+* loads, never switched
+* lvt so that a1 stays above M1's source at ss_m40; 16 um2 each for matching; w/l = 25, four times M5's
+* The gates take the common mode of a1/a2 through R1/R2, so the loads are diodes for the common mode
+* while R1/R2 set a differential gain of about 3 and bound the swing when one side is cut off.
+XM11 a1 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM12 a2 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* about 10.6 kOhm each
+XR1 a1 cm vss sky130_fd_pr__res_high_po w=0.35 l=10
+XR2 a2 cm vss sky130_fd_pr__res_high_po w=0.35 l=10
+
+* a1/a2 capacitors
+* 30 fF each, so the latch's charge at reconnection moves a1/a2 less; the preamplifier pole stays near 250 MHz
+XMC1 vss a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMC2 vss a2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* connect switches
+* complementary because the reset level runs from about 0.9 V (ss_m40) to 1.5 V (ff_125), design review R4;
+* 0.84 um, the smallest width whose half-width dummy the kit can draw
+XM9N a1 conn outn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM9P a1 connb outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM10N a2 conn outp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM10P a2 connb outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* dummies
+* half of each switch's width at its length, on the opposite phase, equation (4) of the paper
+XM15N a1 connb a1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM15P a1 conn a1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM16N a2 connb a2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM16P a2 conn a2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch equalisation
+* M7 shorts the latch after regeneration; ME1/ME2 then set both nodes to cm, the load's own level at
+* balance, so that closing M9/M10 moves a1/a2 only by the signal (the reset level follows the corner)
+XM7 outp equalise outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XME1N outp equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XME1P outp equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XME2N outn equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XME2P outn equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Class-AB latch
+* powered only while clk is high, so that during tracking the latch nodes follow a1/a2 and load them
+* with nothing but their own capacitance
+XM5 outp outn platch vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XM6 outn outp platch vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XM3 outp outn nlat vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 outn outp nlat vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM19 nlat clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM20 platch clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends habcom_comparator
