@@ -4,6 +4,7 @@ Habcom clock: phases at the slices under the whole converter's load
 Vddd vddd 0 {vddd}
 
 Xclock clk_pin clk clkb conn connb equalise equaliseb vddd 0 habcom_clock
+
 * fifteen slices' gate load on each phase, estimated from their device areas, plus the wire
 Cl_clk clk 0 200f
 Cl_clkb clkb 0 360f
@@ -12,11 +13,56 @@ Cl_connb connb 0 200f
 Cl_equalise equalise 0 170f
 Cl_equaliseb equaliseb 0 135f
 
+* mid-supply reference for the crossings
+Rhalf_top vddd half 1meg
+Rhalf_bottom half 0 1meg
+
 .control
 set num_threads=1
 tran 2p 22n
-set wr_singlescale
-set wr_vecnames
-wrdata clock.dat v(clk) v(clkb) v(conn) v(connb) v(equalise) v(equaliseb) v(xclock.delayed) v(xclock.early)
+
+* a settled cycle: sampling edge near 11.5 ns, reset edge near 14 ns, next sampling edge
+meas tran t_clk_rise when v(clk)=v(half) rise=1 td=10n
+meas tran t_clkb_fall when v(clkb)=v(half) fall=1 td=10n
+meas tran t_conn_fall when v(conn)=v(half) fall=1 td=10n
+meas tran t_connb_rise when v(connb)=v(half) rise=1 td=10n
+meas tran t_clk_fall when v(clk)=v(half) fall=1 td=12n
+meas tran t_clkb_rise when v(clkb)=v(half) rise=1 td=12n
+meas tran t_eq_rise when v(equalise)=v(half) rise=1 td=12n
+meas tran t_eq_fall when v(equalise)=v(half) fall=1 td=12n
+meas tran t_eqb_fall when v(equaliseb)=v(half) fall=1 td=12n
+meas tran t_eqb_rise when v(equaliseb)=v(half) rise=1 td=12n
+meas tran t_conn_rise when v(conn)=v(half) rise=1 td=12n
+meas tran t_connb_fall when v(connb)=v(half) fall=1 td=12n
+meas tran t_clk_next when v(clk)=v(half) rise=1 td=15n
+meas tran t_clkb_next when v(clkb)=v(half) fall=1 td=15n
+meas tran t_conn_next when v(conn)=v(half) fall=1 td=15n
+meas tran t_connb_next when v(connb)=v(half) rise=1 td=15n
+
+* both switches of each pair must be open before the latch is powered
+let lead = (min(t_clk_rise, t_clkb_fall) - max(t_conn_fall, t_connb_rise)) * 1e12
+let lead_next = (min(t_clk_next, t_clkb_next) - max(t_conn_next, t_connb_next)) * 1e12
+let conn_lead = min(lead, lead_next)
+
+* equalising pulse: both halves of the gate on together
+let equalise_width = (min(t_eq_fall, t_eqb_rise) - max(t_eq_rise, t_eqb_fall)) * 1e9
+let equalise_start = (max(t_eq_rise, t_eqb_fall) - max(t_clk_fall, t_clkb_rise)) * 1e12
+
+* the latch must be equalised and released before it is reconnected
+let release_gap = (min(t_conn_rise, t_connb_fall) - max(t_eq_fall, t_eqb_rise)) * 1e12
+let conn_delay = (min(t_conn_rise, t_connb_fall) - t_clk_fall) * 1e9
+let track = (min(t_conn_next, t_connb_next) - max(t_conn_rise, t_connb_fall)) * 1e9
+
+let skew_rise = abs(t_clk_rise - t_clkb_fall) * 1e12
+let skew_fall = abs(t_clk_fall - t_clkb_rise) * 1e12
+let skew = max(skew_rise, skew_fall)
+
+echo "conn_lead_ps = $&conn_lead"
+echo "equalise_ns = $&equalise_width"
+echo "equalise_start_ps = $&equalise_start"
+echo "release_gap_ps = $&release_gap"
+echo "conn_delay_ns = $&conn_delay"
+echo "track_ns = $&track"
+echo "skew_ps = $&skew"
 .endc
 .end

@@ -3,7 +3,7 @@
 
 * diode
 * one fifth of a comparator tail at its length, so that 10 uA sets 50 uA in every tail
-XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbn filter
 * about 5.5 kOhm and 0.8 pF, so that the tails' clock kicks on vbn are held by the capacitor, not by the diode

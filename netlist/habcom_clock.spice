@@ -1,42 +1,75 @@
-* habcom_clock: comparator phases from the CLK pin, built from kit standard cells
+* habcom_clock: comparator phases from the CLK pin
+* Gates are single devices of the kit cells' summed widths (an inv_8 is one 5.2 um nfet and one 8 um
+* pfet_01v8_hvt), which keeps the cells' timing at a tenth of their device count in the converter run.
+* Junctions: ad = as = 0.29 w, pd = ps = 2 w + 0.58.
 .subckt habcom_clock clk_in clk clkb conn connb equalise equaliseb vddd vss
 
 * input buffer
 Xin1 clk_in vss vss vddd vddd early_b sky130_fd_sc_hd__inv_2
-Xin2 early_b vss vss vddd vddd early sky130_fd_sc_hd__inv_4
+XMin2p early early_b vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMin2n early early_b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * latch clocks
 * clk leaves ten inversions after CLK and clkb nine, while conn is decoded from the first. On the rising
 * edge conn therefore falls before the latch's header and footer turn on, and the sample is held.
-Xc1 early vss vss vddd vddd clk1 sky130_fd_sc_hd__inv_4
-Xc2 clk1 vss vss vddd vddd clk2a sky130_fd_sc_hd__inv_4
-Xc2b clk2a vss vss vddd vddd clk2b sky130_fd_sc_hd__inv_4
-Xc2c clk2b vss vss vddd vddd clk2 sky130_fd_sc_hd__inv_4
-Xc3 clk2 vss vss vddd vddd late_b sky130_fd_sc_hd__inv_4
-Xc4 late_b vss vss vddd vddd late sky130_fd_sc_hd__inv_4
-Xc5 late vss vss vddd vddd clk_drive sky130_fd_sc_hd__inv_8
-Xclk clk_drive vss vss vddd vddd clk sky130_fd_sc_hd__clkinv_16
-Xb1 clk2 vss vss vddd vddd clkb_late sky130_fd_sc_hd__inv_4
-Xb2 clkb_late vss vss vddd vddd clkb_drive sky130_fd_sc_hd__inv_8
-Xclkb clkb_drive vss vss vddd vddd clkb sky130_fd_sc_hd__clkinv_16
+XMc1p clk1 early vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMc1n clk1 early vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMc2p clk2a clk1 vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMc2n clk2a clk1 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMc3p clk2b clk2a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMc3n clk2b clk2a vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMc4p clk2 clk2b vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMc4n clk2 clk2b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMc5p late_b clk2 vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMc5n late_b clk2 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMc6p late late_b vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMc6n late late_b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMc7p clk_drive late vddd vddd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMc7n clk_drive late vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XMclkp clk clk_drive vddd vddd sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMclkn clk clk_drive vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+
+* clkb carries nearly twice clk's gate load, so its driver is twice as wide
+XMb1p clkb_late clk2 vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb1n clkb_late clk2 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMb2p clkb_drive clkb_late vddd vddd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMb2n clkb_drive clkb_late vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
+XMclkbp clkb clkb_drive vddd vddd sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMclkbn clkb clkb_drive vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
 
 * connect delay
-* about 0.6 ns at tt, so that conn rises 0.3 to 0.4 ns after clk falls
+* about 0.6 ns at tt, so that conn rises about 0.5 ns after clk falls
 Xd1 early vss vss vddd vddd delay1 sky130_fd_sc_hd__clkdlybuf4s25_1
 Xd2 delay1 vss vss vddd vddd delay2 sky130_fd_sc_hd__clkdlybuf4s25_1
-Xd2b delay2 vss vss vddd vddd delayed sky130_fd_sc_hd__clkdlybuf4s25_1
-Xd3 delayed vss vss vddd vddd delayed_b sky130_fd_sc_hd__inv_1
+Xd3 delay2 vss vss vddd vddd delayed sky130_fd_sc_hd__clkdlybuf4s25_1
+Xd4 delayed vss vss vddd vddd delayed_b sky130_fd_sc_hd__inv_1
+Xd5 delayed_b vss vss vddd vddd delayed_late sky130_fd_sc_hd__inv_2
 
 * conn: clk low and the delayed clock low
-Xcn early_b delayed_b vss vss vddd vddd conn_n sky130_fd_sc_hd__nand2_4
-Xcn1 conn_n vss vss vddd vddd conn sky130_fd_sc_hd__clkinv_16
-Xcn2 conn_n vss vss vddd vddd connb_drive sky130_fd_sc_hd__inv_4
-Xcn3 connb_drive vss vss vddd vddd connb sky130_fd_sc_hd__clkinv_16
+* connb is decoded by its own NOR, not inverted from conn, so that both halves open together
+XMcnpa conn_n early_b vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcnpb conn_n delayed_b vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcnna conn_n early_b cn_mid vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMcnnb cn_mid delayed_b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMcn1p conn conn_n vddd vddd sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcn1n conn conn_n vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMcnbpa cnb_mid early vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcnbpb connb_n delayed cnb_mid vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcnbna connb_n early vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMcnbnb connb_n delayed vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMcnb1p connb connb_n vddd vddd sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcnb1n connb connb_n vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 
-* equalise: clk low at the latch and the delayed clock still high
+* equalise: clk low at the latch, until just after conn closes
 * clk_drive is clk's inverse one stage ahead of the driver, so equalise rises just after clk falls
-Xeq clk_drive delayed vss vss vddd vddd equalise_n sky130_fd_sc_hd__nand2_4
-Xeq1 equalise_n vss vss vddd vddd equalise sky130_fd_sc_hd__clkinv_16
-Xeq2 equalise_n vss vss vddd vddd equaliseb_drive sky130_fd_sc_hd__inv_4
-Xeq3 equaliseb_drive vss vss vddd vddd equaliseb sky130_fd_sc_hd__clkinv_16
+XMeqpa equalise_n clk_drive vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMeqpb equalise_n delayed_late vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMeqna equalise_n clk_drive eq_mid vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMeqnb eq_mid delayed_late vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMeq1p equalise equalise_n vddd vddd sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMeq1n equalise equalise_n vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMeqbpa equaliseb clk_drive vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMeqbpb equaliseb delayed_late vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMeqbna equaliseb clk_drive eqb_mid vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMeqbnb eqb_mid delayed_late vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 .ends habcom_clock

@@ -4,8 +4,9 @@
 .subckt habcom_comparator inp inn clk clkb conn connb equalise equaliseb vbn outp outn vdd vss
 
 * tail
-* 50 uA, five times the bias diode at equal density; l = 1 keeps vdsat near 0.1 V for the lowest tap at ss_m40
-XM8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 50 uA, five times the bias diode at equal density; 20 um keeps vdsat near 0.15 V, close to what the
+* lowest tap leaves under the M13/M1 stack
+XM8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * source-coupled pair under the input pair
 * same gate as M1/M2, so the pair holds s1/s2 still against a1/a2; its area also adds to M1's for matching
@@ -18,9 +19,10 @@ XM1 a1 inp s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=2
 XM2 a2 inn s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * neutralisation
-* MOS capacitors at M1's length from each input to the opposite source, 0.73 of M1's width (design review R11)
-XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.5 ad=2.117 as=2.117 pd=15.18 ps=15.18
-XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=7.3 l=0.5 ad=2.117 as=2.117 pd=15.18 ps=15.18
+* MOS capacitors at M1's length from each input to the opposite source. 0.85 of M1's width is the
+* widest that keeps the input kick under 3 mV at ss_m40 in the ablation; 1.0 is lowest at tt alone.
+XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
 
 * loads, never switched
 * lvt so that a1 stays above M1's source at ss_m40; 16 um2 each for matching; w/l = 25, four times M5's
@@ -38,7 +40,7 @@ XMC1 vss a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XMC2 vss a2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * connect switches
-* complementary because the reset level runs from about 0.9 V (ss_m40) to 1.5 V (ff_125), design review R4;
+* complementary because the reset level runs from about 0.9 V (ss_m40) to 1.5 V (ff_125);
 * 0.84 um, the smallest width whose half-width dummy the kit can draw
 XM9N a1 conn outn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM9P a1 connb outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Size the Habcom latched comparator from the gm/ID tables, and check a netlist's headroom.
-
-The proposal treats each side of the stacked input pair (M1 over M13, same gate) as one
-device of length L1 + L13: the tail node is where that long device's source must sit to
-carry half the tail current, and s1 is where a device of length L1 alone would sit.
-"""
+"""Size the Habcom comparator from the gm/ID tables and compare the proposal with its netlist."""
 
 import argparse
 import functools
@@ -14,35 +9,66 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from tables import (CORNERS, CSV_COLUMNS, DEVICES, REPO_DIR, SCRIPT_DIR,  # noqa: E402
-                    TableError, fill, junction, pdk_library)
+from tables import (CAPACITOR, CAPACITOR_COLUMNS, CORNERS, CSV_COLUMNS,  # noqa: E402
+                    DEVICES, FAILURE_MARKERS, REPO_DIR, RESISTOR, RESISTOR_COLUMNS,
+                    SCRIPT_DIR, TableError, fill, junction, pdk_library)
 
 DEFAULT_TABLES = REPO_DIR / "build" / "tables"
+DEFAULT_NETLIST = REPO_DIR / "netlist" / "habcom_comparator.spice"
+SUBCIRCUIT = "habcom_comparator"
 
 TAPS = (0.9375, 1.4625)
 TAIL_CURRENT = 50e-6
 GAIN_TARGET = 3.0
-INPUT_CAP_LIMIT = 110e-15
 OFFSET_TARGETS = {"pair": 2.5e-3, "loads": 1.5e-3, "latch": 2.0e-3, "total": 3.5e-3}
-LOAD_AREA_MIN = 16.0
-LATCH_PMOS_SHARE = 0.25
-NEUTRALISATION_RATIO = 0.73
-OVERDRIVE = 5e-3
-DECISION_LIMITS = {"tt": 1.0e-9, "ss_m40": 1.6e-9, "ff_125": 1.6e-9}
-EQUALISE_TIME = 0.3e-9
 HEADROOM_MARGIN = 0.05
-SWITCH_RESISTANCE_LIMIT = 1.0e3
+NEUTRALISATION_RATIO = 0.73
+A1_CAPACITANCE = 30e-15
+CAPACITOR_LENGTH = 2.0
 PARASITIC_ALLOWANCE = 10e-15
-MISMATCH_GEOMETRY = (10.0, 0.5)
+EQUALISE_TIME = 0.3e-9
+CONNECT_TAU_LIMIT = 0.2e-9
+EQUALISE_RESIDUE = 1e-3
 
 NFET, NLVT, PFET, PLVT = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
+SHORTEST = {NFET: 0.15, NLVT: 0.15, PFET: 0.15, PLVT: 0.35}
+NARROWEST = 0.42
+PLAN_CONSTANTS = {NFET: 3.4e-3, NLVT: 5.5e-3, PLVT: 10.9e-3}
+MC_FILE = "mismatch_mc.csv"
+REPRESENTATIVE = {NFET: "xm1", NLVT: "xm9n", PLVT: "xm11"}
+
+# instance, kit device, group in the proposal
+COMPARATOR = [
+    ("xm8", NFET, "M8"),
+    ("xm13", NFET, "M13/M14"), ("xm14", NFET, "M13/M14"),
+    ("xm1", NFET, "M1/M2"), ("xm2", NFET, "M1/M2"),
+    ("xm17", NFET, "M17/M18"), ("xm18", NFET, "M17/M18"),
+    ("xm11", PLVT, "M11/M12"), ("xm12", PLVT, "M11/M12"),
+    ("xr1", RESISTOR, "R1/R2"), ("xr2", RESISTOR, "R1/R2"),
+    ("xmc1", NFET, "MC1/MC2"), ("xmc2", NFET, "MC1/MC2"),
+    ("xm9n", NLVT, "M9/M10 n"), ("xm10n", NLVT, "M9/M10 n"),
+    ("xm9p", PLVT, "M9/M10 p"), ("xm10p", PLVT, "M9/M10 p"),
+    ("xm15n", NLVT, "M15/M16 n"), ("xm16n", NLVT, "M15/M16 n"),
+    ("xm15p", PLVT, "M15/M16 p"), ("xm16p", PLVT, "M15/M16 p"),
+    ("xm7", NLVT, "M7"),
+    ("xme1n", NLVT, "ME1/ME2 n"), ("xme2n", NLVT, "ME1/ME2 n"),
+    ("xme1p", PLVT, "ME1/ME2 p"), ("xme2p", PLVT, "ME1/ME2 p"),
+    ("xm3", NFET, "M3/M4"), ("xm4", NFET, "M3/M4"),
+    ("xm5", PLVT, "M5/M6"), ("xm6", PLVT, "M5/M6"),
+    ("xm19", NFET, "M19"),
+    ("xm20", PLVT, "M20"),
+]
+KIND = {name: device for name, device, _ in COMPARATOR}
+GROUPS = {}
+for _name, _device, _group in COMPARATOR:
+    GROUPS.setdefault(_group, []).append(_name)
 
 
 class SizingError(RuntimeError):
@@ -207,6 +233,11 @@ class MismatchModel:
         return float(Scope(dict(self.raw)).evaluate(f"sw_mm_vth0_sky130_fd_pr__{self.device}"))
 
 
+@functools.lru_cache(maxsize=None)
+def read_text(path):
+    return Path(path).read_text(errors="replace")
+
+
 def kit_directory():
     return pdk_library().parent
 
@@ -214,20 +245,20 @@ def kit_directory():
 @functools.lru_cache(maxsize=None)
 def mismatch_model(device, directory=None, section="tt_mm"):
     directory = Path(directory) if directory else kit_directory()
-    library = (directory / "sky130.lib.spice").read_text(errors="replace")
+    library = read_text(directory / "sky130.lib.spice")
     section_params, includes = library_section(library, section)
     raw = {}
     fet_models = None
     for include in includes:
         name = Path(include).name
         if name.startswith("parameters_fet") or name == "models_global.spice":
-            raw.update(parameter_lines((directory / include).read_text(errors="replace")))
+            raw.update(parameter_lines(read_text(directory / include)))
         elif name == "models_fet.spice":
             fet_models = directory / include
     if fet_models is None:
         raise SizingError(f"section {section} includes no FET models")
     raw.update(section_params)
-    subcircuit_params, delvto = device_subcircuit(fet_models.read_text(errors="replace"), device)
+    subcircuit_params, delvto = device_subcircuit(read_text(fet_models), device)
     raw.update(subcircuit_params)
     return MismatchModel(device, tuple(sorted(raw.items())), delvto)
 
@@ -303,10 +334,14 @@ class DeviceTable:
         if len(self.body_biases) < 3:
             raise SizingError(f"{path} needs three body biases")
         self.curves = {}
+        top = CORNERS[corner]["vdd"] if corner in CORNERS else None
         for length in self.lengths:
             for vsb in self.body_biases:
                 mask = (data[:, index["L_um"]] == length) & (data[:, index["VSB_V"]] == vsb)
-                self.curves[(length, vsb)] = Curve(data[mask], index)
+                rows = data[mask]
+                if len(rows) < 10 or (top is not None and rows[:, index["VGS_V"]].max() < top - 0.005):
+                    raise SizingError(f"{path} is truncated at L = {length:g}, VSB = {vsb:g}")
+                self.curves[(length, vsb)] = Curve(rows, index)
         self.cox = max(float(np.max(c.columns["cgg_W_F_per_um"])) / length
                        for (length, _), c in self.curves.items() if length == self.lengths[-1])
 
@@ -391,54 +426,76 @@ class DeviceTable:
         return self.at_voltage(vgate - vsource, length, vsource, ["ID_W"])["ID_W"] * width
 
 
+class ResistorTable:
+    def __init__(self, path, corner):
+        self.corner = corner
+        lines = [line for line in Path(path).read_text().splitlines()
+                 if line.strip() and not line.startswith("#")]
+        if not lines or lines[0].split(",") != RESISTOR_COLUMNS:
+            raise SizingError(f"{path} has unexpected columns")
+        try:
+            rows = np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
+        except ValueError as error:
+            raise SizingError(f"{path}: unparsed line ({error})") from None
+        if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != 3 or not np.all(rows > 0):
+            raise SizingError(f"{path} holds malformed rows")
+        self.width = float(rows[0, 0])
+        # R = head + sheet L fits the kit model exactly, because its end resistance is fixed
+        self.sheet, self.head = np.polyfit(rows[:, 1], rows[:, 2], 1)
+
+    def resistance(self, width, length):
+        if abs(width - self.width) > 1e-6:
+            raise OutOfTable(f"{RESISTOR} tabulated at w = {self.width:g} um only")
+        return float(self.head + self.sheet * length)
+
+    def length(self, resistance):
+        return float((resistance - self.head) / self.sheet)
+
+
+class CapacitorTable:
+    def __init__(self, path, corner):
+        self.corner = corner
+        lines = [line for line in Path(path).read_text().splitlines()
+                 if line.strip() and not line.startswith("#")]
+        if not lines or lines[0].split(",") != CAPACITOR_COLUMNS:
+            raise SizingError(f"{path} has unexpected columns")
+        try:
+            rows = np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
+        except ValueError as error:
+            raise SizingError(f"{path}: unparsed line ({error})") from None
+        if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+            raise SizingError(f"{path} holds malformed rows")
+        self.curves = {length: (rows[rows[:, 0] == length, 1], rows[rows[:, 0] == length, 2])
+                       for length in sorted(set(rows[:, 0].tolist()))}
+
+    def capacitance(self, width, length, vgs):
+        if length not in self.curves:
+            raise OutOfTable(f"MOS capacitor tabulated at L = {sorted(self.curves)} um only")
+        vgs_axis, per_width = self.curves[length]
+        if not vgs_axis[0] <= vgs <= vgs_axis[-1]:
+            raise OutOfTable(f"MOS capacitor at {vgs:.3f} V outside the table")
+        return float(np.interp(vgs, vgs_axis, per_width)) * width
+
+
 def load_tables(directory):
-    missing = [f"{device}_{corner}.csv" for device in DEVICES for corner in CORNERS
-               if not (Path(directory) / f"{device}_{corner}.csv").is_file()]
+    directory = Path(directory)
+    names = [f"{device}_{corner}.csv" for device in DEVICES for corner in CORNERS]
+    names += [f"{RESISTOR}_{corner}.csv" for corner in CORNERS]
+    names += [f"{CAPACITOR}_moscap_{corner}.csv" for corner in CORNERS]
+    missing = [name for name in names if not (directory / name).is_file()]
     if missing:
         raise SizingError(f"tables missing in {directory}: {', '.join(missing)} "
                           "(run make tables)")
-    return {(device, corner): DeviceTable(Path(directory) / f"{device}_{corner}.csv", device, corner)
-            for device in DEVICES for corner in CORNERS}
+    tables = {(device, corner): DeviceTable(directory / f"{device}_{corner}.csv", device, corner)
+              for device in DEVICES for corner in CORNERS}
+    for corner in CORNERS:
+        tables[(RESISTOR, corner)] = ResistorTable(directory / f"{RESISTOR}_{corner}.csv", corner)
+        tables[("moscap", corner)] = CapacitorTable(
+            directory / f"{CAPACITOR}_moscap_{corner}.csv", corner)
+    return tables
 
 
-# Design
-
-@dataclass(frozen=True)
-class Design:
-    w1: float
-    l1: float
-    l13: float
-    w11: float
-    l11: float
-    w8: float = 10.0
-    l8: float = 1.0
-    w3: float = 1.0
-    l3: float = 0.15
-    w_foot: float = 2.0
-    l_foot: float = 0.15
-    w9n: float = 0.84
-    l9n: float = 0.15
-    w9p: float = 1.68
-    l9p: float = 0.35
-    w7: float = 0.84
-    l7: float = 0.15
-
-    @property
-    def w5(self):
-        return round(self.w11 * LATCH_PMOS_SHARE, 3)
-
-    @property
-    def l5(self):
-        return self.l11
-
-    @property
-    def w17(self):
-        return round(self.w1 * NEUTRALISATION_RATIO, 2)
-
-    @property
-    def l_stack(self):
-        return self.l1 + self.l13
-
+# Operating point from the tables
 
 def headroom_pair(a1, s1, vdsat1):
     return a1 - s1 - vdsat1
@@ -448,7 +505,7 @@ def headroom_tail(tail, vdsat8):
     return tail - vdsat8
 
 
-def bisect(function, low, high, steps=24):
+def bisect(function, low, high, steps=30):
     """Root of a function that falls from positive at low to negative at high."""
     if function(low) < 0.0:
         raise OutOfTable("no root above the lower bound")
@@ -466,83 +523,17 @@ def source_voltage(table, density, length, vgate):
     return bisect(lambda vs: vgate - vs - table.vgs(density, length, vs), 0.0, vgate)
 
 
-def stack_current(table, design, gate_upper, gate_lower, tail):
-    """Current of one side of the stack with the tail held. M1 is saturated; M13 is in
-    triode, taken as its forward minus its reverse saturated current."""
-    w, l1, l13 = design.w1, design.l1, design.l13
+def stack_current(table, sizes, gate_upper, gate_lower, tail):
+    """Current of one side of the input stack with the tail held. M1 is saturated and M13,
+    below it, is in triode, taken as its forward minus its reverse saturated current."""
+    (w1, l1), (w13, l13) = sizes["xm1"], sizes["xm13"]
 
     def imbalance(s1):
-        lower = table.current(w, l13, gate_lower, tail) - table.current(w, l13, gate_lower, s1)
-        return table.current(w, l1, gate_upper, s1) - lower
+        lower = table.current(w13, l13, gate_lower, tail) - table.current(w13, l13, gate_lower, s1)
+        return table.current(w1, l1, gate_upper, s1) - lower
 
     s1 = bisect(imbalance, tail, gate_upper)
-    return table.current(w, l1, gate_upper, s1), s1
-
-
-@dataclass
-class InputPoint:
-    s1: float
-    tail: float
-    vdsat1: float
-    gm: float
-    gds: float
-    cgg1: float
-    upper_share: float
-
-
-@functools.lru_cache(maxsize=None)
-def _input_point(tables_id, corner, tap, w1, l1, l13):
-    table = _TABLES[tables_id][(NFET, corner)]
-    design = Design(w1=w1, l1=l1, l13=l13, w11=1.0, l11=1.0)
-    current = TAIL_CURRENT / 2.0
-    density = current / w1
-    s1 = source_voltage(table, density, l1, tap)
-    reverse = table.current(w1, l13, tap, s1)
-    tail = bisect(lambda t: table.current(w1, l13, tap, t) - reverse - current, 0.0, s1)
-    upper = table.at_current(density, l1, s1)
-
-    step = 1e-3
-    upper_gain = (stack_current(table, design, tap + step, tap, tail)[0]
-                  - stack_current(table, design, tap - step, tap, tail)[0]) / (2 * step)
-    lower_gain = (stack_current(table, design, tap, tap + step, tail)[0]
-                  - stack_current(table, design, tap, tap - step, tail)[0]) / (2 * step)
-    gm = upper_gain + lower_gain
-    return InputPoint(s1=s1, tail=tail, vdsat1=upper["vdsat_V"], gm=gm,
-                      gds=upper["gds_ID_per_V"] * current, cgg1=upper["cgg_W_F_per_um"] * w1,
-                      upper_share=upper_gain / gm)
-
-
-@dataclass
-class LoadPoint:
-    a1: float
-    vsg: float
-    gm11: float
-    gm5: float
-    gds11: float
-    gds5: float
-
-
-@functools.lru_cache(maxsize=None)
-def _load_point(tables_id, corner, w11, l11, w5):
-    table = _TABLES[tables_id][(PLVT, corner)]
-    current = TAIL_CURRENT / 2.0
-    point = table.at_current(current / (w11 + w5), l11, 0.0)
-    share = w11 / (w11 + w5)
-    vsg = point["VGS_V"]
-    return LoadPoint(a1=CORNERS[corner]["vdd"] - vsg, vsg=vsg,
-                     gm11=point["gm_ID_per_V"] * current * share,
-                     gm5=point["gm_ID_per_V"] * current * (1 - share),
-                     gds11=point["gds_ID_per_V"] * current * share,
-                     gds5=point["gds_ID_per_V"] * current * (1 - share))
-
-
-_TABLES = {}
-
-
-def register(tables):
-    key = id(tables)
-    _TABLES[key] = tables
-    return key
+    return table.current(w1, l1, gate_upper, s1)
 
 
 @dataclass
@@ -555,11 +546,10 @@ class Bias:
     tail: float
     vdsat8: float
     gain: float
-    gm_in: float
-    gm11: float
-    gm5: float
+    gm_in: float = math.nan
+    gm11: float = math.nan
+    upper_share: float = math.nan
     tail_current: float = math.nan
-    conductance: float = math.nan
 
     @property
     def pair_margin(self):
@@ -570,38 +560,114 @@ class Bias:
         return headroom_tail(self.tail, self.vdsat8)
 
 
-def preamp_bias(key, design, corner, tap):
+def frozen(sizes):
+    return tuple(sorted(sizes.items()))
+
+
+_TABLES = {}
+
+
+def register(tables):
+    _TABLES[id(tables)] = tables
+    return id(tables)
+
+
+@functools.lru_cache(maxsize=None)
+def _stack(key, corner, tap, w1, l1, w13, l13):
+    nmos = _TABLES[key][(NFET, corner)]
+    sizes = {"xm1": (w1, l1), "xm13": (w13, l13)}
+    current = TAIL_CURRENT / 2.0
+    s1 = source_voltage(nmos, current / w1, l1, tap)
+    reverse = nmos.current(w13, l13, tap, s1)
+    tail = bisect(lambda t: nmos.current(w13, l13, tap, t) - reverse - current, 0.0, s1)
+    upper = nmos.at_current(current / w1, l1, s1)
+
+    step = 1e-3
+    upper_gain = (stack_current(nmos, sizes, tap + step, tap, tail)
+                  - stack_current(nmos, sizes, tap - step, tap, tail)) / (2 * step)
+    lower_gain = (stack_current(nmos, sizes, tap, tap + step, tail)
+                  - stack_current(nmos, sizes, tap, tap - step, tail)) / (2 * step)
+    return s1, tail, upper, upper_gain, lower_gain
+
+
+@functools.lru_cache(maxsize=None)
+def _bias(key, sizes_key, corner, tap):
     tables = _TABLES[key]
-    inputs = _input_point(key, corner, tap, design.w1, design.l1, design.l13)
-    load = _load_point(key, corner, design.w11, design.l11, design.w5)
-    conductance = load.gm11 + load.gds11 - load.gm5 + load.gds5 + inputs.gds
-    gain = inputs.gm / conductance if conductance > 0 else math.inf
-    tail = tables[(NFET, corner)].at_current(TAIL_CURRENT / design.w8, design.l8, 0.0)
-    return Bias(corner=corner, tap=tap, a1=load.a1, s1=inputs.s1, vdsat1=inputs.vdsat1,
-                tail=inputs.tail, vdsat8=tail["vdsat_V"], gain=gain, gm_in=inputs.gm,
-                gm11=load.gm11, gm5=load.gm5, conductance=conductance)
+    sizes = dict(sizes_key)
+    nmos, pmos = tables[(NFET, corner)], tables[(PLVT, corner)]
+    vdd = CORNERS[corner]["vdd"]
+    current = TAIL_CURRENT / 2.0
+    (w11, l11), (w8, l8) = sizes["xm11"], sizes["xm8"]
+    s1, tail, upper, upper_gain, lower_gain = _stack(key, corner, tap, *sizes["xm1"],
+                                                     *sizes["xm13"])
+    gm_in = upper_gain + lower_gain
+
+    # the loads are diodes for the common mode, because R1/R2 carry no current at balance
+    load = _load(key, corner, w11, l11)
+    a1 = vdd - load["VGS_V"]
+    gm11 = load["gm_ID_per_V"] * current
+    conductance = (1.0 / tables[(RESISTOR, corner)].resistance(*sizes["xr1"])
+                   + load["gds_ID_per_V"] * current + upper["gds_ID_per_V"] * current)
+    vdsat8 = _vdsat(key, corner, w8, l8)
+    return Bias(corner=corner, tap=tap, a1=a1, s1=s1, vdsat1=upper["vdsat_V"], tail=tail,
+                vdsat8=vdsat8, gain=gm_in / conductance, gm_in=gm_in, gm11=gm11,
+                upper_share=upper_gain / gm_in)
 
 
-def input_capacitance(key, design, corner, tap):
+@functools.lru_cache(maxsize=None)
+def _load(key, corner, width, length):
+    return _TABLES[key][(PLVT, corner)].at_current(TAIL_CURRENT / 2.0 / width, length, 0.0)
+
+
+@functools.lru_cache(maxsize=None)
+def _vdsat(key, corner, width, length):
     table = _TABLES[key][(NFET, corner)]
-    inputs = _input_point(key, corner, tap, design.w1, design.l1, design.l13)
-    # M13 and M17 sit in triode, so they are charged with their whole gate area
-    return inputs.cgg1 + table.cox * design.w1 * design.l13 + table.cox * design.w17 * design.l1
+    return table.at_current(TAIL_CURRENT / width, length, 0.0, ["vdsat_V"])["vdsat_V"]
 
 
-def offset_terms(key, design, corner, tap):
-    bias = preamp_bias(key, design, corner, tap)
-    share = _input_point(key, corner, tap, design.w1, design.l1, design.l13).upper_share
-    pair = math.hypot(share * pair_sigma(NFET, design.w1, design.l1),
-                      (1 - share) * pair_sigma(NFET, design.w1, design.l13))
-    loads = math.hypot(bias.gm11 * pair_sigma(PLVT, design.w11, design.l11),
-                       bias.gm5 * pair_sigma(PLVT, design.w5, design.l5)) / bias.gm_in
-    latch = pair_sigma(NFET, design.w3, design.l3) / bias.gain
+def preamp_bias(key, sizes, corner, tap):
+    return _bias(key, frozen(sizes), corner, tap)
+
+
+def all_biases(key, sizes):
+    return [preamp_bias(key, sizes, corner, tap) for corner in CORNERS for tap in TAPS]
+
+
+# Offset
+
+def latch_point(key, sizes, corner, level):
+    """Transconductances and node capacitance of the latch with both nodes at level."""
+    tables = _TABLES[key]
+    vdd = CORNERS[corner]["vdd"]
+    (w3, l3), (w5, l5) = sizes["xm3"], sizes["xm5"]
+    nmos = tables[(NFET, corner)].at_voltage(level, l3, 0.0)
+    pmos = tables[(PLVT, corner)].at_voltage(vdd - level, l5, 0.0)
+    gm3 = nmos["gm_ID_per_V"] * nmos["ID_W"] * w3
+    gm5 = pmos["gm_ID_per_V"] * pmos["ID_W"] * w5
+    capacitance = (nmos["cgg_W_F_per_um"] * w3 + pmos["cgg_W_F_per_um"] * w5
+                   + PARASITIC_ALLOWANCE)
+    return gm3, gm5, capacitance
+
+
+def offset_terms(key, sizes, corner, tap):
+    bias = preamp_bias(key, sizes, corner, tap)
+    share = bias.upper_share
+    pair = math.hypot(share * pair_sigma(NFET, *sizes["xm1"]),
+                      (1.0 - share) * pair_sigma(NFET, *sizes["xm13"]))
+    loads = bias.gm11 * pair_sigma(PLVT, *sizes["xm11"]) / bias.gm_in
+    gm3, gm5, _ = latch_point(key, sizes, corner, bias.a1)
+    latch = math.hypot(gm3 * pair_sigma(NFET, *sizes["xm3"]),
+                       gm5 * pair_sigma(PLVT, *sizes["xm5"])) / (gm3 + gm5) / bias.gain
     return {"pair": pair, "loads": loads, "latch": latch,
             "total": math.sqrt(pair ** 2 + loads ** 2 + latch ** 2)}
 
 
-# Latch and switches
+def worst_offsets(key, sizes):
+    terms = [offset_terms(key, sizes, corner, tap) for corner in CORNERS for tap in TAPS]
+    return {name: max(term[name] for term in terms) for name in OFFSET_TARGETS}
+
+
+# Speed
 
 def channel_conductance(table, width, vgs, length, vsb):
     """Conductance of a switch at zero VDS, taken as the saturated gm at the same bias.
@@ -610,421 +676,247 @@ def channel_conductance(table, width, vgs, length, vsb):
     return point["gm_ID_per_V"] * point["ID_W"] * width
 
 
-def output_capacitance(key, design, corner, vout):
+def latch_tau(key, sizes, corner):
+    level = preamp_bias(key, sizes, corner, TAPS[0]).a1
+    gm3, gm5, capacitance = latch_point(key, sizes, corner, level)
+    return capacitance / (gm3 + gm5)
+
+
+def connect_resistance(key, sizes, corner):
     tables = _TABLES[key]
     vdd = CORNERS[corner]["vdd"]
-    nmos = tables[(NFET, corner)].at_voltage(vout, design.l3, 0.0)
-    pmos = tables[(PLVT, corner)].at_voltage(vdd - vout, design.l5, 0.0)
-    return (nmos["cgg_W_F_per_um"] * design.w3 + pmos["cgg_W_F_per_um"] * design.w5
-            + PARASITIC_ALLOWANCE)
+    worst = 0.0
+    for tap in TAPS:
+        level = preamp_bias(key, sizes, corner, tap).a1
+        conductance = (channel_conductance(tables[(NLVT, corner)], sizes["xm9n"][0], vdd - level,
+                                           sizes["xm9n"][1], level)
+                       + channel_conductance(tables[(PLVT, corner)], sizes["xm9p"][0], level,
+                                             sizes["xm9p"][1], vdd - level))
+        worst = max(worst, 1.0 / conductance)
+    return worst
 
 
-def latch_timing(key, design, corner, gain):
-    """Regeneration time constant when the footer opens (outputs at the tracking level
-    a1) and at the latch's own balance point; the decision estimate takes the slower."""
-    tables = _TABLES[key]
-    nmos_table, pmos_table = tables[(NFET, corner)], tables[(PLVT, corner)]
-    vdd = CORNERS[corner]["vdd"]
-
-    def tau_at(vout):
-        nmos = nmos_table.at_voltage(vout, design.l3, 0.0)
-        pmos = pmos_table.at_voltage(vdd - vout, design.l5, 0.0)
-        gm = (nmos["gm_ID_per_V"] * nmos["ID_W"] * design.w3
-              + pmos["gm_ID_per_V"] * pmos["ID_W"] * design.w5)
-        return output_capacitance(key, design, corner, vout) / gm
-
-    a1 = _load_point(key, corner, design.w11, design.l11, design.w5).a1
-    balance = bisect(lambda v: pmos_table.current(design.w5, design.l5, vdd - v, 0.0)
-                     - nmos_table.current(design.w3, design.l3, v, 0.0), 0.05, vdd - 0.05)
-    start, steady = tau_at(a1), tau_at(balance)
-    tau = max(start, steady)
-    decision = tau * math.log((vdd / 2.0) / (gain * OVERDRIVE))
-    return {"start": start, "balance": steady, "level": balance, "tau": tau,
-            "decision": decision, "capacitance": output_capacitance(key, design, corner, a1)}
-
-
-def switch_resistance(key, design, corner):
-    tables = _TABLES[key]
-    vdd = CORNERS[corner]["vdd"]
-    a1 = _load_point(key, corner, design.w11, design.l11, design.w5).a1
-    conductance = (channel_conductance(tables[(NLVT, corner)], design.w9n, vdd - a1, design.l9n, a1)
-                   + channel_conductance(tables[(PLVT, corner)], design.w9p, a1, design.l9p, vdd - a1))
-    return 1.0 / conductance
-
-
-def equaliser_time(key, design, corner):
+def equalise_time(key, sizes, corner):
     tables = _TABLES[key]
     vdd = CORNERS[corner]["vdd"]
     middle = vdd / 2.0
-    conductance = channel_conductance(tables[(NLVT, corner)], design.w7, vdd - middle,
-                                      design.l7, middle)
-    capacitance = output_capacitance(key, design, corner, middle)
-    # the two outputs discharge into each other, so each sees half the resistance
-    tau = capacitance / (2.0 * conductance)
-    return tau * math.log(vdd / 1e-3)
+    conductance = channel_conductance(tables[(NLVT, corner)], sizes["xm7"][0], vdd - middle,
+                                      sizes["xm7"][1], middle)
+    capacitance = latch_point(key, sizes, corner, middle)[2]
+    # the two nodes discharge into each other, so each sees half of M7
+    return capacitance / (2.0 * conductance) * math.log(vdd / EQUALISE_RESIDUE)
 
 
-# Search
+def capacitor_value(key, sizes, corner):
+    level = preamp_bias(key, sizes, corner, TAPS[0]).a1
+    return _TABLES[key][("moscap", corner)].capacitance(*sizes["xmc1"], level)
+
+
+def a1_capacitance(key, sizes, corner):
+    """MC1 plus the latch node while conn is on, plus the wiring allowance."""
+    bias = preamp_bias(key, sizes, corner, TAPS[0])
+    return capacitor_value(key, sizes, corner) + latch_point(key, sizes, corner, bias.a1)[2]
+
+
+def preamp_pole(key, sizes, corner):
+    resistance = _TABLES[key][(RESISTOR, corner)].resistance(*sizes["xr1"])
+    return 1.0 / (2.0 * math.pi * resistance * a1_capacitance(key, sizes, corner))
+
+
+# Proposal
 
 def round_up(value, step):
-    return math.ceil(value / step - 1e-9) * step
+    return round(math.ceil(value / step - 1e-9) * step, 4)
 
 
-def stack_options(lengths):
-    options = []
-    for l1 in (0.25, 0.5, 0.75, 1.0):
-        for total in lengths:
-            if total - l1 >= 0.25 - 1e-9:
-                options.append((l1, round(total - l1, 3)))
-    return options
+def budget_scale():
+    """Scale on the three terms so that their root-sum-square meets the total."""
+    terms = [OFFSET_TARGETS[name] for name in ("pair", "loads", "latch")]
+    return min(1.0, OFFSET_TARGETS["total"] / math.sqrt(sum(t * t for t in terms)))
 
 
-@functools.lru_cache(maxsize=None)
-def tail_vdsat(key, corner, l8, w8):
+def with_group(sizes, group, width, length):
+    sizes = dict(sizes)
+    for name in GROUPS[group]:
+        sizes[name] = (round(width, 4), round(length, 4))
+    return sizes
+
+
+def feasible(key, sizes, test):
     try:
-        return _TABLES[key][(NFET, corner)].at_current(TAIL_CURRENT / w8, l8, 0.0, ["vdsat_V"])["vdsat_V"]
+        return test(sizes)
     except OutOfTable:
-        return math.inf
+        return False
 
 
-def size_tail(key, design):
-    lowest_tail = {}
-    for corner in CORNERS:
-        lowest_tail[corner] = min(_input_point(key, corner, tap, design.w1, design.l1,
-                                               design.l13).tail for tap in TAPS)
-    for l8 in (1.0, 0.5):
-        for w8 in range(4, 81):
-            if all(tail_vdsat(key, corner, l8, float(w8)) <= lowest_tail[corner] - HEADROOM_MARGIN
-                   for corner in CORNERS):
-                return replace(design, w8=float(w8), l8=l8)
-    raise OutOfTable("no tail device keeps the tail node out of triode")
+def tail_for(key, sizes):
+    """Narrowest tail at its length with the tail node above vdsat at the lowest tap."""
+    length = sizes["xm8"][1]
+    for width in np.arange(2.0, 60.01, 1.0):
+        trial = with_group(sizes, "M8", width, length)
+        if feasible(key, trial, lambda s: all(b.tail_margin >= HEADROOM_MARGIN
+                                              for b in all_biases(key, s) if b.tap == TAPS[0])):
+            return trial
+    return None
 
 
-def size_latch(key, design, gain):
-    best = None
-    for l3 in (0.15, 0.25, 0.5):
-        for w3 in np.arange(0.5, 20.01, 0.25):
-            if pair_sigma(NFET, w3, l3) / gain <= OFFSET_TARGETS["latch"]:
-                break
-        else:
+def size_input(key, sizes, scale):
+    """Narrowest stack, M1 and M13 alike, that meets the pair term and leaves room for a
+    tail of at most 60 um, the tail then at its narrowest."""
+    length = sizes["xm1"][1]
+    for width in np.arange(1.0, 40.01, 0.5):
+        trial = with_group(with_group(sizes, "M1/M2", width, length), "M13/M14", width, length)
+        if not feasible(key, trial, lambda s: worst_offsets(key, s)["pair"]
+                        <= scale * OFFSET_TARGETS["pair"]):
             continue
-        trial = replace(design, w3=float(w3), l3=l3, w_foot=float(2 * w3), l_foot=0.15)
-        tau = latch_timing(key, trial, "tt", gain)["tau"]
-        if best is None or tau < best[0]:
-            best = (tau, trial)
+        trial = tail_for(key, trial)
+        if trial is not None:
+            return trial
+    raise SizingError("no input stack up to 40 um meets the pair term with a tail in saturation")
+
+
+def size_loads(key, sizes, scale):
+    """Smallest load area meeting the load term with M1 out of triode everywhere."""
+    best = None
+    for length in (0.35, 0.5, 0.75, 0.8, 1.0, 1.5, 2.0):
+        for width in np.arange(1.0, 60.01, 0.5):
+            trial = with_group(sizes, "M11/M12", width, length)
+
+            def test(s):
+                return (worst_offsets(key, s)["loads"] <= scale * OFFSET_TARGETS["loads"]
+                        and min(b.pair_margin for b in all_biases(key, s)) >= HEADROOM_MARGIN)
+
+            if feasible(key, trial, test):
+                if best is None or width * length < best[0]:
+                    best = (width * length, trial)
+                break
     if best is None:
-        raise OutOfTable("no latch NMOS meets its offset share")
+        raise SizingError("no load meets its offset term and M1's headroom")
     return best[1]
 
 
-def size_switches(key, design):
-    for w9n in np.arange(0.84, 10.01, 0.02):
-        trial = replace(design, w9n=round(float(w9n), 2), w9p=round(float(2 * w9n), 2))
-        if all(switch_resistance(key, trial, corner) <= SWITCH_RESISTANCE_LIMIT
-               for corner in CORNERS):
-            design = trial
+def size_resistors(key, sizes):
+    """Resistor length for the target gain at tt, mean of the two taps."""
+    table = _TABLES[key][(RESISTOR, "tt")]
+    width = sizes["xr1"][0]
+    lengths = []
+    for tap in TAPS:
+        bias = preamp_bias(key, sizes, "tt", tap)
+        load = bias.gm_in / bias.gain - 1.0 / table.resistance(*sizes["xr1"])
+        lengths.append(table.length(1.0 / (bias.gm_in / GAIN_TARGET - load)))
+    return with_group(sizes, "R1/R2", width, round_up(sum(lengths) / len(lengths), 0.1))
+
+
+def size_capacitors(key, sizes):
+    trial = with_group(sizes, "MC1/MC2", 1.0, CAPACITOR_LENGTH)
+    width = round_up(A1_CAPACITANCE / capacitor_value(key, trial, "tt"), 0.1)
+    return with_group(sizes, "MC1/MC2", width, CAPACITOR_LENGTH)
+
+
+def size_latch(key, sizes, scale):
+    """Fastest NMOS length whose narrowest width meets the latch term. The PMOS keeps the
+    netlist's width ratio and length, because a wider pfet_01v8_lvt only adds offset."""
+    best = None
+    ratio = sizes["xm5"][0] / sizes["xm3"][0]
+    length5 = sizes["xm5"][1]
+    for length3 in (0.15, 0.25, 0.3, 0.35, 0.5):
+        for width in np.arange(NARROWEST, 20.01, 0.02):
+            trial = with_group(with_group(sizes, "M3/M4", width, length3),
+                               "M5/M6", round_up(ratio * width, 0.01), length5)
+            if feasible(key, trial, lambda s: worst_offsets(key, s)["latch"]
+                        <= scale * OFFSET_TARGETS["latch"]):
+                tau = max(latch_tau(key, trial, corner) for corner in CORNERS)
+                if best is None or tau < best[0]:
+                    best = (tau, trial)
+                break
+    if best is None:
+        raise SizingError("no latch up to 20 um meets its offset term")
+    sizes = best[1]
+    sizes = with_group(sizes, "M19", 2.0 * sizes["xm3"][0], SHORTEST[NFET])
+    return with_group(sizes, "M20", round_up(2.0 * sizes["xm5"][0], 0.01), SHORTEST[PLVT])
+
+
+def size_switches(key, sizes):
+    # the dummies are half width, so the switches start at twice the narrowest device
+    for width in np.arange(2 * NARROWEST, 10.01, 0.04):
+        trial = with_group(with_group(sizes, "M9/M10 n", width, SHORTEST[NLVT]),
+                           "M9/M10 p", width, SHORTEST[PLVT])
+        if all(connect_resistance(key, trial, c) * latch_point(key, trial, c, 0.9)[2]
+               <= CONNECT_TAU_LIMIT for c in CORNERS):
             break
     else:
-        raise OutOfTable("no connect switch reaches the resistance limit")
-    for w7 in np.arange(0.42, 10.01, 0.02):
-        trial = replace(design, w7=round(float(w7), 2))
-        if all(equaliser_time(key, trial, corner) <= EQUALISE_TIME for corner in CORNERS):
-            return trial
-    raise OutOfTable("no equaliser settles within its window")
-
-
-@dataclass
-class Evaluation:
-    design: Design
-    biases: list
-    gain_min: float
-    input_cap: float
-    offsets: dict
-    offset_worst: float
-    feasible: bool
-    reasons: list
-
-
-def evaluate(key, design, check_gain=True):
-    reasons = []
-    biases = [preamp_bias(key, design, corner, tap) for corner in CORNERS for tap in TAPS]
-    gain_min = min(b.gain for b in biases)
-    input_cap = max(input_capacitance(key, design, corner, tap)
-                    for corner in CORNERS for tap in TAPS)
-    offsets = offset_terms(key, design, "tt", TAPS[0])
-    offset_worst = max(offset_terms(key, design, corner, tap)["total"]
-                       for corner in CORNERS for tap in TAPS)
-    if min(b.pair_margin for b in biases) < HEADROOM_MARGIN:
-        reasons.append("M1 headroom")
-    if min(b.tail_margin for b in biases) < HEADROOM_MARGIN:
-        reasons.append("tail headroom")
-    if input_cap > INPUT_CAP_LIMIT:
-        reasons.append("input capacitance")
-    if offsets["pair"] > OFFSET_TARGETS["pair"]:
-        reasons.append("pair offset")
-    if offsets["loads"] > OFFSET_TARGETS["loads"]:
-        reasons.append("load offset")
-    if check_gain and gain_min < GAIN_TARGET:
-        reasons.append("gain")
-    return Evaluation(design, biases, gain_min, input_cap, offsets, offset_worst,
-                      not reasons, reasons)
-
-
-def timing_ok(key, design, evaluation):
-    for corner in CORNERS:
-        gain = min(b.gain for b in evaluation.biases if b.corner == corner)
-        if latch_timing(key, design, corner, gain)["decision"] > DECISION_LIMITS[corner]:
-            return False
-    return True
-
-
-def search(key):
-    lengths = _TABLES[key][(NFET, "tt")].lengths
-    load_lengths = [x for x in _TABLES[key][(PLVT, "tt")].lengths if x >= 0.5]
-    candidates = []
-    for l1, l13 in stack_options(lengths):
-        for w1 in np.arange(2.0, 16.01, 1.0):
-            for l11 in load_lengths:
-                for area in (LOAD_AREA_MIN, 1.25 * LOAD_AREA_MIN, 1.5 * LOAD_AREA_MIN):
-                    w11 = round_up(area / l11, 0.04)
-                    design = Design(w1=float(w1), l1=l1, l13=l13, w11=w11, l11=l11)
-                    try:
-                        design = size_tail(key, design)
-                        candidates.append(evaluate(key, design, check_gain=False))
-                    except OutOfTable:
-                        continue
-    if not candidates:
-        raise SizingError("no candidate could be evaluated from the tables")
-    usable = [c for c in candidates if c.feasible]
-    meeting_gain = [c for c in usable if c.gain_min >= GAIN_TARGET]
-    if meeting_gain:
-        ordered = sorted(meeting_gain, key=lambda c: (round(c.input_cap * 1e15), -c.gain_min))
-    elif usable:
-        ordered = sorted(usable, key=lambda c: -c.gain_min)
-    else:
-        ordered = sorted(candidates, key=lambda c: -min(min(b.pair_margin for b in c.biases),
-                                                        min(b.tail_margin for b in c.biases)))
-    chosen = None
-    for candidate in ordered:
-        try:
-            design = size_latch(key, candidate.design, candidate.gain_min)
-            design = size_switches(key, design)
-        except OutOfTable:
-            continue
-        evaluation = evaluate(key, design)
-        if timing_ok(key, design, evaluation):
-            chosen = evaluation
+        raise SizingError("no connect switch up to 10 um settles the latch nodes")
+    sizes = trial
+    sizes = with_group(sizes, "M15/M16 n", sizes["xm9n"][0] / 2, sizes["xm9n"][1])
+    sizes = with_group(sizes, "M15/M16 p", sizes["xm9p"][0] / 2, sizes["xm9p"][1])
+    for width in np.arange(NARROWEST, 10.01, 0.02):
+        trial = with_group(sizes, "M7", width, SHORTEST[NLVT])
+        if all(equalise_time(key, trial, c) <= EQUALISE_TIME for c in CORNERS):
             break
-        if chosen is None:
-            chosen = evaluation
-    if chosen is None:
-        raise SizingError("no candidate admits a latch and switches")
-    return chosen, len(candidates), len(usable), len(meeting_gain)
-
-
-# Report
-
-def millivolts(value):
-    return f"{value * 1e3:7.1f}"
-
-
-def print_avt(tables_dir):
-    print("Threshold matching (A_VT = sigma(VT1 - VT2) sqrt(W L), from the kit's tt_mm model)")
-    print(f"{'device':<15}{'kit constant':>14}{'A_VT at 10/0.5':>16}{'A_VT at 4/1':>13}"
-          f"{'A_VT at 1/0.35':>16}{'Monte-Carlo 4/1':>17}{'Monte-Carlo 1/0.35':>20}")
-    measured = {}
-    mc_path = Path(tables_dir) / "mismatch_mc.csv"
-    problems = []
-    if mc_path.is_file():
-        for line in mc_path.read_text().splitlines()[2:]:
-            fields = line.split(",")
-            measured[(fields[0], float(fields[1]), float(fields[2]))] = (float(fields[6]), int(fields[3]))
     else:
-        problems.append(f"Monte-Carlo cross-check not available: {mc_path} is missing (run make tables)")
-    for device in DEVICES:
-        model = mismatch_model(device)
-        values = [model.avt_pair(*MISMATCH_GEOMETRY), model.avt_pair(4.0, 1.0),
-                  model.avt_pair(1.0, 0.35)]
-        cells = []
-        for (width, length), predicted in zip([(4.0, 1.0), (1.0, 0.35)], values[1:]):
-            sample = measured.get((device, width, length))
-            if sample is None:
-                cells.append("not run")
-                continue
-            avt, pairs = sample
-            cells.append(f"{avt * 1e3:.2f}")
-            # the sample sigma of n pairs has a relative spread of 1/sqrt(2(n-1))
-            if abs(avt / predicted - 1.0) > 3.0 / math.sqrt(2 * (pairs - 1)):
-                problems.append(f"{device} at {width:g}/{length:g}: Monte-Carlo {avt * 1e3:.2f} "
-                                f"against model {predicted * 1e3:.2f} mV um")
-        print(f"{device:<15}{model.matching_constant() * 1e3:>14.3f}{values[0] * 1e3:>16.2f}"
-              f"{values[1] * 1e3:>13.2f}{values[2] * 1e3:>16.2f}{cells[0]:>17}{cells[1]:>20}")
-    print("(kit constant: sigma of one device times sqrt(W L), mV um; the others in mV um)")
-    print()
-    return problems
+        raise SizingError("no equaliser up to 10 um settles within its window")
+    sizes = trial
+    sizes = with_group(sizes, "ME1/ME2 n", NARROWEST, SHORTEST[NLVT])
+    return with_group(sizes, "ME1/ME2 p", NARROWEST, SHORTEST[PLVT])
 
 
-def device_rows(key, evaluation):
-    design = evaluation.design
-    biases = evaluation.biases
+def propose(key, netlist_sizes):
+    """Size the blocks in dependency order, starting from the netlist's lengths."""
+    scale = budget_scale()
+    sizes = dict(netlist_sizes)
+    sizes = size_input(key, sizes, scale)
+    sizes = size_loads(key, sizes, scale)
+    sizes = size_resistors(key, sizes)
+    sizes = with_group(sizes, "M17/M18", round_up(NEUTRALISATION_RATIO * sizes["xm1"][0], 0.01),
+                       sizes["xm1"][1])
+    sizes = size_capacitors(key, sizes)
+    sizes = size_latch(key, sizes, scale)
+    return size_switches(key, sizes), scale
+
+
+def reasons(key, sizes):
+    biases = all_biases(key, sizes)
+    offsets = worst_offsets(key, sizes)
     worst_pair = min(biases, key=lambda b: b.pair_margin)
     worst_tail = min(biases, key=lambda b: b.tail_margin)
-    tt = next(b for b in biases if b.corner == "tt")
-    gm_id = tt.gm_in / (TAIL_CURRENT / 2.0)
-    switch = max(switch_resistance(key, design, corner) for corner in CORNERS)
-    equalise = max(equaliser_time(key, design, corner) for corner in CORNERS)
-    return [
-        ("M8", NFET, design.w8, design.l8,
-         f"50 uA tail; narrowest width leaving {worst_tail.tail_margin * 1e3:.0f} mV over vdsat "
-         f"({worst_tail.corner}, {worst_tail.tap:.4f} V)"),
-        ("M13/M14", NFET, design.w1, design.l13,
-         f"lower stack device in triode; stack gm/ID {gm_id:.1f} at tt"),
-        ("M1/M2", NFET, design.w1, design.l1,
-         f"upper input device; {worst_pair.pair_margin * 1e3:.0f} mV out of triode at "
-         f"{worst_pair.corner}, {worst_pair.tap:.4f} V"),
-        ("M11/M12", PLVT, design.w11, design.l11,
-         f"diode load of {design.w11 * design.l11:.0f} um2, long for a low gm/ID and a high gain"),
-        ("M5/M6", PLVT, design.w5, design.l5, "latch PMOS, a quarter of M11 at M11's length"),
-        ("M3/M4", NFET, design.w3, design.l3,
-         "latch NMOS; fastest length whose smallest width meets the latch offset share"),
-        ("Mfoot", NFET, design.w_foot, design.l_foot, "footer, twice M3 so nlat stays near ground"),
-        ("M9/M10 n", NLVT, design.w9n, design.l9n,
-         f"connect gate with the PMOS below, {switch * 1e-3:.2f} kOhm worst case"),
-        ("M9/M10 p", PLVT, design.w9p, design.l9p, "connect gate PMOS, twice the NMOS width"),
-        ("M15/M16 n", NLVT, round(design.w9n / 2, 3), design.l9n, "dummy, half of the connect NMOS"),
-        ("M15/M16 p", PLVT, round(design.w9p / 2, 3), design.l9p, "dummy, half of the connect PMOS"),
-        ("M7", NLVT, design.w7, design.l7,
-         f"equaliser; outputs within 1 mV after {equalise * 1e9:.2f} ns worst case"),
-        ("M17/M18", NFET, design.w17, design.l1, "neutralisation, 0.73 of M1 at M1's length"),
-    ]
-
-
-def print_proposal(key, evaluation, counts):
-    design = evaluation.design
-    total, usable, meeting = counts
-    print(f"Search: {total} candidates evaluated, {usable} meet headroom, capacitance and "
-          f"offset, {meeting} of those also reach a gain of {GAIN_TARGET:g}")
-    print()
-    print("Proposed sizes")
-    print(f"{'device':<11}{'type':<15}{'W um':>7}{'L um':>7}  reason")
-    for name, device, width, length, reason in device_rows(key, evaluation):
-        print(f"{name:<11}{device:<15}{width:>7.2f}{length:>7.2f}  {reason}")
-    print()
-
-    offsets = evaluation.offsets
-    print("Offset budget at tt, lowest tap (sigma, mV)")
-    labels = {"pair": "input stack M1/M13 against M2/M14", "loads": "loads M11/M12 and M5/M6",
-              "latch": "latch M3/M4 through the preamplifier", "total": "total"}
-    for term in ("pair", "loads", "latch", "total"):
-        print(f"  {labels[term]:<40}{millivolts(offsets[term])}   target {OFFSET_TARGETS[term] * 1e3:.1f}")
-    print(f"  {'worst total over corners and taps':<40}{millivolts(evaluation.offset_worst)}")
-    print()
-
-    print(f"Input capacitance, worst corner and tap: {evaluation.input_cap * 1e15:.1f} fF "
-          f"(limit {INPUT_CAP_LIMIT * 1e15:.0f} fF; Miller charge on Cgd of M1 excluded)")
-    print()
-    print("Preamplifier gain gm1 / (gm11 - gm5 + conductances)")
-    print(f"{'corner':<8}" + "".join(f"{'tap ' + format(t, '.4f'):>14}" for t in TAPS))
-    for corner in CORNERS:
-        gains = [b.gain for b in evaluation.biases if b.corner == corner]
-        print(f"{corner:<8}" + "".join(f"{g:>14.2f}" for g in gains))
-    print()
-
-    print("Latch regeneration (tau when the footer opens and at the balance point)")
-    print(f"{'corner':<8}{'tau start ps':>14}{'tau balance ps':>16}{'balance V':>11}{'C out fF':>10}"
-          f"{'decision ns':>13}{'switch kOhm':>13}{'equalise ns':>13}")
-    for corner in CORNERS:
-        gain = min(b.gain for b in evaluation.biases if b.corner == corner)
-        timing = latch_timing(key, design, corner, gain)
-        print(f"{corner:<8}{timing['start'] * 1e12:>14.1f}{timing['balance'] * 1e12:>16.1f}"
-              f"{timing['level']:>11.3f}{timing['capacitance'] * 1e15:>10.1f}"
-              f"{timing['decision'] * 1e9:>13.3f}"
-              f"{switch_resistance(key, design, corner) * 1e-3:>13.2f}"
-              f"{equaliser_time(key, design, corner) * 1e9:>13.3f}")
-    print(f"(decision = slower tau x ln((vdd/2) / (gain x {OVERDRIVE * 1e3:g} mV)); output capacitance "
-          f"includes a {PARASITIC_ALLOWANCE * 1e15:g} fF allowance for junctions and wiring)")
-    print()
-    print_headroom("Headroom from the tables (V)", evaluation.biases)
-
-
-def print_headroom(title, rows):
-    print(title)
-    print(f"{'corner':<8}{'tap':>8}{'a1':>8}{'s1':>8}{'vdsat1':>8}{'a1-s1-vdsat1':>14}"
-          f"{'tail':>8}{'vdsat8':>8}{'tail-vdsat8':>13}{'gain':>7}")
-    for row in rows:
-        print(f"{row.corner:<8}{row.tap:>8.4f}{row.a1:>8.3f}{row.s1:>8.3f}{row.vdsat1:>8.3f}"
-              f"{row.pair_margin:>14.3f}{row.tail:>8.3f}{row.vdsat8:>8.3f}"
-              f"{row.tail_margin:>13.3f}{row.gain:>7.2f}")
-    print()
-
-
-def print_gain_shortfall(key, evaluation):
-    """Say what it would take when diode loads cannot give the gain."""
-    design = evaluation.design
-    print(f"The gain of {GAIN_TARGET:g} is not met with diode loads (worst {evaluation.gain_min:.2f}).")
-    worst = min(evaluation.biases, key=lambda b: b.gain)
-    cut = worst.conductance - worst.gm_in / GAIN_TARGET
-    total_width = design.w11 + design.w5
-    gm_per_width = (worst.gm11 + worst.gm5) / total_width
-    # moving width from a diode to a cross-coupled device keeps the density, so a1 stays
-    cross_width = round_up(cut / (2.0 * gm_per_width), 0.02)
-    diode_width = design.w11 - cross_width
-    gm_diode = gm_per_width * diode_width
-    gm_cross = gm_per_width * cross_width
-    loads = math.sqrt((gm_diode * pair_sigma(PLVT, diode_width, design.l11)) ** 2
-                      + (worst.gm5 * pair_sigma(PLVT, design.w5, design.l5)) ** 2
-                      + (gm_cross * pair_sigma(PLVT, cross_width, design.l11)) ** 2) / worst.gm_in
-    print(f"At {worst.corner}, tap {worst.tap:.4f} V: gm1 = {worst.gm_in * 1e6:.1f} uS and "
-          f"the load conductance is {worst.conductance * 1e6:.1f} uS, so the load must lose "
-          f"{cut * 1e6:.1f} uS.")
-    print(f"Smallest change: split each diode into a {diode_width:.2f}/{design.l11:g} um diode and a "
-          f"{cross_width:.2f}/{design.l11:g} um cross-coupled pfet_01v8_lvt beside it. The total "
-          f"width and current density stay the same, so a1 and the headroom do not move; the "
-          f"load offset term becomes {loads * 1e3:.2f} mV.")
-    print()
+    gains = ", ".join(f"{c} {min(b.gain for b in biases if b.corner == c):.2f}" for c in CORNERS)
+    switch = max(connect_resistance(key, sizes, c) for c in CORNERS)
+    equalise = max(equalise_time(key, sizes, c) for c in CORNERS)
+    tau = max(latch_tau(key, sizes, c) for c in CORNERS)
+    pole = min(preamp_pole(key, sizes, c) for c in CORNERS)
+    return {
+        "M8": f"headroom: narrowest at L = {sizes['xm8'][1]:g} leaving "
+              f"{worst_tail.tail_margin * 1e3:.0f} mV over vdsat ({worst_tail.corner}, lowest tap); "
+              "the bias diode must keep a fifth of its width",
+        "M13/M14": "offset area: lower half of the input stack, same size as M1",
+        "M1/M2": f"offset area: pair term {offsets['pair'] * 1e3:.2f} mV with M13; "
+                 f"{worst_pair.pair_margin * 1e3:.0f} mV out of triode at {worst_pair.corner}",
+        "M17/M18": f"kickback: {NEUTRALISATION_RATIO:g} of M1's width at M1's length",
+        "M11/M12": f"offset area and headroom: smallest area with the load term "
+                   f"{offsets['loads'] * 1e3:.2f} mV and M1 saturated at the highest tap",
+        "R1/R2": f"gain: {GAIN_TARGET:g} at tt (worst {gains})",
+        "MC1/MC2": f"kickback: {A1_CAPACITANCE * 1e15:.0f} fF at a1; pole {pole * 1e-6:.0f} MHz "
+                   "worst corner with the latch node",
+        "M9/M10 n": ("minimum drawable: twice the narrowest width, so the dummy can be drawn"
+                     if sizes["xm9n"][0] <= 2 * NARROWEST + 1e-6 else
+                     f"speed: narrowest that keeps the latch node's time constant under "
+                     f"{CONNECT_TAU_LIMIT * 1e9:g} ns") + f"; {switch * 1e-3:.1f} kOhm worst with the PMOS",
+        "M9/M10 p": "as the NMOS, shortest pfet_01v8_lvt",
+        "M15/M16 n": "dummy: half of the switch at its length",
+        "M15/M16 p": "dummy: half of the switch at its length",
+        "M7": f"speed: narrowest that equalises to {EQUALISE_RESIDUE * 1e3:g} mV within "
+              f"{EQUALISE_TIME * 1e9:g} ns ({equalise * 1e9:.2f} ns worst)",
+        "ME1/ME2 n": "minimum drawable: only the residue after M7 is moved to cm",
+        "ME1/ME2 p": "minimum drawable: only the residue after M7 is moved to cm",
+        "M3/M4": f"offset area and speed: fastest length whose narrowest width meets the latch "
+                 f"term {offsets['latch'] * 1e3:.2f} mV (tau {tau * 1e12:.0f} ps worst)",
+        "M5/M6": "offset area: latch PMOS at the netlist's width ratio to M3 and its length",
+        "M19": "speed: footer twice M3's width at the shortest length",
+        "M20": "speed: header twice M5's width at the shortest length",
+    }
 
 
 # Netlist
-
-PORTS = ["vdd", "vss", "inp", "inn", "vbn", "clk", "conn", "connb", "eq", "outp", "outn"]
-
-
-def netlist_lines(design):
-    def line(name, device, drain, gate, source, body, width, length):
-        area, perimeter = junction(width)
-        return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{device} w={width:g} "
-                f"l={length:g} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
-
-    d = design
-    return [
-        f"* Habcom comparator, table-based proposal (generated by scripts/sizing.py)",
-        f".subckt habcom_comparator_proposal {' '.join(PORTS)}",
-        line("M8", NFET, "tail", "vbn", "vss", "vss", d.w8, d.l8),
-        line("M13", NFET, "s1", "inp", "tail", "vss", d.w1, d.l13),
-        line("M14", NFET, "s2", "inn", "tail", "vss", d.w1, d.l13),
-        line("M1", NFET, "a1", "inp", "s1", "vss", d.w1, d.l1),
-        line("M2", NFET, "a2", "inn", "s2", "vss", d.w1, d.l1),
-        line("M17", NFET, "s2", "inp", "s2", "vss", d.w17, d.l1),
-        line("M18", NFET, "s1", "inn", "s1", "vss", d.w17, d.l1),
-        line("M11", PLVT, "a1", "a1", "vdd", "vdd", d.w11, d.l11),
-        line("M12", PLVT, "a2", "a2", "vdd", "vdd", d.w11, d.l11),
-        line("M5", PLVT, "outp", "outn", "vdd", "vdd", d.w5, d.l5),
-        line("M6", PLVT, "outn", "outp", "vdd", "vdd", d.w5, d.l5),
-        line("M3", NFET, "outp", "outn", "nlat", "vss", d.w3, d.l3),
-        line("M4", NFET, "outn", "outp", "nlat", "vss", d.w3, d.l3),
-        line("Mfoot", NFET, "nlat", "clk", "vss", "vss", d.w_foot, d.l_foot),
-        line("M9N", NLVT, "a1", "conn", "outn", "vss", d.w9n, d.l9n),
-        line("M9P", PLVT, "a1", "connb", "outn", "vdd", d.w9p, d.l9p),
-        line("M10N", NLVT, "a2", "conn", "outp", "vss", d.w9n, d.l9n),
-        line("M10P", PLVT, "a2", "connb", "outp", "vdd", d.w9p, d.l9p),
-        line("M15N", NLVT, "a1", "connb", "a1", "vss", d.w9n / 2, d.l9n),
-        line("M15P", PLVT, "a1", "conn", "a1", "vdd", d.w9p / 2, d.l9p),
-        line("M16N", NLVT, "a2", "connb", "a2", "vss", d.w9n / 2, d.l9n),
-        line("M16P", PLVT, "a2", "conn", "a2", "vdd", d.w9p / 2, d.l9p),
-        line("M7", NLVT, "outp", "eq", "outn", "vss", d.w7, d.l7),
-        ".ends habcom_comparator_proposal",
-    ]
-
 
 @dataclass
 class Instance:
@@ -1034,93 +926,109 @@ class Instance:
     params: dict
 
 
-def read_subcircuit(text, name=None):
-    lines = logical_lines(text)
-    start = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words[0].lower() == ".subckt" and (name is None or words[1].lower() == name.lower()):
-            start = index
-            break
-    if start is None:
-        raise SizingError("no matching .subckt in the netlist")
-    header = lines[start].split()
-    ports = [w.lower() for w in header[2:] if "=" not in w]
-    instances = {}
-    for line in lines[start + 1:]:
-        words = line.split()
-        if words[0].lower().startswith(".ends"):
-            break
-        if not words[0].lower().startswith("x"):
-            continue
-        text = " ".join(words[1:])
-        params = {k: v for k, v in assignments(text).items()}
-        positional = [w for w in re.sub(r"\s*=\s*", "=", text).split() if "=" not in w]
-        model = positional[-1].lower()
-        instances[words[0].lower()] = Instance(words[0].lower(), [n.lower() for n in positional[:-1]],
-                                               model, params)
-    return header[1], ports, instances
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text.strip())
-    if not match:
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.strip().lower())
+    if not match or match.group(2) not in SCALE:
         raise SizingError(f"unparsed number {text!r}")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    suffix = match.group(2).lower()
-    if suffix not in scale:
-        raise SizingError(f"unparsed number {text!r}")
-    return float(match.group(1)) * scale[suffix]
+    return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def size_of(instances, name):
-    instance = instances.get(name)
-    if instance is None:
-        raise SizingError(f"the netlist has no {name.upper()}")
-    try:
-        return number(instance.params["w"]), number(instance.params["l"]), instance
-    except KeyError:
-        raise SizingError(f"{name.upper()} has no w or l") from None
+def read_subcircuit(text, name=SUBCIRCUIT):
+    lines = logical_lines(text)
+    start = next((index for index, line in enumerate(lines)
+                  if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
+                  and line.split()[1].lower() == name), None)
+    if start is None:
+        raise SizingError(f"no .subckt {name} in the netlist")
+    ports = [word.lower() for word in lines[start].split()[2:]]
+    instances = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".ends":
+            break
+        if not head.startswith("x"):
+            raise SizingError(f"unparsed netlist line: {line}")
+        positional = [w.lower() for w in re.sub(r"\s*=\s*", "=", line).split()[1:] if "=" not in w]
+        params = assignments(" ".join(words[1:]))
+        if len(positional) < 2 or not positional[-1].startswith("sky130_fd_pr__"):
+            raise SizingError(f"{words[0]} is not a kit device: {line}")
+        if head in instances:
+            raise SizingError(f"{words[0]} appears twice")
+        instances[head] = Instance(head, positional[:-1], positional[-1], params)
+    else:
+        raise SizingError(f"the netlist has no .ends for {name}")
+    return ports, instances
 
 
-PORT_DRIVE = {
-    "vdd": "vdd", "vss": "0", "gnd": "0", "inp": "inp", "inn": "inn", "vbn": "vbn",
-    "clk": "0", "clkb": "vdd", "clk_b": "vdd", "nclk": "vdd",
-    "conn": "vdd", "connb": "0", "conn_b": "0", "nconn": "0",
-    "eq": "0", "eqb": "vdd", "eq_b": "vdd", "neq": "vdd",
-}
-PORT_FREE = {"outp", "outn", "a1", "a2", "s1", "s2", "tail", "nlat", "out", "outb"}
+def netlist_sizes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"netlist {path} not found")
+    ports, instances = read_subcircuit(path.read_text(errors="replace"))
+    unknown = [name for name in instances if name not in KIND]
+    if unknown:
+        raise SizingError(f"the netlist holds devices this script does not size: "
+                          f"{', '.join(n.upper() for n in unknown)}")
+    missing = [name.upper() for name in KIND if name not in instances]
+    if missing:
+        raise SizingError(f"the netlist lacks {', '.join(missing)}")
+    sizes = {}
+    for name, instance in instances.items():
+        expected = f"sky130_fd_pr__{KIND[name]}"
+        if instance.model != expected:
+            raise SizingError(f"{name.upper()} is {instance.model}, expected {expected}")
+        terminals = 3 if KIND[name] == RESISTOR else 4
+        if len(instance.nodes) != terminals:
+            raise SizingError(f"{name.upper()} has {len(instance.nodes)} nodes, expected {terminals}")
+        needed = ["w", "l"] if KIND[name] == RESISTOR else ["w", "l", "ad", "as", "pd", "ps"]
+        absent = [p for p in needed if p not in instance.params]
+        if absent:
+            raise SizingError(f"{name.upper()} has no {', '.join(absent)}")
+        width, length = number(instance.params["w"]), number(instance.params["l"])
+        if width < 0.1 or length < 0.1:
+            raise SizingError(f"{name.upper()} sizes must be in um, as the kit expects")
+        sizes[name] = (width, length)
+    return ports, sizes
 
 
-def check_deck(netlist_path, subckt, ports, w8, l8, corner, devices):
+# Operating point from the netlist
+
+PORT_DRIVE = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "vbn": "vbn",
+              "clk": "0", "clkb": "vdd", "conn": "vdd", "connb": "0",
+              "equalise": "0", "equaliseb": "vdd", "outp": "outp", "outn": "outn"}
+CHECK_FIELDS = ["a1", "s1", "tail", "vdsat1", "vdsat8", "id8", "d0", "d1"]
+
+
+def check_deck(netlist_path, ports, sizes, corner):
     settings = CORNERS[corner]
-    connections = []
-    for port in ports:
-        if port in PORT_DRIVE:
-            connections.append(PORT_DRIVE[port])
-        elif port in PORT_FREE:
-            connections.append(port)
-        else:
-            raise SizingError(f"port {port} has no tracking-phase drive")
+    unknown = [port for port in ports if port not in PORT_DRIVE]
+    if unknown:
+        raise SizingError(f"port {unknown[0]} has no tracking-phase drive")
 
     def node(name):
         return f"v({name})" if name in ports else f"v(xdut.{name})"
 
     def parameter(instance, value):
-        return f"@m.xdut.{instance}.msky130_fd_pr__{devices[instance]}[{value}]"
+        return f"@m.xdut.{instance}.msky130_fd_pr__{KIND[instance]}[{value}]"
 
-    area, perimeter = junction(w8)
     control = []
     for index, tap in enumerate(TAPS):
         # every op opens a new plot, so each result is printed before the next op
-        first = [("a1", node("a1")), ("s1", node("s1")), ("tail", node("tail")),
-                 ("vdsat1", parameter("xm1", "vdsat")), ("vdsat8", parameter("xm8", "vdsat")),
-                 ("id8", parameter("xm8", "id")), ("d0", f"{node('a1')} - {node('a2')}")]
+        fields = [("a1", node("a1")), ("s1", node("s1")), ("tail", node("tail")),
+                  ("vdsat1", parameter("xm1", "vdsat")), ("vdsat8", parameter("xm8", "vdsat")),
+                  ("id8", parameter("xm8", "id")), ("d0", f"{node('a1')} - {node('a2')}")]
         control += [f"alter vinp dc = {tap:.6f}", f"alter vinn dc = {tap:.6f}", "op"]
-        control += [f"let t{index}_{name} = {value}" for name, value in first]
-        control.append("print " + " ".join(f"t{index}_{name}" for name, _ in first))
-        control += [f"alter vinp dc = {tap + 0.5e-3:.6f}", f"alter vinn dc = {tap - 0.5e-3:.6f}", "op",
-                    f"let t{index}_d1 = {node('a1')} - {node('a2')}", f"print t{index}_d1"]
+        control += [f"let t{index}_{name} = {value}" for name, value in fields]
+        control.append("print " + " ".join(f"t{index}_{name}" for name, _ in fields))
+        control += [f"alter vinp dc = {tap + 0.5e-3:.6f}", f"alter vinn dc = {tap - 0.5e-3:.6f}",
+                    "op", f"let t{index}_d1 = {node('a1')} - {node('a2')}", f"print t{index}_d1"]
+
+    width, length = sizes["xm8"]
+    area, perimeter = junction(width)
     template = (SCRIPT_DIR / "tables_check.sp").read_text()
     return fill(template, {
         "CORNER": corner,
@@ -1130,20 +1038,20 @@ def check_deck(netlist_path, subckt, ports, w8, l8, corner, devices):
         "NETLIST": Path(netlist_path).resolve(),
         "VDD": f"{settings['vdd']:.4f}",
         "TAP": TAPS[0],
-        "BIAS": (f"XMbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w={w8:g} l={l8:g} "
+        "BIAS": (f"XMbias vbn vbn 0 0 sky130_fd_pr__{NFET} w={width:g} l={length:g} "
                  f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"),
-        "INSTANCE": f"XDUT {' '.join(connections)} {subckt}",
+        "INSTANCE": f"XDUT {' '.join(PORT_DRIVE[p] for p in ports)} {SUBCIRCUIT}",
         "CONTROL": "\n".join(control),
     })
-
-
-CHECK_FIELDS = ["a1", "s1", "tail", "vdsat1", "vdsat8", "id8", "d0", "d1"]
 
 
 def parse_check(text):
     values = {}
     for match in re.finditer(r"^(t\d+_\w+)\s*=\s*(\S+)", text, re.MULTILINE):
-        values[match.group(1).lower()] = float(match.group(2))
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise SizingError(f"unparsed ngspice line: {match.group(0)}") from None
     rows = []
     for index, tap in enumerate(TAPS):
         missing = [f for f in CHECK_FIELDS if f"t{index}_{f}" not in values]
@@ -1153,38 +1061,23 @@ def parse_check(text):
     return rows
 
 
-def run_check(netlist_path, run_root, subckt_name=None):
+def simulate_netlist(netlist_path, ports, sizes, run_root):
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice not found on PATH")
-    netlist_path = Path(netlist_path)
-    if not netlist_path.is_file():
-        raise SizingError(f"netlist {netlist_path} not found")
-    subckt, ports, instances = read_subcircuit(netlist_path.read_text(), subckt_name)
-    w8, l8, _ = size_of(instances, "xm8")
-    devices = {}
-    for name in ("xm1", "xm8"):
-        if name not in instances:
-            raise SizingError(f"the netlist has no {name.upper()}")
-        model = instances[name].model
-        if not model.startswith("sky130_fd_pr__"):
-            raise SizingError(f"{name.upper()} is not a kit device")
-        devices[name] = model[len("sky130_fd_pr__"):]
-    if w8 < 0.1 or l8 < 0.1:
-        raise SizingError("XM8 sizes must be given in um, as the kit expects")
 
     def run(corner):
         run_dir = Path(run_root) / f"check_{corner}"
         if run_dir.exists():
             shutil.rmtree(run_dir)
         run_dir.mkdir(parents=True)
-        (run_dir / "deck.sp").write_text(check_deck(netlist_path, subckt, ports, w8, l8,
-                                                    corner, devices))
+        (run_dir / "deck.sp").write_text(check_deck(netlist_path, ports, sizes, corner))
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir,
                                 capture_output=True, text=True)
-        (run_dir / "ngspice.log").write_text(result.stdout + result.stderr)
-        errors = [line for line in (result.stdout + result.stderr).splitlines()
+        output = result.stdout + result.stderr
+        (run_dir / "ngspice.log").write_text(output)
+        errors = [line for line in output.splitlines()
                   if line.lower().startswith(("error", "fatal"))
-                  or "could not find a valid modelname" in line]
+                  or any(marker in line.lower() for marker in FAILURE_MARKERS)]
         if result.returncode != 0 or errors:
             raise SizingError(f"ngspice failed at {corner}: "
                               f"{errors[0] if errors else 'exit status ' + str(result.returncode)}")
@@ -1193,9 +1086,7 @@ def run_check(netlist_path, run_root, subckt_name=None):
             # a1 falls as inp rises, so the gain is taken on a2 - a1
             rows.append(Bias(corner=corner, tap=tap, a1=values["a1"], s1=values["s1"],
                              vdsat1=abs(values["vdsat1"]), tail=values["tail"],
-                             vdsat8=abs(values["vdsat8"]),
-                             gain=(values["d0"] - values["d1"]) / 1e-3,
-                             gm_in=math.nan, gm11=math.nan, gm5=math.nan,
+                             vdsat8=abs(values["vdsat8"]), gain=(values["d0"] - values["d1"]) / 1e-3,
                              tail_current=abs(values["id8"])))
         return rows
 
@@ -1204,83 +1095,181 @@ def run_check(netlist_path, run_root, subckt_name=None):
     return [row for rows in results for row in rows]
 
 
-def design_from_netlist(path, subckt_name=None):
-    _, _, instances = read_subcircuit(Path(path).read_text(), subckt_name)
-    w1, l1, _ = size_of(instances, "xm1")
-    _, l13, _ = size_of(instances, "xm13")
-    w11, l11, _ = size_of(instances, "xm11")
-    w8, l8, _ = size_of(instances, "xm8")
-    w5, l5, _ = size_of(instances, "xm5")
-    design = Design(w1=w1, l1=l1, l13=l13, w11=w11, l11=l11, w8=w8, l8=l8)
-    if abs(w5 - design.w5) > 1e-3 or abs(l5 - l11) > 1e-6:
-        raise SizingError("M5 is not a quarter of M11 at M11's length")
-    return design
+# Report
+
+def read_monte_carlo(tables_dir):
+    path = Path(tables_dir) / MC_FILE
+    if not path.is_file():
+        raise SizingError(f"{path} is missing (run make tables)")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if not lines or lines[0].split(",")[:4] != ["device", "W_um", "L_um", "pairs"]:
+        raise SizingError(f"{path} has unexpected columns")
+    samples = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        try:
+            samples[(fields[0], float(fields[1]), float(fields[2]))] = (float(fields[5]),
+                                                                        int(fields[3]))
+        except (IndexError, ValueError):
+            raise SizingError(f"{path}: unparsed line {line!r}") from None
+    return samples
 
 
-def set_gain_target(value):
-    global GAIN_TARGET
-    GAIN_TARGET = value
+def print_avt(tables_dir, sizes):
+    """Kit constants from the parsed model text, checked against the Monte Carlo sample."""
+    samples = read_monte_carlo(tables_dir)
+    problems = []
+    print("Threshold matching from the kit's tt_mm model text (parsed delvto expressions)")
+    print("A_VT here is sigma(VT) sqrt(W L) of one device, as the kit and the plan quote it; "
+          "a pair's sigma(dVT) is sqrt(2) larger.")
+    print(f"{'device':<15}{'A_VT mV um':>11}{'plan':>7}{'pair mV um':>12}{'netlist device':>16}"
+          f"{'factor':>8}{'MC geometry':>13}{'MC pair mV':>11}{'model pair mV':>14}{'pairs':>7}")
+    for device in DEVICES:
+        model = mismatch_model(device)
+        constant = model.matching_constant()
+        name = REPRESENTATIVE.get(device)
+        width, length = sizes[name] if name else (1.0, 1.0)
+        factor = model.single_sigma(width, length) * math.sqrt(width * length) / constant
+        plan = f"{PLAN_CONSTANTS[device] * 1e3:.1f}" if device in PLAN_CONSTANTS else "-"
+        where = f"{name.upper()} {width:g}/{length:g}" if name else "unused"
+        rows = sorted((key, value) for key, value in samples.items() if key[0] == device)
+        if not rows:
+            raise SizingError(f"no Monte Carlo sample of {device}")
+        for index, ((_, mc_width, mc_length), (sigma, pairs)) in enumerate(rows):
+            predicted = model.pair_sigma(mc_width, mc_length)
+            # the sample sigma of n pairs has a relative spread of 1/sqrt(2(n - 1))
+            if abs(sigma / predicted - 1.0) > 3.0 / math.sqrt(2 * (pairs - 1)):
+                problems.append(f"{device} at {mc_width:g}/{mc_length:g}: Monte Carlo "
+                                f"{sigma * 1e3:.2f} mV against the model's {predicted * 1e3:.2f} mV")
+            lead = (f"{device:<15}{constant * 1e3:>11.3f}{plan:>7}"
+                    f"{math.sqrt(2) * constant * 1e3:>12.2f}{where:>16}{factor:>8.3f}"
+                    if index == 0 else " " * 69)
+            print(f"{lead}{f'{mc_width:g}/{mc_length:g}':>13}{sigma * 1e3:>11.2f}"
+                  f"{predicted * 1e3:>14.2f}{pairs:>7}")
+    print("(factor: the subcircuit's geometry multiplier on the constant at the named device; "
+          "MC: fixed-seed Monte Carlo of the threshold difference, tables_mc.sp)")
+    print()
+    return problems
+
+
+def print_budget(key, netlist, proposal, scale):
+    labels = {"pair": "pair M1/M13 against M2/M14", "loads": "loads M11/M12",
+              "latch": "latch M3-M6 through the gain", "total": "total (root-sum-square)"}
+    worst_netlist, worst_proposal = worst_offsets(key, netlist), worst_offsets(key, proposal)
+    typical = offset_terms(key, netlist, "tt", TAPS[0])
+    print("Offset budget (sigma, mV)")
+    print(f"  {'term':<32}{'target':>8}{'netlist tt':>12}{'netlist worst':>15}{'proposal worst':>16}")
+    for name, label in labels.items():
+        print(f"  {label:<32}{OFFSET_TARGETS[name] * 1e3:>8.2f}{typical[name] * 1e3:>12.2f}"
+              f"{worst_netlist[name] * 1e3:>15.2f}{worst_proposal[name] * 1e3:>16.2f}")
+    print(f"  (tt at the lowest tap; worst over corners and taps. R1/R2 carry no current at "
+          f"balance and add no offset. The proposal sizes each term to {scale:.3f} of its target "
+          f"so that the three meet the total.)")
+    print()
+
+
+def size_text(size):
+    return f"{size[0]:.2f}/{size[1]:.2f}"
+
+
+def print_proposal(key, proposal):
+    notes = reasons(key, proposal)
+    print("Proposed sizes (W/L um, resistors w/l um)")
+    print(f"  {'device':<12}{'type':<16}{'W/L':>12}  reason")
+    for group, names in GROUPS.items():
+        print(f"  {group:<12}{KIND[names[0]]:<16}{size_text(proposal[names[0]]):>12}  {notes[group]}")
+    print()
+
+
+def print_performance(key, netlist, proposal):
+    print("Gain, pole and latch from the tables (netlist / proposal)")
+    print(f"  {'corner':<8}{'gain':>14}{'pole MHz':>14}{'latch tau ps':>16}{'connect kOhm':>16}"
+          f"{'equalise ns':>15}")
+    for corner in CORNERS:
+        def pair(function, scale, digits):
+            return (f"{function(netlist) * scale:.{digits}f} / "
+                    f"{function(proposal) * scale:.{digits}f}")
+        gain = pair(lambda s: min(b.gain for b in all_biases(key, s) if b.corner == corner), 1, 2)
+        pole = pair(lambda s: preamp_pole(key, s, corner), 1e-6, 0)
+        tau = pair(lambda s: latch_tau(key, s, corner), 1e12, 0)
+        switch = pair(lambda s: connect_resistance(key, s, corner), 1e-3, 1)
+        equalise = pair(lambda s: equalise_time(key, s, corner), 1e9, 2)
+        print(f"  {corner:<8}{gain:>14}{pole:>14}{tau:>16}{switch:>16}{equalise:>15}")
+    print()
+
+
+def print_headroom(title, rows):
+    print(title)
+    print(f"  {'corner':<8}{'tap V':>8}{'a1':>8}{'s1':>8}{'vdsat1':>8}{'a1-s1-vdsat1':>14}"
+          f"{'tail':>8}{'vdsat8':>8}{'tail-vdsat8':>13}{'gain':>7}")
+    for row in rows:
+        print(f"  {row.corner:<8}{row.tap:>8.4f}{row.a1:>8.3f}{row.s1:>8.3f}{row.vdsat1:>8.3f}"
+              f"{row.pair_margin:>14.3f}{row.tail:>8.3f}{row.vdsat8:>8.3f}"
+              f"{row.tail_margin:>13.3f}{row.gain:>7.2f}")
+    print()
+
+
+def headroom_warnings(rows):
+    warnings = []
+    for row in rows:
+        if row.tap == max(TAPS) and row.pair_margin <= 0.0:
+            warnings.append(f"M1 in triode at {row.corner}, tap {row.tap:.4f} V")
+        if row.tap == min(TAPS) and row.tail_margin <= 0.0:
+            warnings.append(f"M8 in triode at {row.corner}, tap {row.tap:.4f} V")
+    return warnings
+
+
+def print_check(netlist, proposal):
+    print("Netlist against proposal (W/L um)")
+    print(f"  {'device':<8}{'type':<16}{'netlist':>12}{'proposal':>12}{'dW':>8}{'dL':>8}")
+    for name, device, _ in COMPARATOR:
+        (width, length), (new_width, new_length) = netlist[name], proposal[name]
+        print(f"  {name[1:].upper():<8}{device:<16}{size_text(netlist[name]):>12}"
+              f"{size_text(proposal[name]):>12}{new_width - width:>+8.2f}{new_length - length:>+8.2f}")
+    print()
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", type=Path, default=DEFAULT_TABLES)
-    parser.add_argument("--write-netlist", type=Path,
-                        help="write the proposal as a subcircuit to this file")
-    parser.add_argument("--netlist", type=Path, help="comparator subcircuit to check")
-    parser.add_argument("--subckt", help="subcircuit name in --netlist (default: the first)")
+    parser.add_argument("--netlist", type=Path, default=DEFAULT_NETLIST,
+                        help=f"netlist holding {SUBCIRCUIT}")
     parser.add_argument("--check", action="store_true",
-                        help="simulate the tracking-phase operating point of --netlist")
-    parser.add_argument("--gain-target", type=float, default=GAIN_TARGET)
+                        help="list every device of the netlist against the proposal")
+    parser.add_argument("--no-simulation", action="store_true",
+                        help="take the headroom from the tables only")
     args = parser.parse_args(argv)
-    set_gain_target(args.gain_target)
-
-    if args.check != bool(args.netlist):
-        parser.error("--check and --netlist go together")
 
     try:
-        if args.check:
-            rows = run_check(args.netlist, args.tables, args.subckt)
-            print(f"Tracking-phase operating point of {args.netlist} (ngspice, one run per corner)")
-            print_headroom("Headroom from simulation (V); gain from a 1 mV differential step", rows)
-            currents = ", ".join(f"{r.corner} {r.tap:.4f} V: {r.tail_current * 1e6:.1f} uA"
-                                 for r in rows)
-            print(f"Tail current: {currents}")
-            failed = [r for r in rows if r.pair_margin <= 0 or r.tail_margin <= 0]
-            for row in failed:
-                print(f"FAIL: headroom at {row.corner}, tap {row.tap:.4f}")
-            try:
-                key = register(load_tables(args.tables))
-                design = design_from_netlist(args.netlist, args.subckt)
-                print_headroom("Headroom from the tables for the same sizes (V)",
-                               [preamp_bias(key, design, c, t) for c in CORNERS for t in TAPS])
-            except SizingError as error:
-                print(f"table estimate not made: {error}")
-            print("check: " + ("failed" if failed else "all headroom positive"))
-            return 1 if failed else 0
-
+        ports, netlist = netlist_sizes(args.netlist)
         tables = load_tables(args.tables)
         key = register(tables)
-        problems = print_avt(args.tables)
-        evaluation, *counts = search(key)
-        print_proposal(key, evaluation, counts)
-        if evaluation.gain_min < GAIN_TARGET:
-            print_gain_shortfall(key, evaluation)
-        if not evaluation.feasible:
-            problems.append("the proposal misses: " + ", ".join(evaluation.reasons))
-        for corner in CORNERS:
-            gain = min(b.gain for b in evaluation.biases if b.corner == corner)
-            decision = latch_timing(key, evaluation.design, corner, gain)["decision"]
-            if decision > DECISION_LIMITS[corner]:
-                problems.append(f"decision at {corner} estimated at {decision * 1e9:.2f} ns")
-        if args.write_netlist:
-            args.write_netlist.parent.mkdir(parents=True, exist_ok=True)
-            args.write_netlist.write_text("\n".join(netlist_lines(evaluation.design)) + "\n")
-            print(f"wrote {args.write_netlist}")
+        problems = print_avt(args.tables, netlist)
+        proposal, scale = propose(key, netlist)
+        print_budget(key, netlist, proposal, scale)
+        print_proposal(key, proposal)
+        print_performance(key, netlist, proposal)
+
+        if args.no_simulation:
+            rows = all_biases(key, netlist)
+            print_headroom("Headroom of the netlist from the tables (V)", rows)
+        else:
+            rows = simulate_netlist(args.netlist, ports, netlist, args.tables)
+            print_headroom(f"Headroom of the netlist from its DC operating point in tracking "
+                           f"(ngspice, 50 uA bias diode at M8's size; gain from a 1 mV step)", rows)
+            print("  tail current: " + ", ".join(f"{r.corner} {r.tap:.4f} V {r.tail_current * 1e6:.1f} uA"
+                                                  for r in rows))
+            print()
+        print_headroom("Headroom from the tables, netlist sizes (V)", all_biases(key, netlist))
+        print_headroom("Headroom from the tables, proposed sizes (V)", all_biases(key, proposal))
+        for warning in headroom_warnings(rows):
+            print(f"WARNING: {warning}")
+        if args.check:
+            print_check(netlist, proposal)
         for problem in problems:
             print(f"FAIL: {problem}")
         return 1 if problems else 0
-    except SizingError as error:
+    except (SizingError, TableError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 2
 

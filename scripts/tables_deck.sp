@@ -10,6 +10,8 @@ vdrain_p dp 0 -@VDS@
 
 @DEVICES@
 
+@RESISTORS@
+
 .control
 set num_threads=1
 @SAVES@

@@ -1,0 +1,29 @@
+Habcom idle: the kickback bench with the clock stopped, for the offset that the tap feed itself leaves
+.include ../netlist/habcom_slice.spice
+.include ../netlist/habcom_comparator.spice
+.include ../netlist/habcom_srlatch.spice
+.include ../netlist/habcom_ladder_unit.spice
+.include ../netlist/habcom_bias.spice
+.include ../netlist/habcom_clock.spice
+* CLK held low through the same drivers
+Vclksrc clk_src 0 0
+Xclkdrv1 clk_src 0 0 vddd vddd clk_src_b sky130_fd_sc_hd__inv_2
+Xclkdrv2 clk_src_b 0 0 vddd vddd clk_pin sky130_fd_sc_hd__inv_4
+.include slice_fixture.inc
+.param vstep = {vtap < 1.2 ? 0.3 : -0.3}
+
+* input and tap through their own 8 kOhm, the far end of the ladder unit open
+Vsrc src 0 PWL(0 {vtap} 15n {vtap} 15.1n {vtap + vstep})
+Rsrc src vin 8k
+Vtapsrc tapsrc 0 {vtap}
+Rtap tapsrc tap 8k
+Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom_slice
+
+.control
+set num_threads=1
+tran 5p 75n
+set wr_singlescale
+set wr_vecnames
+wrdata idle.dat v(vin) v(src) v(tap) v(tapsrc)
+.endc
+.end
