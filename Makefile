@@ -4,11 +4,12 @@ CONFIG := signoff/habcom.toml
 CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
+VENV := build/venv
 
 ENCODER_DIR := build/encoder
 ENCODER_SPICE := $(ENCODER_DIR)/habcom_encoder.spice
 
-.PHONY: all encoder tables sizing kickback delay offset clock idle hold switch input_cap ramp ablation test signoff clean
+.PHONY: all encoder venv tables sizing kickback delay offset clock idle hold switch input_cap ramp ablation test signoff clean
 
 all: encoder
 
@@ -39,8 +40,15 @@ ramp: encoder
 ablation:
 	$(PYTHON) scripts/ablation.py
 
-test: encoder
-	$(PYTHON) -m pytest -q tests
+# test environment: the system Python's packages plus pytest
+venv: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest numpy
+
+test: encoder venv
+	$(VENV)/bin/python -m pytest -q tests
 
 signoff: encoder
 	signoff run $(CONFIG)

@@ -10,7 +10,7 @@ Habcom kickback: one slice, 8 kOhm sources, 300 mV step towards mid-range
 .param vstep = {vtap < 1.2 ? 0.3 : -0.3}
 
 * input and tap through their own 8 kOhm; the far end of the ladder unit stays open
-Vsrc src 0 PWL(0 {vtap} 15n {vtap} 15.1n {vtap + vstep})
+Vsrc src 0 PWL(0 {vtap} 10n {vtap} 10.1n {vtap + vstep})
 Rsrc src vin 8k
 Vtapsrc tapsrc 0 {vtap}
 Rtap tapsrc tap 8k
@@ -18,7 +18,7 @@ Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom
 
 .control
 set num_threads=1
-tran 5p 75n
+tran 5p 85n
 let acm = (v(xdut.xcomp.a1) + v(xdut.xcomp.a2)) / 2
 set wr_singlescale
 set wr_vecnames

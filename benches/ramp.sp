@@ -46,10 +46,10 @@ Cw_d3 d3 0 10f
 
 .control
 set num_threads=1
-save v(vin) v(xadc.clk) v(d0) v(d1) v(d2) v(d3) v(vdda) v(vddd) i(vdda) i(vddd) i(vrefp)
+save v(src) v(vin) v(xadc.clk) v(d0) v(d1) v(d2) v(d3) v(vdda) v(vddd) i(vdda) i(vddd) i(vrefp)
 tran 100p 1306n
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.dat v(vin) v(xadc.clk) v(d0) v(d1) v(d2) v(d3) v(vdda) v(vddd) i(vdda) i(vddd) i(vrefp)
+wrdata ramp.dat v(src) v(vin) v(xadc.clk) v(d0) v(d1) v(d2) v(d3) v(vdda) v(vddd) i(vdda) i(vddd) i(vrefp)
 .endc
 .end

@@ -19,17 +19,17 @@ XM1 a1 inp s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=2
 XM2 a2 inn s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * neutralisation
-* MOS capacitors at M1's length from each input to the opposite source. 0.85 of M1's width is the
-* widest that keeps the input kick under 3 mV at ss_m40 in the ablation; 1.0 is lowest at tt alone.
-XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
-XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+* MOS capacitors at M1's length from each input to the opposite source. The width swept on the kickback
+* bench from 0.6 to 1.0 of M1's: the full width gives the lowest kick at tt and at ss_m40.
+XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * loads, never switched
-* lvt so that a1 stays above M1's source at ss_m40; 16 um2 each for matching; w/l = 25, four times M5's
+* lvt so that a1 stays above M1's source at ss_m40; 24 um2 each for matching; w/l = 37.5, four times M5's
 * The gates take the common mode of a1/a2 through R1/R2, so the loads are diodes for the common mode
 * while R1/R2 set a differential gain of about 3 and bound the swing when one side is cut off.
-XM11 a1 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM12 a2 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM11 a1 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.8 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM12 a2 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.8 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * about 10.6 kOhm each
 XR1 a1 cm vss sky130_fd_pr__res_high_po w=0.35 l=10
 XR2 a2 cm vss sky130_fd_pr__res_high_po w=0.35 l=10
@@ -66,10 +66,10 @@ XME2P outn equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 
 * Class-AB latch
 * powered only while clk is high, so that during tracking the latch nodes follow a1/a2 and load them
 * with nothing but their own capacitance
-XM5 outp outn platch vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XM6 outn outp platch vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XM3 outp outn nlat vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 outn outp nlat vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM19 nlat clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM20 platch clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5 outp outn platch vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XM6 outn outp platch vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XM3 outp outn nlat vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM4 outn outp nlat vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM19 nlat clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM20 platch clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends habcom_comparator

@@ -230,7 +230,10 @@ def kickback_post():
     posts = [bench.get("post") for bench in project.get("bench", []) if bench.get("name") == "kickback"]
     if len(posts) != 1 or not posts[0]:
         raise AblationError(f"{PROJECT.relative_to(ROOT)} has no single kickback bench with a post command")
-    return posts[0]
+
+    # The project's post also prints the a1/a2 swing, which the baseline has no nodes for; keep
+    # only the kickback measurement and add the swing per variant below.
+    return posts[0].split("&&")[0].strip()
 
 
 def write_config(decks):

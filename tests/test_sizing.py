@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -207,7 +208,10 @@ def test_wrong_flavour_fails(tmp_path):
 def test_sizes_not_in_microns_fail(tmp_path):
     path = tmp_path / "comparator.spice"
     text = (REPO / "netlist" / "habcom_comparator.spice").read_text()
-    path.write_text(text.replace("w=10 l=1 ad=2.9", "w=10u l=1u ad=2.9"))
+    tail = re.search(r"^XM8 .*$", text, re.MULTILINE).group(0)
+    garbled = re.sub(r" w=([0-9.]+) l=([0-9.]+) ", r" w=\1u l=\2u ", tail)
+    assert garbled != tail
+    path.write_text(text.replace(tail, garbled))
     with pytest.raises(sizing.SizingError, match="um"):
         sizing.netlist_sizes(path)
 

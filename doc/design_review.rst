@@ -1,0 +1,163 @@
+Habcom design review
+====================
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it at the
+worst corners. Eleven faults were found (R1 to R11), and a second reading of the plan added three
+cases (C1 to C3). The table gives each failing case, its severity, the fix, and the test or run
+that covers it. Figures are on the schematic, from run A (``signoff run signoff/habcom.toml --only
+spec,faults`` of 2026-12-23) unless another run is named.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R1
+     - serious
+     - The SR latch reads the comparator during reset, while the preamplifier tracks. A fast
+       input then flips q before the next decision.
+     - The SR latch's clocked input stage sets or resets only while clk is high and holds through
+       reset.
+     - ``hold`` bench: VIN 0.5 V on one side of the tap at the sampling edge, slewed to the other
+       side during reset and back before the next edge. At tt and both end taps, q moved by at
+       most 3.1 mV and never crossed mid-supply (rows hold_error, hold_flips).
+   * - R2
+     - serious
+     - A slow decision at ss_m40 reaches the encoder's register late and can load a wrong code.
+     - T moves only while clk is high (R1). The encoder's T to D path is budgeted at 1.8 ns at the
+       slow Liberty corner.
+     - Comes with the flow bench. The converter at ss_m40 with VIN just above taps 4 and 8 is not
+       run yet. Both are listed in signoff/pending.
+   * - R3
+     - serious
+     - Small input devices and a diode-loaded preamplifier give an offset sigma of 6 to 11 mV.
+     - Areas are set from offset, the preamplifier gain is raised to about 3 without switching the
+       loads, and the input capacitance budget is 110 fF.
+     - ``offset`` bench, 30 samples at both end taps: sigma 4.61 and 4.47 mV at tt (4.14 and 4.06 mV
+       at ss_m40, 4.93 and 4.82 mV at ff_125). Input capacitance 65 and 61 fF at tt
+       (``input_cap``). Headroom from ``make tables`` below. The offset is over the plan's budget of
+       3.5 mV, though under the limit of 5 mV.
+   * - R4
+     - serious
+     - A single switch polarity cannot pass the reset level, which moves from 0.9 V to 1.5 V over
+       the corners.
+     - M9/M10 are complementary with split dummies. The latch is unpowered during tracking, so the
+       reset condition reduces to the switches charging the latch nodes within the tracking window.
+     - ``switch`` bench: conductance into the latch node at the reset level, 59 uS at tt, 35 and
+       39 uS at ss_m40, 71 and 72 uS at ff_125 (row switch_conductance, at least 30 uS). ``delay``
+       at ss_m40 and ff_125 checks q against the sign of the overdrive. The ramp at ss_m40 is in run
+       A.
+   * - R5
+     - serious
+     - Reconnecting the latch at the moment M7 closes drags a1/a2 together and kicks both inputs
+       the same way.
+     - The latch is equalised to ``cm`` first, and conn closes M9/M10 after the equaliser.
+     - ``kickback`` prints the a1/a2 common-mode swing over the track phase after a falling edge:
+       33 mV at tt and 43 mV at ff_125. ``make ablation`` ties conn and equalise to the reset
+       phase: the swing grows to 88 and 132 mV and the input kick rises 1.8 to 5.3 times.
+   * - R6
+     - serious
+     - A configuration of kind models runs no DRC, LVS or extraction, so a drawn slice could pass
+       with a layout fault.
+     - The drawn slice gets a configuration of kind analog with its own locked row.
+     - Comes with the layout, which is not drawn yet (signoff/pending).
+   * - R7
+     - moderate
+     - Feeding both ends of the ladder unit makes the tap read kickback low and adds a false DC
+       kick.
+     - Only the tap end is fed, through one 8 kOhm, and the far end stays open.
+     - Measurement test: 1 uA into 8 kOhm reads 8.0 mV. ``idle`` bench, the kickback bench with the
+       clock stopped: the tap deviates by at most 0.034 mV at every corner (row idle_tap).
+   * - R8
+     - moderate
+     - With a1 wired to outp, q is 1 below the tap and the code inverts.
+     - a1 joins outn and a2 joins outp, so q = 1 when VIN is above the tap.
+     - The ``delay`` measurement fails the run whenever q differs from the sign of the overdrive.
+       The typical ramp's codes rise with VIN.
+   * - R9
+     - moderate
+     - Ramp steps that land on the taps let the DNL and agreement figures read low.
+     - The ramp starts half a step off the taps, DNL adds the bracket, and agreement takes the far
+       edge of the bracket.
+     - Measurement tests on synthetic records: a true gap of 0.139 LSB reads at least 0.139, and a
+       gap of 0.195 LSB fails the 0.15 LSB bound.
+   * - R10
+     - moderate
+     - The CI time estimate left out several long runs.
+     - The longest runs are shortened first. The first whole run records each bench's CPU time.
+     - The README lists the CPU time of each bench from the CI run.
+   * - R11
+     - moderate
+     - A MOS capacitor at M1's geometry couples 1.37 times M1's Cgs, so neutralisation
+       overcompensates.
+     - M17/M18 keep M1's length and their width is set on the kickback bench.
+     - ``make ablation`` at tt and ss_m40, ratios 0.6, 0.73, 0.85 and 1.0. The full width gave the
+       lowest kick at both corners (1.36 mV at tt), so M17/M18 are 10/0.5 (see the design notes).
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - C1
+     - serious
+     - A 90 MHz sine moves the middle of the ladder through the inputs' coupling to their taps, and
+       the comparator's delay grows with the input slope. A model with static trip points, DC taps
+       and a slow-ramp agreement check would not see either.
+     - The model must take its ladder coupling and its delay against input slope from block runs
+       with a 90 MHz input, and it must be compared with a short 90 MHz record of the converter on
+       transistors.
+     - Comes with the model, which is not built yet (signoff/pending).
+   * - C2
+     - serious
+     - The latch's equalised level cannot match a1/a2 at both ss_m40 and ff_125, so each
+       reconnection steps a1/a2 together.
+     - The latch is unpowered while it is equalised, and ME1/ME2 set both latch nodes to ``cm``,
+       the load's own level.
+     - ``kickback`` at ss_m40 and ff_125: at most 2.30 mV at the input and 1.58 mV at the tap.
+   * - C3
+     - serious
+     - If conn falls well before clk rises while M7 still shorts the latch, the sample is erased
+       and the latch offset is no longer divided by the gain.
+     - M7 has its own pulse, which ends about 1.6 ns before conn falls. The slice benches are
+       clocked by habcom_clock with the whole converter's clock load.
+     - ``clock`` bench at every corner: conn and connb both open 185 to 236 ps before the latch is
+       powered (row clock_conn_lead), and the equaliser is fully on within 114 ps of the falling
+       edge (row clock_release). The fault tests/faults/conn_from_late_clock.patch fails
+       clock_conn_lead.
+
+Headroom
+--------
+
+The sizing script (``make tables``) prints the headroom of the netlist from a DC operating point
+in tracking. Both margins must stay positive.
+
+.. list-table:: Headroom (V), sizing script, 2026-12-23
+   :header-rows: 1
+
+   * - Corner
+     - a1 - s1 - vdsat1 at the highest tap
+     - tail - vdsat8 at the lowest tap
+   * - tt
+     - 0.459
+     - 0.026
+   * - ss_m40
+     - 0.249
+     - 0.015
+   * - ff_125
+     - 0.698
+     - 0.032

@@ -1,0 +1,96 @@
+# Habcom
+
+Habcom is a 4-bit, 200 MS/s flash ADC macro for SKY130 at 1.8 V, the coarse converter of a lidar
+receiver's time-of-flight channel. Fifteen comparators share one input and one reference ladder, so
+each one must disturb those nodes as little as possible. The comparator is the low-kickback Class-AB
+latched comparator of Zhang, Wang, Liang and Shao ("A low-kickback-noise and low-voltage latched
+comparator for high-speed folding and interpolating ADC", section 2): a source-coupled pair M13/M14
+under the NMOS input pair, clock-independent loads M11/M12 about four times the size of M5/M6,
+half-width dummies M15/M16 and MOS neutralisation devices M17/M18.
+
+```
+        VREFP ──┐
+            ladder unit ── tap 15 ──► slice 15 ── t15 ─┐
+                 :                        :            │    ┌────────────────┐
+            ladder unit ── tap k  ──► slice k  ── tk  ─┼───►│ habcom_encoder │──► D[3:0]
+                 :                        :            │    │ majority, T→B, │
+            ladder unit ── tap 1  ──► slice 1  ── t1  ─┘    │ output register│
+        VREFN ──┘                         ▲                 └───────▲────────┘
+                                          │                         │
+   VIN ── (200 Ohm at the bench) ─────────┘                CLK, RST_N
+   CLK ──► habcom_clock ──► clk, clkb, conn, connb, equalise, equaliseb (to every slice)
+   IBIAS ─► habcom_bias ──► vbn (to every tail)
+```
+
+A slice holds one comparator, its SR latch and the ladder unit below its tap. While clk is low the
+preamplifier tracks VIN against the tap. After each decision the latch is unpowered, equalised to
+the load's common mode and then reconnected to the preamplifier by conn. On the rising edge of clk
+the latch is cut off from the preamplifier and regenerates, and the SR latch takes the decision
+while clk is high. The encoder removes single bubbles with a three-input majority, converts to
+binary and registers D[3:0] one cycle after the sampling edge.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and comes from the CI run of
+2026-12-23 (`signoff run signoff/habcom.toml`), unless another run is named. Slice figures are the
+worse of the lowest and the highest tap.
+
+| Figure | Limit | tt | ss_m40 | ff_125 |
+|---|---|---|---|---|
+| Kickback at the input gate (mV) | 3 (stretch 1 at tt) | 1.65 | 2.20 | 2.21 |
+| Kickback at the ladder tap (mV) | 3 (stretch 1 at tt) | 0.30 | 1.58 | 0.34 |
+| Clock to valid output at 5 mV (ns) | 1.6 | 0.45 | 0.64 | 0.36 |
+| Offset sigma, 30 samples (mV) | 5 | 4.61 | 4.14 | 4.93 |
+| Ramp DNL (LSB, with the 1/15 LSB bracket) | 0.5 | 0.067 | | |
+| Ramp missing codes | 0 | 0 | | |
+| Power, ladder included (mW) | 4 | 3.09 | | |
+| Input capacitance per slice (fF) | 110 (budget) | 65 | 69 | 62 |
+
+The table is refreshed from each whole run. Rows that are not met yet, and the parts of the
+specification that are not built yet (the model, the encoder's own bench and flow, the drawn
+slice), are listed in [signoff/pending](signoff/pending) with their reasons.
+
+## Set-up and use
+
+The project needs ngspice, Yosys, Icarus Verilog, Python 3 with NumPy, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Two commands
+do everything on a fresh machine:
+
+```
+make ramp      # synthesises the encoder and runs the whole converter over its ramp at tt
+make test      # sets up the test environment under build/ and runs the tests
+```
+
+`signoff run signoff/habcom.toml` is the sign-off. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+`.ci/run` builds everything, runs `make test` and then `signoff run` on every configuration.
+
+| Target | What it does |
+|---|---|
+| `make tables` | gm/ID and delay tables for the four device flavours at tt, ss_m40 and ff_125, then the sizing script's proposals and headroom table |
+| `make kickback CORNER=ss_m40` | peak disturbance at the input gate and at the ladder tap, one slice, both end taps |
+| `make delay`, `make offset`, `make hold`, `make switch`, `make input_cap`, `make idle`, `make clock` | the other slice and clock benches, at `CORNER` (default tt) |
+| `make ramp CORNER=tt` | the whole converter: transition levels, DNL, missing codes and power |
+| `make ablation` | kickback of the conventional baseline against the full circuit, the simultaneous reconnection variant and the M17/M18 width sweep |
+| `make test` | measurement, sizing, hold and encoder tests |
+
+## CPU time of each bench
+
+From the CI run of 2026-12-23, with one ngspice thread a run:
+
+| Bench | Runs | CPU time |
+|---|---|---|
+| ramp | 3 | to be filled from the whole run |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| netlist/ | one SPICE subcircuit a block |
+| rtl/ | the encoder in SystemVerilog |
+| benches/ | ngspice decks for `signoff` |
+| habcom_meas/ | the waveform measurements that the benches' post commands run |
+| scripts/ | encoder synthesis, tables and sizing, ablation |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review table |
+| tests/ | tests, test cases and planted faults |
