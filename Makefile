@@ -9,7 +9,7 @@ VENV := build/venv
 ENCODER_DIR := build/encoder
 ENCODER_SPICE := $(ENCODER_DIR)/habcom_encoder.spice
 
-.PHONY: all encoder venv tables sizing kickback delay offset clock idle hold switch input_cap ramp ablation test signoff clean
+.PHONY: all encoder venv tables sizing kickback delay offset clock idle hold switch input_cap ramp ablation plots test signoff clean
 
 all: encoder
 
@@ -39,6 +39,11 @@ ramp: encoder
 
 ablation:
 	$(PYTHON) scripts/ablation.py
+
+# datasheet plots from the last sign-off run (needs matplotlib)
+LABEL ?= schematic
+plots:
+	$(PYTHON) scripts/plots.py --run build/signoff/habcom/spec --label "$(LABEL)" --out doc
 
 # test environment: the system Python's packages plus pytest
 venv: $(VENV)/bin/pytest

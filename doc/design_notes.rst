@@ -151,6 +151,6 @@ meets its limit but not the plan's budget of 3.5 mV. The sizing script splits it
 the loads need more area still. Larger loads lower a1 at ss_m40, where M1 keeps 0.25 V of margin
 at the highest tap, so the next step is a longer device with the resistors retuned for the gain.
 
-The clock block's clk to clkb skew is 35 to 48 ps against the plan's budget of 20 ps. clkb rises
+The clock block's clk to clkb skew is 35 to 42 ps against the plan's budget of 20 ps. clkb rises
 early at the falling edge, when the header turns off after the decision, so it costs nothing that
 a bench can see. It is printed by the clock bench (``skew_ps``).

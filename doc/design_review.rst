@@ -4,8 +4,8 @@ Habcom design review
 The plan was reviewed before design work by reviewers who worked concrete cases through it at the
 worst corners. Eleven faults were found (R1 to R11), and a second reading of the plan added three
 cases (C1 to C3). The table gives each failing case, its severity, the fix, and the test or run
-that covers it. Figures are on the schematic, from run A (``signoff run signoff/habcom.toml --only
-spec,faults`` of 2026-12-23) unless another run is named.
+that covers it. Figures are on the schematic, from the CI run of 2026-12-23 (``.ci/run`` on a clean
+clone, verdict SIGNOFF OPEN) unless another run is named.
 
 Findings
 --------
@@ -40,8 +40,8 @@ Findings
      - Small input devices and a diode-loaded preamplifier give an offset sigma of 6 to 11 mV.
      - Areas are set from offset, the preamplifier gain is raised to about 3 without switching the
        loads, and the input capacitance budget is 110 fF.
-     - ``offset`` bench, 30 samples at both end taps: sigma 4.61 and 4.47 mV at tt (4.14 and 4.06 mV
-       at ss_m40, 4.93 and 4.82 mV at ff_125). Input capacitance 65 and 61 fF at tt
+     - ``offset`` bench, 30 samples at both end taps: sigma 4.26 and 4.18 mV at tt (3.99 and 3.93 mV
+       at ss_m40, 4.49 and 4.48 mV at ff_125). Input capacitance 69 and 65 fF at tt
        (``input_cap``). Headroom from ``make tables`` below. The offset is over the plan's budget of
        3.5 mV, though under the limit of 5 mV.
    * - R4
@@ -50,10 +50,10 @@ Findings
        the corners.
      - M9/M10 are complementary with split dummies. The latch is unpowered during tracking, so the
        reset condition reduces to the switches charging the latch nodes within the tracking window.
-     - ``switch`` bench: conductance into the latch node at the reset level, 59 uS at tt, 35 and
-       39 uS at ss_m40, 71 and 72 uS at ff_125 (row switch_conductance, at least 30 uS). ``delay``
-       at ss_m40 and ff_125 checks q against the sign of the overdrive. The ramp at ss_m40 is in run
-       A.
+     - ``switch`` bench: conductance into the latch node at the reset level (0.92 to 1.53 V), 62 uS
+       at tt, 34 uS at ss_m40 and 75 uS at ff_125 (row switch_conductance, at least 30 uS).
+       ``delay`` at ss_m40 and ff_125 checks q against the sign of the overdrive. The ramp at
+       ss_m40 has no missing code.
    * - R5
      - serious
      - Reconnecting the latch at the moment M7 closes drags a1/a2 together and kicks both inputs
@@ -74,7 +74,7 @@ Findings
        kick.
      - Only the tap end is fed, through one 8 kOhm, and the far end stays open.
      - Measurement test: 1 uA into 8 kOhm reads 8.0 mV. ``idle`` bench, the kickback bench with the
-       clock stopped: the tap deviates by at most 0.034 mV at every corner (row idle_tap).
+       clock stopped: the tap deviates by at most 0.035 mV at every corner (row idle_tap).
    * - R8
      - moderate
      - With a1 wired to outp, q is 1 below the tap and the code inverts.
@@ -128,7 +128,7 @@ Second reading of the plan
        reconnection steps a1/a2 together.
      - The latch is unpowered while it is equalised, and ME1/ME2 set both latch nodes to ``cm``,
        the load's own level.
-     - ``kickback`` at ss_m40 and ff_125: at most 2.30 mV at the input and 1.58 mV at the tap.
+     - ``kickback`` at ss_m40 and ff_125: at most 2.13 mV at the input and 1.63 mV at the tap.
    * - C3
      - serious
      - If conn falls well before clk rises while M7 still shorts the latch, the sample is erased

@@ -19,8 +19,8 @@ XM1 a1 inp s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=2
 XM2 a2 inn s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * neutralisation
-* MOS capacitors at M1's length from each input to the opposite source. The width swept on the kickback
-* bench from 0.6 to 1.0 of M1's: the full width gives the lowest kick at tt and at ss_m40.
+* MOS capacitors at M1's length, from each input to the opposite source. At M1's full width the
+* kickback bench reads lowest at tt and at ss_m40 (widths of 0.6 to 1.0 of M1's were swept).
 XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

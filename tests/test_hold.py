@@ -7,6 +7,7 @@ import pytest
 
 from habcom_meas import MeasurementError
 from habcom_meas.hold import hold, main, reset_phases
+from wrdata import write_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -75,15 +76,6 @@ def waveforms(pattern=PATTERN, bumps=(), extra=800, seed=3):
 def in_reset(k, at=0.4):
     """A time inside the reset phase of cycle k, a fraction at of the way through."""
     return fall(k) + at * (rise(k + 1) - fall(k))
-
-
-def write_wrdata(path, t, columns):
-    names = ["time", *columns]
-    data = np.column_stack([t, *columns.values()])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # Phases

@@ -23,6 +23,7 @@ from habcom_meas import (
     trip_point,
 )
 from habcom_meas.__main__ import main
+from wrdata import write_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -70,16 +71,6 @@ def clock(cycles, first=1e-9):
         points += [(mid - EDGE / 2, 0.0), (mid + EDGE / 2, VDD),
                    (mid + PERIOD / 2 - EDGE / 2, VDD), (mid + PERIOD / 2 + EDGE / 2, 0.0)]
     return points
-
-
-def write_wrdata(path, t, columns):
-    """Write a file laid out as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    names = ["time", *columns]
-    data = np.column_stack([t, *columns.values()])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def run(argv, capsys):

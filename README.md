@@ -37,15 +37,16 @@ worse of the lowest and the highest tap.
 
 | Figure | Limit | tt | ss_m40 | ff_125 |
 |---|---|---|---|---|
-| Kickback at the input gate (mV) | 3 (stretch 1 at tt) | 1.65 | 2.20 | 2.21 |
-| Kickback at the ladder tap (mV) | 3 (stretch 1 at tt) | 0.30 | 1.58 | 0.34 |
-| Clock to valid output at 5 mV (ns) | 1.6 | 0.45 | 0.64 | 0.36 |
-| Offset sigma, 30 samples (mV) | 5 | 4.61 | 4.14 | 4.93 |
-| Ramp DNL (LSB, with the 1/15 LSB bracket) | 0.5 | 0.067 | | |
-| Ramp missing codes | 0 | 0 | | |
-| Power, ladder included (mW) | 4 | 3.09 | | |
-| Input capacitance per slice (fF) | 110 (budget) | 65 | 69 | 62 |
+| Kickback at the input gate (mV) | 3 (stretch 1 at tt) | 1.36 | 2.13 | 1.81 |
+| Kickback at the ladder tap (mV) | 3 (stretch 1 at tt) | 0.31 | 1.63 | 0.29 |
+| Clock to valid output at 5 mV (ns) | 1.6 | 0.45 | 0.63 | 0.37 |
+| Offset sigma, 30 samples (mV) | 5 | 4.26 | 3.99 | 4.49 |
+| Ramp DNL (LSB, with the 1/15 LSB bracket) | 0.5 | 0.067 | 0.067 | 0.133 |
+| Ramp missing codes | 0 | 0 | 0 | 0 |
+| Power, ladder included (mW) | 4 at tt | 3.20 | 2.89 | 3.65 |
+| Input capacitance per slice (fF) | 110 (plan's budget) | 69 | 73 | 65 |
 
+The kickback stretch goal of 1 mV at tt is missed at the input (1.36 mV) and met at the tap.
 The table is refreshed from each whole run. Rows that are not met yet, and the parts of the
 specification that are not built yet (the model, the encoder's own bench and flow, the drawn
 slice), are listed in [signoff/pending](signoff/pending) with their reasons.
@@ -78,9 +79,21 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 
 From the CI run of 2026-12-23, with one ngspice thread a run:
 
-| Bench | Runs | CPU time |
-|---|---|---|
-| ramp | 3 | to be filled from the whole run |
+| Bench | Runs | CPU time (min) | Longest run (s) |
+|---|---|---|---|
+| ramp | 3 | 30.4 | 634 |
+| offset | 180 | 31.9 | 13 |
+| kickback | 6 | 1.7 | 18 |
+| idle | 6 | 1.1 | 11 |
+| delay | 6 | 0.6 | 6 |
+| hold | 2 | 0.3 | 10 |
+| switch | 6 | 0.3 | 5 |
+| clock | 3 | 0.2 | 5 |
+| input_cap | 6 | under 0.1 | 0.3 |
+
+Each figure is the time from a run's deck being written to its log being closed, summed over the
+runs, which equals CPU time for a one-thread ngspice run. In all 66 CPU-minutes, and the whole
+`.ci/run` took 15.4 minutes on 8 cores. The fault reruns the clock bench at three corners (6 s).
 
 ## Layout of the repository
 
@@ -90,7 +103,7 @@ From the CI run of 2026-12-23, with one ngspice thread a run:
 | rtl/ | the encoder in SystemVerilog |
 | benches/ | ngspice decks for `signoff` |
 | habcom_meas/ | the waveform measurements that the benches' post commands run |
-| scripts/ | encoder synthesis, tables and sizing, ablation |
+| scripts/ | encoder synthesis, tables and sizing, ablation, datasheet plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review table |
+| doc/ | datasheet with its plots, design notes and the design review table |
 | tests/ | tests, test cases and planted faults |
