@@ -140,7 +140,8 @@ Design failures and their fixes
 13. **Offset over budget.** With the loads at 20/0.8 and the latch at 2/0.3 (NMOS) and 2.1/0.35
     (PMOS), the offset sigma was 4.61 mV at tt and 4.93 mV at ff_125, close to the limit of 5 mV.
     The loads are now 30/0.8 and the latch 3/0.3 and 3.2/0.35, which keeps M11 about four times
-    M5 in w/l. The sizing script's budget fell from 4.20 to 3.72 mV.
+    M5 in w/l. The sizing script's budget fell from 4.20 to 3.72 mV, and the CI run of
+    2026-12-23 measured 4.26 mV at tt and 4.49 mV at ff_125.
 
 Open items
 ----------
@@ -148,9 +149,13 @@ Open items
 The rows that are not met yet are listed in signoff/pending with their reasons. The offset sigma
 meets its limit but not the plan's budget of 3.5 mV. The sizing script splits it into the pair
 (1.74 mV), the loads (2.75 mV) and the latch through the gain (2.07 mV), worst over corners, so
-the loads need more area still. Larger loads lower a1 at ss_m40, where M1 keeps 0.25 V of margin
-at the highest tap, so the next step is a longer device with the resistors retuned for the gain.
+the loads need more area still. More area from a longer device lowers a1 at ss_m40, where M1
+keeps 0.25 V of margin at the highest tap, and R1/R2 must then be retuned for the gain.
 
 The clock block's clk to clkb skew is 35 to 42 ps against the plan's budget of 20 ps. clkb rises
 early at the falling edge, when the header turns off after the decision, so it costs nothing that
 a bench can see. It is printed by the clock bench (``skew_ps``).
+
+The kit's standard-cell netlists give their transistors no junction areas. The encoder, the clock
+block's three delay cells and its two small inverters are therefore simulated without drain and
+source junctions. Every transistor of our own has them.
