@@ -44,6 +44,6 @@ set num_threads=1
 tran 5p 53n
 set wr_singlescale
 set wr_vecnames
-wrdata hold.dat v(clk) v(q) v(vin) v(src) v(tap) v(conn) v(equalise) v(xdut.outp) v(xdut.outn) v(xdut.xlatch.set) v(xdut.xlatch.reset)
+wrdata hold.dat v(clk) v(q)
 .endc
 .end

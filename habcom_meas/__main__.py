@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .disturbance import peak_disturbance, swing
+from .hold import hold
 from .power import mean_power
 from .reader import read_wrdata, spice_number
 from .timing import delay, expected_decisions
@@ -133,6 +134,11 @@ def run_power(record, args):
     return [(args.name, mean_power(record.time, supplies(record, args.supply), args.start, args.stop) * 1e3)]
 
 
+def run_hold(record, args):
+    result = hold(record.time, record.column(args.clock), record.column(args.output), args.vdd, args.skip)
+    return [(args.error_name, result.error), (args.flips_name, result.flips)]
+
+
 def run_swing(record, args):
     return [(args.name, swing(record.time, record.column(args.signal), args.start, args.stop) * 1e3)]
 
@@ -207,6 +213,15 @@ def parser():
     sub.add_argument("--supply", action="append", required=True, metavar="VOLTAGE:CURRENT",
                      help="supply pair, repeatable; prefix the current with - to flip its sign")
     sub.add_argument("--name", default="ramp.power_mw")
+
+    sub = commands.add_parser("hold", help="deviation of the latched output through reset (V) and its flips")
+    sub.add_argument("file", help="wrdata file")
+    sub.set_defaults(handler=run_hold)
+    clocked(sub)
+    sub.add_argument("--output", required=True, help="latched output column")
+    sub.add_argument("--skip", type=int, required=True, help="cycles left out at the start")
+    sub.add_argument("--error-name", default="hold.q_error_v")
+    sub.add_argument("--flips-name", default="hold.flips")
 
     sub = command("swing", run_swing, "peak-to-peak of a signal (mV)")
     sub.add_argument("--signal", required=True, help="signal column")

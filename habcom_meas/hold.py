@@ -1,12 +1,9 @@
 """Hold of the latched output through the reset phase."""
 
-import argparse
-import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from .reader import read_wrdata, spice_number
 from .timing import LOGIC_HIGH, LOGIC_LOW
 from .wave import MeasurementError, as_signal, as_time, crossings, window
 
@@ -68,39 +65,3 @@ def hold(t, clk, q, vdd, skip):
     if np.all(held == 1) or np.all(held == 0):
         raise MeasurementError(f"q holds {held[0]} in every measured reset phase, so the other level is untested")
     return Hold(float(max(errors)), flips, held, phases)
-
-
-def number(text):
-    try:
-        return spice_number(text)
-    except ValueError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
-
-
-def parser():
-    main = argparse.ArgumentParser(prog="python3 -m habcom_meas.hold", description=__doc__)
-    main.add_argument("file", help="wrdata file")
-    main.add_argument("--clock", required=True, help="clock column")
-    main.add_argument("--output", required=True, help="latched output column")
-    main.add_argument("--vdd", type=number, required=True, help="supply that sets the logic thresholds")
-    main.add_argument("--skip", type=int, required=True, help="cycles left out at the start")
-    main.add_argument("--error-name", default="q_error_v")
-    main.add_argument("--flips-name", default="flips")
-    return main
-
-
-def main(argv=None):
-    args = parser().parse_args(argv)
-    try:
-        record = read_wrdata(args.file)
-        result = hold(record.time, record.column(args.clock), record.column(args.output), args.vdd, args.skip)
-    except MeasurementError as error:
-        print(f"habcom_meas.hold: {error}", file=sys.stderr)
-        return 1
-    print(f"{args.error_name} = {result.error:.6g}")
-    print(f"{args.flips_name} = {result.flips}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

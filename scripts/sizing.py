@@ -311,24 +311,29 @@ class Curve:
         return point
 
 
+def read_table(path, columns):
+    """Rows of a numeric CSV table with the given header, comment lines skipped."""
+    lines = [line for line in Path(path).read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise SizingError(f"{path} is empty")
+    if lines[0].split(",") != columns:
+        raise SizingError(f"{path} has unexpected columns")
+    try:
+        rows = np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
+    except ValueError as error:
+        raise SizingError(f"{path}: unparsed line ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(columns) or not np.all(np.isfinite(rows)):
+        raise SizingError(f"{path} holds malformed or non-finite rows")
+    return rows
+
+
 class DeviceTable:
     def __init__(self, path, device, corner):
         self.device = device
         self.corner = corner
-        lines = [line for line in Path(path).read_text().splitlines()
-                 if line.strip() and not line.startswith("#")]
-        if not lines:
-            raise SizingError(f"{path} is empty")
-        header = lines[0].split(",")
-        if header != CSV_COLUMNS:
-            raise SizingError(f"{path} has unexpected columns")
-        try:
-            data = np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
-        except ValueError as error:
-            raise SizingError(f"{path}: unparsed line ({error})") from None
-        if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-            raise SizingError(f"{path} holds malformed or non-finite rows")
-        index = {name: position for position, name in enumerate(header)}
+        data = read_table(path, CSV_COLUMNS)
+        index = {name: position for position, name in enumerate(CSV_COLUMNS)}
         self.lengths = sorted(set(data[:, index["L_um"]].tolist()))
         self.body_biases = sorted(set(data[:, index["VSB_V"]].tolist()))
         if len(self.body_biases) < 3:
@@ -429,15 +434,8 @@ class DeviceTable:
 class ResistorTable:
     def __init__(self, path, corner):
         self.corner = corner
-        lines = [line for line in Path(path).read_text().splitlines()
-                 if line.strip() and not line.startswith("#")]
-        if not lines or lines[0].split(",") != RESISTOR_COLUMNS:
-            raise SizingError(f"{path} has unexpected columns")
-        try:
-            rows = np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
-        except ValueError as error:
-            raise SizingError(f"{path}: unparsed line ({error})") from None
-        if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != 3 or not np.all(rows > 0):
+        rows = read_table(path, RESISTOR_COLUMNS)
+        if rows.shape[0] < 2 or not np.all(rows > 0):
             raise SizingError(f"{path} holds malformed rows")
         self.width = float(rows[0, 0])
         # R = head + sheet L fits the kit model exactly, because its end resistance is fixed
@@ -455,16 +453,7 @@ class ResistorTable:
 class CapacitorTable:
     def __init__(self, path, corner):
         self.corner = corner
-        lines = [line for line in Path(path).read_text().splitlines()
-                 if line.strip() and not line.startswith("#")]
-        if not lines or lines[0].split(",") != CAPACITOR_COLUMNS:
-            raise SizingError(f"{path} has unexpected columns")
-        try:
-            rows = np.array([[float(x) for x in line.split(",")] for line in lines[1:]])
-        except ValueError as error:
-            raise SizingError(f"{path}: unparsed line ({error})") from None
-        if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
-            raise SizingError(f"{path} holds malformed rows")
+        rows = read_table(path, CAPACITOR_COLUMNS)
         self.curves = {length: (rows[rows[:, 0] == length, 1], rows[rows[:, 0] == length, 2])
                        for length in sorted(set(rows[:, 0].tolist()))}
 

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from habcom_meas import MeasurementError
-from habcom_meas.hold import hold, main, reset_phases
+from habcom_meas.__main__ import main as cli
+from habcom_meas.hold import hold, reset_phases
 from wrdata import write_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -153,6 +154,10 @@ def test_hold_rejects_mid_rail_output_at_falling_edge():
 
 # Command line
 
+def main(argv):
+    return cli(["hold", *argv, "--error-name", "q_error_v", "--flips-name", "flips"])
+
+
 def test_cli_prints_both_figures(tmp_path, capsys):
     t, clk, q = waveforms(bumps=[(in_reset(4), -0.15), (in_reset(6), 0.9)])
     path = write_wrdata(tmp_path / "hold.dat", t, {"v(clk)": clk, "v(q)": q})
@@ -193,7 +198,7 @@ def test_cli_fails_on_missing_or_garbled_input(tmp_path, capsys):
 def test_module_entry_point(tmp_path):
     t, clk, q = waveforms(pattern=[0] * CYCLES)
     path = write_wrdata(tmp_path / "hold.dat", t, {"v(clk)": clk, "v(q)": q})
-    command = [sys.executable, "-m", "habcom_meas.hold", str(path),
+    command = [sys.executable, "-m", "habcom_meas", "hold", str(path),
                "--clock", "v(clk)", "--output", "v(q)", "--vdd", "1.8", "--skip", "2"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
     assert result.returncode == 1
