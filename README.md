@@ -81,19 +81,19 @@ From the CI run of 2026-12-23, with one ngspice thread a run:
 
 | Bench | Runs | CPU time (min) | Longest run (s) |
 |---|---|---|---|
-| ramp | 3 | 30.4 | 634 |
-| offset | 180 | 31.9 | 13 |
-| kickback | 6 | 1.7 | 18 |
-| idle | 6 | 1.1 | 11 |
-| delay | 6 | 0.6 | 6 |
+| ramp | 3 | 32.4 | 686 |
+| offset | 180 | 32.3 | 14 |
+| kickback | 6 | 1.6 | 17 |
+| idle | 6 | 1.1 | 12 |
+| delay | 6 | 0.6 | 7 |
 | hold | 2 | 0.3 | 10 |
 | switch | 6 | 0.3 | 5 |
 | clock | 3 | 0.2 | 5 |
 | input_cap | 6 | under 0.1 | 0.3 |
 
 Each figure is the time from a run's deck being written to its log being closed, summed over the
-runs, which equals CPU time for a one-thread ngspice run. In all 66 CPU-minutes, and the whole
-`.ci/run` took 15.4 minutes on 8 cores. The fault reruns the clock bench at three corners (6 s).
+runs, which equals CPU time for a one-thread ngspice run. In all 69 CPU-minutes, and the whole
+`.ci/run` took 16.4 minutes on 8 cores. The fault reruns the clock bench at three corners (6 s).
 
 ## Layout of the repository
 
