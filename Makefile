@@ -50,7 +50,7 @@ venv: $(VENV)/bin/pytest
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest numpy
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest numpy gdstk
 
 test: encoder venv
 	$(VENV)/bin/python -m pytest -q tests

@@ -21,6 +21,6 @@ set num_threads=1
 tran 10p 52n
 set wr_singlescale
 set wr_vecnames
-wrdata delay.dat v(vin) v(tap) v(clk) v(q) v(vdda)
+wrdata delay.dat v(vin) v(tap) v(clk) v(clk_pin) v(q) v(vdda)
 .endc
 .end

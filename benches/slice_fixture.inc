@@ -11,13 +11,17 @@ XTL1 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 w=280 l=1 ad=81.2 as=81.2 pd=560.58 ps
 * clock block with the whole converter's clock load
 Xclock clk_pin clk clkb conn connb equalise equaliseb vddd 0 habcom_clock
 * The other fourteen slices' gate load on each phase, estimated from their device areas, plus the wire.
-Cl_clk clk 0 190f
-Cl_clkb clkb 0 340f
+Cl_clk clk 0 260f
+Cl_clkb clkb 0 480f
 Cl_conn conn 0 170f
 Cl_connb connb 0 190f
 Cl_equalise equalise 0 160f
 Cl_equaliseb equaliseb 0 130f
 
-* next stage: one encoder majority gate and its wire
-Xq_load q 0 0 0 0 vddd vddd q_load_out sky130_fd_sc_hd__maj3_1
+* next stage: the encoder inputs on t7, the largest fanout of any thermometer line, and its wire
+Xq_load1 vddd q 0 0 0 vddd vddd q_load1 sky130_fd_sc_hd__maj3_1
+Xq_load2 q 0 vddd 0 0 vddd vddd q_load2 sky130_fd_sc_hd__maj3_1
+Xq_load3 0 q vddd 0 0 vddd vddd q_load3 sky130_fd_sc_hd__o21ai_0
+Xq_load4 0 q 0 0 0 0 vddd vddd q_load4 sky130_fd_sc_hd__a211oi_1
+Xq_load5 0 0 0 q 0 0 vddd vddd q_load5 sky130_fd_sc_hd__a22oi_1
 Cw_q q 0 10f

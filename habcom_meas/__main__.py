@@ -8,10 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from .disturbance import peak_disturbance, swing
+from .dwell import dwell_codes
 from .hold import hold
+from .overrange import overrange
 from .power import mean_power
 from .reader import read_wrdata, spice_number
 from .timing import delay, expected_decisions
+from .tone import tap_movement
 from .transfer import CODES, agreement, codes_from_bits, ramp_analysis, sample_record, staircase, trip_point
 from .wave import MeasurementError
 
@@ -139,8 +142,49 @@ def run_hold(record, args):
     return [(args.error_name, result.error), (args.flips_name, result.flips)]
 
 
+def run_overrange(record, args):
+    result = overrange(
+        record.time, record.column(args.clock), record.column(args.output),
+        record.value(args.input), record.value(args.tap), args.vdd,
+        args.span[0], args.span[1], args.near, args.lead,
+    )
+    if result.events != args.events:
+        raise MeasurementError(f"{result.events} recoveries with the full lead where {args.events} are expected")
+    figures = [(args.wrong_name, result.wrong)]
+    if result.shortest_lead is not None:
+        figures.append((args.lead_name, result.shortest_lead * 1e9))
+    return figures
+
+
 def run_swing(record, args):
     return [(args.name, swing(record.time, record.column(args.signal), args.start, args.stop) * 1e3)]
+
+
+def run_taps(record, args):
+    taps = [record.column(args.tap.format(k=k)) for k in range(1, args.count + 1)]
+    result = tap_movement(record.time, record.column(args.input), taps, args.frequency, args.start, args.stop)
+    worst = result.worst
+    figures = [(args.tap_name.format(k=k), amplitude * 1e3) for k, amplitude in enumerate(result.amplitudes, start=1)]
+    figures += [
+        (args.name, result.amplitudes[worst] * 1e3),
+        (args.lsb_name, result.amplitudes[worst] / args.lsb),
+        (args.worst_name, worst + 1),
+        (args.lead_name, result.leads[worst]),
+        (args.peak_name, result.peaks.max() * 1e3),
+    ]
+    return figures
+
+
+def run_dwell(record, args):
+    t = record.time
+    levels, times = sample_record(
+        t, record.column(args.clock), record.column(args.input), args.vdd,
+        args.start, args.stop, args.period, args.latency, args.offset,
+    )
+    codes = codes_from_bits(t, [record.column(bit) for bit in args.bits], times, args.vdd)
+    vrefn, vrefp = (float(np.mean(record.value(name))) for name in (args.vrefn, args.vrefp))
+    result = dwell_codes(levels, codes, vrefn, vrefp, args.settle, args.cycles, args.segments)
+    return [(args.name, result.wrong_codes)]
 
 
 # Options
@@ -209,6 +253,33 @@ def parser():
     sub.add_argument("--agreement-name", default="model.transition_error_lsb")
     sub.add_argument("--power-name", default="ramp.power_mw")
 
+    sub = command("taps", run_taps, "movement of the ladder taps at the frequency of a sine input (mV)")
+    sub.add_argument("--input", required=True, help="column of the sine input")
+    sub.add_argument("--frequency", type=number, required=True,
+                     help="sine frequency; the window must hold whole periods")
+    sub.add_argument("--tap", required=True, help="tap column with {k} for the tap number, as 'v(xadc.tap{k})'")
+    sub.add_argument("--count", type=int, required=True, help="number of taps, from 1")
+    sub.add_argument("--lsb", type=number, required=True, help="LSB for the figure in LSB (V)")
+    sub.add_argument("--tap-name", default="sine_taps.tap_{k}_mv")
+    sub.add_argument("--name", default="sine_taps.tap_move_mv")
+    sub.add_argument("--lsb-name", default="sine_taps.tap_move_lsb")
+    sub.add_argument("--worst-name", default="sine_taps.worst_tap")
+    sub.add_argument("--lead-name", default="sine_taps.lead_deg")
+    sub.add_argument("--peak-name", default="sine_taps.tap_peak_mv")
+
+    sub = command("dwell", run_dwell, "codes outside the two on either side of a tap while the input dwells near it")
+    clocked(sub)
+    aligned(sub)
+    sub.add_argument("--input", required=True, help="column of the input source")
+    sub.add_argument("--bits", nargs=4, required=True, metavar="BIT",
+                     help="output bit columns, least significant first")
+    sub.add_argument("--vrefn", required=True, help="column or value of the ladder's low end")
+    sub.add_argument("--vrefp", required=True, help="column or value of the ladder's high end")
+    sub.add_argument("--settle", type=int, required=True, help="cycles left out after each change of level")
+    sub.add_argument("--cycles", type=int, required=True, help="counted cycles in each dwell")
+    sub.add_argument("--segments", type=int, required=True, help="number of dwells the window must hold")
+    sub.add_argument("--name", default="slow_decisions.wrong_codes")
+
     sub = command("power", run_power, "mean supply power (mW)")
     sub.add_argument("--supply", action="append", required=True, metavar="VOLTAGE:CURRENT",
                      help="supply pair, repeatable; prefix the current with - to flip its sign")
@@ -222,6 +293,22 @@ def parser():
     sub.add_argument("--skip", type=int, required=True, help="cycles left out at the start")
     sub.add_argument("--error-name", default="hold.q_error_v")
     sub.add_argument("--flips-name", default="hold.flips")
+
+    sub = commands.add_parser("overrange", help="wrong decisions after the input returns from beyond the span")
+    sub.add_argument("file", help="wrdata file")
+    sub.set_defaults(handler=run_overrange)
+    clocked(sub)
+    sub.add_argument("--output", required=True, help="latched output column")
+    sub.add_argument("--input", required=True, help="column of the input source")
+    sub.add_argument("--tap", required=True, help="column or value of the tap")
+    sub.add_argument("--span", type=number, nargs=2, required=True, metavar=("LOW", "HIGH"),
+                     help="input span; samples outside it are overrange")
+    sub.add_argument("--near", type=number, required=True, help="largest distance from the tap of a recovery sample")
+    sub.add_argument("--lead", type=number, required=True,
+                     help="least time from the input settling to the edge for a recovery to be counted")
+    sub.add_argument("--events", type=int, required=True, help="number of counted recoveries the record must hold")
+    sub.add_argument("--wrong-name", default="overrange.wrong_decisions")
+    sub.add_argument("--lead-name", default="overrange.shortest_lead_ns")
 
     sub = command("swing", run_swing, "peak-to-peak of a signal (mV)")
     sub.add_argument("--signal", required=True, help="signal column")

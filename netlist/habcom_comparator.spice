@@ -10,34 +10,38 @@ XM8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=
 
 * source-coupled pair under the input pair
 * same gate as M1/M2, so the pair holds s1/s2 still against a1/a2; its area also adds to M1's for matching
-XM13 s1 inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM14 s2 inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Short and wide (W/L 96 each) so that the pair runs near weak inversion: the preamplifier's gain per volt
+* of a1/a2 swing is gm/I, and the swing is what the top of the input range can afford.
+XM13 s1 inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM14 s2 inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * input pair
-* 5 um2 each for a pair sigma under 2.5 mV; regular threshold keeps M1 saturated at the highest tap at ss_m40
-XM1 a1 inp s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 a2 inn s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 6 um2 each; regular threshold keeps the source low, so M1 stays saturated with VIN at 1.5 V at ss_m40
+XM1 a1 inp s1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM2 a2 inn s2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * neutralisation
-* MOS capacitors at M1's length, from each input to the opposite source. At M1's full width the
-* kickback bench reads lowest at tt and at ss_m40 (widths of 0.6 to 1.0 of M1's were swept).
-XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* MOS capacitors at M1's geometry, from each input to the opposite source. At M1's full width the
+* kickback bench read lowest at tt and at ss_m40 (widths of 0.6 to 1.0 of M1's were swept).
+XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * loads, never switched
-* lvt so that a1 stays above M1's source at ss_m40; 24 um2 each for matching; w/l = 37.5, four times M5's
+* lvt to keep the common mode of a1/a2 up at ss_m40; 96 um2 each because the loads are the largest offset
+* term; w/l = 37.5 holds the overdrive near 0.13 V
 * The gates take the common mode of a1/a2 through R1/R2, so the loads are diodes for the common mode
-* while R1/R2 set a differential gain of about 3 and bound the swing when one side is cut off.
-XM11 a1 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM12 a2 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* about 10.6 kOhm each
-XR1 a1 cm vss sky130_fd_pr__res_high_po w=0.35 l=10
-XR2 a2 cm vss sky130_fd_pr__res_high_po w=0.35 l=10
+* while R1/R2 set the differential gain and bound the swing when one side is cut off.
+XM11 a1 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM12 a2 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* about 6.1 kOhm each. With the whole tail in one side, a1 then falls about 0.16 V under the common
+* mode, which keeps M1 saturated with VIN at 1.5 V at ss_m40 (10.6 kOhm put it in triode there).
+XR1 a1 cm vss sky130_fd_pr__res_high_po w=0.69 l=11.8
+XR2 a2 cm vss sky130_fd_pr__res_high_po w=0.69 l=11.8
 
 * a1/a2 capacitors
-* 30 fF each, so the latch's charge at reconnection moves a1/a2 less; the preamplifier pole stays near 250 MHz
-XMC1 vss a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2 vss a2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 45 fF each, in step with the latch, so the latch's charge at reconnection moves a1/a2 less
+XMC1 vss a1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMC2 vss a2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * connect switches
 * complementary because the reset level runs from about 0.9 V (ss_m40) to 1.5 V (ff_125);
@@ -66,10 +70,12 @@ XME2P outn equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 
 * Class-AB latch
 * powered only while clk is high, so that during tracking the latch nodes follow a1/a2 and load them
 * with nothing but their own capacitance
-XM5 outp outn platch vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XM6 outn outp platch vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XM3 outp outn nlat vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM4 outn outp nlat vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM19 nlat clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM20 platch clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 1.5 times the first cut's widths: the latch was the largest offset term once the preamplifier's
+* gain came down with R1/R2, and a larger latch adds to the charge that reconnection puts on a1/a2
+XM5 outp outn platch vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XM6 outn outp platch vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XM3 outp outn nlat vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM4 outn outp nlat vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XM19 nlat clk vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM20 platch clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
 .ends habcom_comparator

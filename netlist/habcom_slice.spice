@@ -5,8 +5,15 @@
 Xunit tapl taph vss habcom_ladder_unit
 
 * tap decoupling
-* about 320 fF, so that the comparator's kickback into its tap divides down; the tap is a DC node
-XMCT vss taph vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* About 4.4 pF, so that each tap holds still against the 40 fF or so that couples VIN into it through
+* the input pair: a full-scale 90 MHz sine then moves the middle taps under 0.1 LSB. lvt so that the
+* lowest tap at ss_m40 still inverts the channel.
+XMCT1 vss taph vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMCT2 vss taph vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMCT3 vss taph vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMCT4 vss taph vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMCT5 vss taph vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMCT6 vss taph vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.4 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 Xcomp vin taph clk clkb conn connb equalise equaliseb vbn outp outn vdd vss habcom_comparator
 Xlatch outp outn clk clkb q vdd vss habcom_srlatch

@@ -167,8 +167,8 @@ def test_netlist_sizes_of_the_comparator():
     ports, sizes = sizing.netlist_sizes(REPO / "netlist" / "habcom_comparator.spice")
     assert ports[:2] == ["inp", "inn"]
     assert set(sizes) == set(sizing.KIND)
-    assert sizes["xm1"] == (10.0, 0.5)
-    assert sizes["xr1"] == (0.35, 10.0)
+    assert sizes["xm1"] == (24.0, 0.25)
+    assert sizes["xr1"] == (0.69, 11.8)
 
 
 def write_netlist(path, extra="", drop=None, ends=True):
