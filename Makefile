@@ -9,7 +9,7 @@ VENV := build/venv
 ENCODER_DIR := build/encoder
 ENCODER_SPICE := $(ENCODER_DIR)/habcom_encoder.spice
 
-.PHONY: all encoder venv tables sizing kickback delay offset clock idle hold switch input_cap ramp ablation plots test signoff clean
+.PHONY: all encoder venv tables sizing crossings offset-study kickback delay offset clock idle hold switch input_cap ramp ablation plots test signoff clean
 
 all: encoder
 
@@ -32,6 +32,27 @@ sizing:
 # slice benches at one corner (make kickback CORNER=ss_m40)
 kickback delay offset clock idle hold switch input_cap:
 	$(SIM) $@ --corner $(CORNER)
+
+# crossings of the ranges, outside CI: each block's shortest benches at every crossing
+CROSSINGS := ss_125 ff_m40 ff_125_low tt_passives_high tt_passives_low
+CROSSING_BENCHES := stability kickback delay overrange clock sine_taps
+
+crossings: encoder venv
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/studies.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner ended with $$?" >> build/crossings/failures; \
+	done; done
+	grep -h '^row' build/crossings/*.log
+
+# long offset record, outside CI: 200 samples at ff_125 and at ss, 1.71 V, 125 C, staircase up and down
+offset-study: encoder venv
+	mkdir -p build/offset_study
+	rm -f build/offset_study/summary.txt
+	for corner in ff_125 ss_125; do \
+		signoff sim benches/studies.toml offset_updown --corner $$corner --samples 200 --at vtap=0.9375 > build/offset_study/$$corner.log 2>&1 || exit 1; \
+		$(VENV)/bin/python scripts/offset_study.py build/signoff/studies.sim.offset_updown/spec/offset_updown --label "$$corner " >> build/offset_study/summary.txt || exit 1; \
+	done
+	cat build/offset_study/summary.txt
 
 # whole converter
 ramp: encoder
@@ -60,3 +81,19 @@ signoff: encoder
 
 clean:
 	rm -rf build
+
+# drawn slice: the GDS, its extraction with the LVS match, then the slice benches on the extracted
+# netlist (once the slice's [[cell]] in $(CONFIG) names the GDS as its layout)
+SLICE_GDS := build/layout/habcom_slice.gds
+
+.PHONY: layout $(SLICE_GDS)
+
+$(SLICE_GDS): venv
+	$(VENV)/bin/python -c "import gdstk" 2>/dev/null || $(VENV)/bin/python -m pip install -q --disable-pip-version-check gdstk
+	$(VENV)/bin/python layout/habcom_slice.py --out $@
+
+layout: $(SLICE_GDS)
+	signoff extract signoff/habcom_slice.toml habcom_slice
+	$(SIM) kickback --corner $(CORNER)
+	$(SIM) delay --corner $(CORNER)
+	$(SIM) offset --corner $(CORNER)

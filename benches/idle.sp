@@ -13,6 +13,8 @@ Xclkdrv2 clk_src_b 0 0 vddd vddd clk_pin sky130_fd_sc_hd__inv_4
 .param vstep = {vtap < 1.2 ? 0.3 : -0.3}
 
 * input and tap through their own 8 kOhm, the far end of the ladder unit open
+* The tap's 4.4 pF behind 8 kOhm takes about 35 ns to settle from what the step couples into it,
+* so the post reads the last 40 ns, 195 ns after the step.
 Vsrc src 0 PWL(0 {vtap} 10n {vtap} 10.1n {vtap + vstep})
 Rsrc src vin 8k
 Vtapsrc tapsrc 0 {vtap}
@@ -21,7 +23,7 @@ Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom
 
 .control
 set num_threads=1
-tran 5p 85n
+tran 5p 245n
 set wr_singlescale
 set wr_vecnames
 wrdata idle.dat v(vin) v(src) v(tap) v(tapsrc)

@@ -10,6 +10,8 @@ Habcom kickback: one slice, 8 kOhm sources, 300 mV step towards mid-range
 .param vstep = {vtap < 1.2 ? 0.3 : -0.3}
 
 * input and tap through their own 8 kOhm; the far end of the ladder unit stays open
+* The tap's 4.4 pF behind 8 kOhm takes about 35 ns to settle from what the step couples into it,
+* so the post reads the last 40 ns, 195 ns after the step.
 Vsrc src 0 PWL(0 {vtap} 10n {vtap} 10.1n {vtap + vstep})
 Rsrc src vin 8k
 Vtapsrc tapsrc 0 {vtap}
@@ -18,7 +20,7 @@ Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom
 
 .control
 set num_threads=1
-tran 5p 85n
+tran 5p 245n
 let acm = (v(xdut.xcomp.a1) + v(xdut.xcomp.a2)) / 2
 set wr_singlescale
 set wr_vecnames

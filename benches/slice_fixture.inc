@@ -15,8 +15,8 @@ Cl_clk clk 0 260f
 Cl_clkb clkb 0 480f
 Cl_conn conn 0 170f
 Cl_connb connb 0 190f
-Cl_equalise equalise 0 160f
-Cl_equaliseb equaliseb 0 130f
+Cl_equalise equalise 0 190f
+Cl_equaliseb equaliseb 0 235f
 
 * next stage: the encoder inputs on t7, the largest fanout of any thermometer line, and its wire
 Xq_load1 vddd q 0 0 0 vddd vddd q_load1 sky130_fd_sc_hd__maj3_1

@@ -67,10 +67,10 @@ def mosfet(tokens):
 
 
 def insert_probe(text, top="habcom_slice"):
-    """Move the gates of the two loads onto a new node and put the probe between it and cm.
+    """Move the gates of the loads onto a new node and put the probe between it and cm.
 
-    The loads are the MOSFETs whose gate is the comparator's cm net; there must be exactly
-    two, with one on a1 and the other on a2.
+    The loads are the MOSFETs whose gate is the comparator's cm net: as many on a1 as on a2,
+    since a drawn load may come back from extraction as several fingers.
     """
     physical, lines = logical_lines(text)
     cells = {}
@@ -107,22 +107,24 @@ def insert_probe(text, top="habcom_slice"):
     if cell is not None:
         raise MeasurementError(f"subcircuit {cell} has no .ends")
 
-    if len(loads) != 2:
+    if len(loads) < 2:
         names = ", ".join(load[3] for load in loads) or "none"
-        raise MeasurementError(f"expected exactly two load devices with their gate on cm, found {len(loads)} ({names})")
-    (cell, _, _, _, one), (other_cell, _, _, _, two) = loads
-    if cell != other_cell or one[1].lower() != two[1].lower():
-        raise MeasurementError("the two load devices do not share one gate net in one subcircuit")
+        raise MeasurementError(f"expected at least two load devices with their gate on cm, found {len(loads)} ({names})")
+    cell = loads[0][0]
+    gate = loads[0][4][1].lower()
+    if any(load[0] != cell or load[4][1].lower() != gate for load in loads):
+        raise MeasurementError("the load devices do not share one gate net in one subcircuit")
     sides = []
-    for device in (one, two):
+    for *_, device in loads:
         found = [side for side, pattern in DRAIN_NETS.items()
                  if pattern.fullmatch(device[0]) or pattern.fullmatch(device[2])]
         if len(found) != 1:
             raise MeasurementError(f"a load device on {device[1]} has neither a1 nor a2 on its drain")
         sides.append(found[0])
-    if sorted(sides) != ["a1", "a2"]:
-        raise MeasurementError(f"the load devices sit on {' and '.join(sides)}, not on a1 and a2")
+    if sorted(set(sides)) != ["a1", "a2"] or sides.count("a1") != sides.count("a2"):
+        raise MeasurementError(f"the load devices sit on {', '.join(sides)}, not on a1 and a2 alike")
 
+    one = loads[0][4]
     driver = one[1]
     load = f"{driver}_loop"
     if load.lower() in cells[cell]["nets"]:

@@ -68,8 +68,9 @@ XMeqna equalise_n clk_drive eq_mid vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0
 XMeqnb eq_mid delayed_late vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XMeq1p equalise equalise_n vddd vddd sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMeq1n equalise equalise_n vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-XMeqbpa equaliseb clk_drive vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMeqbpb equaliseb delayed_late vddd vddd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMeqbna equaliseb clk_drive eqb_mid vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XMeqbnb eqb_mid delayed_late vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* equaliseb: its own NAND, wide enough to drive the complementary half of M7 straight from clk_drive
+XMeqbpa equaliseb clk_drive vddd vddd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMeqbpb equaliseb delayed_late vddd vddd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMeqbna equaliseb clk_drive eqb_mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMeqbnb eqb_mid delayed_late vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends habcom_clock

@@ -60,12 +60,17 @@ XM16P a2 conn a2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.12
 
 * latch equalisation
 * M7 shorts the latch after regeneration; ME1/ME2 then set both nodes to cm, the load's own level at
-* balance, so that closing M9/M10 moves a1/a2 only by the signal (the reset level follows the corner)
-XM7 outp equalise outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XME1N outp equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XME1P outp equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XME2N outn equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XME2P outn equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* balance, so that closing M9/M10 moves a1/a2 only by the signal (the reset level follows the corner).
+* M7 is complementary because at ss, 125 C an NMOS alone left 0.1 V of the last decision on the latch,
+* which outweighed a 5 mV input after overrange. Its PMOS half is kept small and ME1/ME2 are twice the
+* narrowest, so that the latch still ends near cm rather than mid-supply at ff_125 (the kickback bench
+* there read up to 3.4 mV with a 3 um PMOS or with ME1/ME2 at 1.26 um).
+XM7N outp equalise outn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM7P outp equaliseb outn vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XME1N outp equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XME1P outp equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XME2N outn equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XME2P outn equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Class-AB latch
 * powered only while clk is high, so that during tracking the latch nodes follow a1/a2 and load them

@@ -68,10 +68,18 @@ def test_extracted_loads_are_found_on_either_diffusion():
     assert probe.source("xdut", "iloop_probe") == "i.xdut.iloop_probe"
 
 
+def test_fingered_loads_all_move():
+    fingers = EXTRACTED.replace("C0 xcomp_cm", "X4 xcomp_a2 xcomp_cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.8\n"
+                                "X5 vdd xcomp_cm xcomp_a1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.8\nC0 xcomp_cm")
+    probe = insert_probe(fingers)
+    assert probe.devices == ["X1", "X2", "X4", "X5"]
+    assert sum("xcomp_cm_loop" in line for line in probe.netlist.splitlines()) == 5
+
+
 @pytest.mark.parametrize("change, message", [
     (("XM12 a2 cm vdd", "XM12 a2 other vdd"), "found 1"),
-    (("XR2 a2 cm vss", "XM13 a2 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1\nXR2 a2 cm vss"), "found 3"),
-    (("XM12 a2 cm vdd", "XM12 a1 cm vdd"), "not on a1 and a2"),
+    (("XR2 a2 cm vss", "XM13 a2 cm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1\nXR2 a2 cm vss"), "not on a1 and a2 alike"),
+    (("XM12 a2 cm vdd", "XM12 a1 cm vdd"), "not on a1 and a2 alike"),
     (("XM12 a2 cm vdd", "XM12 tail cm vdd"), "neither a1 nor a2"),
     ((".ends habcom_comparator\n", ""), "inside habcom_comparator"),
     ((".ends habcom_srlatch\n", ""), "no .ends"),
