@@ -57,7 +57,7 @@ COMPARATOR = [
     ("xm9p", PLVT, "M9/M10 p"), ("xm10p", PLVT, "M9/M10 p"),
     ("xm15n", NLVT, "M15/M16 n"), ("xm16n", NLVT, "M15/M16 n"),
     ("xm15p", PLVT, "M15/M16 p"), ("xm16p", PLVT, "M15/M16 p"),
-    ("xm7", NLVT, "M7"),
+    ("xm7n", NLVT, "M7 n"), ("xm7p", PLVT, "M7 p"),
     ("xme1n", NLVT, "ME1/ME2 n"), ("xme2n", NLVT, "ME1/ME2 n"),
     ("xme1p", PLVT, "ME1/ME2 p"), ("xme2p", PLVT, "ME1/ME2 p"),
     ("xm3", NFET, "M3/M4"), ("xm4", NFET, "M3/M4"),
@@ -689,8 +689,10 @@ def equalise_time(key, sizes, corner):
     tables = _TABLES[key]
     vdd = CORNERS[corner]["vdd"]
     middle = vdd / 2.0
-    conductance = channel_conductance(tables[(NLVT, corner)], sizes["xm7"][0], vdd - middle,
-                                      sizes["xm7"][1], middle)
+    conductance = (channel_conductance(tables[(NLVT, corner)], sizes["xm7n"][0], vdd - middle,
+                                       sizes["xm7n"][1], middle)
+                   + channel_conductance(tables[(PLVT, corner)], sizes["xm7p"][0], middle,
+                                         sizes["xm7p"][1], vdd - middle))
     capacitance = latch_point(key, sizes, corner, middle)[2]
     # the two nodes discharge into each other, so each sees half of M7
     return capacitance / (2.0 * conductance) * math.log(vdd / EQUALISE_RESIDUE)
@@ -839,14 +841,15 @@ def size_switches(key, sizes):
     sizes = with_group(sizes, "M15/M16 n", sizes["xm9n"][0] / 2, sizes["xm9n"][1])
     sizes = with_group(sizes, "M15/M16 p", sizes["xm9p"][0] / 2, sizes["xm9p"][1])
     for width in np.arange(NARROWEST, 10.01, 0.02):
-        trial = with_group(sizes, "M7", width, SHORTEST[NLVT])
+        trial = with_group(sizes, "M7 n", width, SHORTEST[NLVT])
+        trial = with_group(trial, "M7 p", width / 2, SHORTEST[PLVT])
         if all(equalise_time(key, trial, c) <= EQUALISE_TIME for c in CORNERS):
             break
     else:
         raise SizingError("no equaliser up to 10 um settles within its window")
     sizes = trial
-    sizes = with_group(sizes, "ME1/ME2 n", NARROWEST, SHORTEST[NLVT])
-    return with_group(sizes, "ME1/ME2 p", NARROWEST, SHORTEST[PLVT])
+    sizes = with_group(sizes, "ME1/ME2 n", 2 * NARROWEST, SHORTEST[NLVT])
+    return with_group(sizes, "ME1/ME2 p", 2 * NARROWEST, SHORTEST[PLVT])
 
 
 def propose(key, netlist_sizes):
@@ -893,10 +896,11 @@ def reasons(key, sizes):
         "M9/M10 p": "as the NMOS, shortest pfet_01v8_lvt",
         "M15/M16 n": "dummy: half of the switch at its length",
         "M15/M16 p": "dummy: half of the switch at its length",
-        "M7": f"speed: narrowest that equalises to {EQUALISE_RESIDUE * 1e3:g} mV within "
-              f"{EQUALISE_TIME * 1e9:g} ns ({equalise * 1e9:.2f} ns worst)",
-        "ME1/ME2 n": "minimum drawable: only the residue after M7 is moved to cm",
-        "ME1/ME2 p": "minimum drawable: only the residue after M7 is moved to cm",
+        "M7 n": f"speed: narrowest that equalises to {EQUALISE_RESIDUE * 1e3:g} mV within "
+                f"{EQUALISE_TIME * 1e9:g} ns with its PMOS half ({equalise * 1e9:.2f} ns worst)",
+        "M7 p": "half the NMOS width, so that the latch still ends near cm at ff_125",
+        "ME1/ME2 n": "twice the narrowest: the residue after M7 is moved to cm within the window",
+        "ME1/ME2 p": "twice the narrowest: the residue after M7 is moved to cm within the window",
         "M3/M4": f"offset area and speed: fastest length whose narrowest width meets the latch "
                  f"term {offsets['latch'] * 1e3:.2f} mV (tau {tau * 1e12:.0f} ps worst)",
         "M5/M6": "offset area: latch PMOS at the netlist's width ratio to M3 and its length",
