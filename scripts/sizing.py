@@ -539,6 +539,7 @@ class Bias:
     gm11: float = math.nan
     upper_share: float = math.nan
     tail_current: float = math.nan
+    steered: bool = False
 
     @property
     def pair_margin(self):
@@ -994,6 +995,8 @@ PORT_DRIVE = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "vbn": "vbn"
               "clk": "0", "clkb": "vdd", "conn": "vdd", "connb": "0",
               "equalise": "0", "equaliseb": "vdd", "outp": "outp", "outn": "outn"}
 CHECK_FIELDS = ["a1", "s1", "tail", "vdsat1", "vdsat8", "id8", "d0", "d1"]
+STEERED_FIELDS = ["a1", "s1", "vdsat1"]
+STEERED_INPUT = (1.5, 1.2)
 
 
 def check_deck(netlist_path, ports, sizes, corner):
@@ -1020,6 +1023,12 @@ def check_deck(netlist_path, ports, sizes, corner):
         control += [f"alter vinp dc = {tap + 0.5e-3:.6f}", f"alter vinn dc = {tap - 0.5e-3:.6f}",
                     "op", f"let t{index}_d1 = {node('a1')} - {node('a2')}", f"print t{index}_d1"]
 
+    # whole tail in M1: VIN at the top of the range, the tap 0.3 V under it
+    steered = [("a1", node("a1")), ("s1", node("s1")), ("vdsat1", parameter("xm1", "vdsat"))]
+    control += [f"alter vinp dc = {STEERED_INPUT[0]:.6f}", f"alter vinn dc = {STEERED_INPUT[1]:.6f}", "op"]
+    control += [f"let steered_{name} = {value}" for name, value in steered]
+    control.append("print " + " ".join(f"steered_{name}" for name, _ in steered))
+
     width, length = sizes["xm8"]
     area, perimeter = junction(width)
     template = (SCRIPT_DIR / "tables_check.sp").read_text()
@@ -1040,7 +1049,7 @@ def check_deck(netlist_path, ports, sizes, corner):
 
 def parse_check(text):
     values = {}
-    for match in re.finditer(r"^(t\d+_\w+)\s*=\s*(\S+)", text, re.MULTILINE):
+    for match in re.finditer(r"^((?:t\d+|steered)_\w+)\s*=\s*(\S+)", text, re.MULTILINE):
         try:
             values[match.group(1).lower()] = float(match.group(2))
         except ValueError:
@@ -1051,6 +1060,10 @@ def parse_check(text):
         if missing:
             raise SizingError(f"ngspice printed no {missing[0]} for tap {tap}")
         rows.append({f: values[f"t{index}_{f}"] for f in CHECK_FIELDS})
+    missing = [f for f in STEERED_FIELDS if f"steered_{f}" not in values]
+    if missing:
+        raise SizingError(f"ngspice printed no {missing[0]} with the tail steered")
+    rows.append({f: values[f"steered_{f}"] for f in STEERED_FIELDS})
     return rows
 
 
@@ -1075,7 +1088,11 @@ def simulate_netlist(netlist_path, ports, sizes, run_root):
             raise SizingError(f"ngspice failed at {corner}: "
                               f"{errors[0] if errors else 'exit status ' + str(result.returncode)}")
         rows = []
-        for tap, values in zip(TAPS, parse_check(result.stdout)):
+        *tap_values, steered = parse_check(result.stdout)
+        rows.append(Bias(corner=corner, tap=STEERED_INPUT[0], a1=steered["a1"], s1=steered["s1"],
+                         vdsat1=abs(steered["vdsat1"]), tail=math.nan, vdsat8=math.nan,
+                         gain=math.nan, steered=True))
+        for tap, values in zip(TAPS, tap_values):
             # a1 falls as inp rises, so the gain is taken on a2 - a1
             rows.append(Bias(corner=corner, tap=tap, a1=values["a1"], s1=values["s1"],
                              vdsat1=abs(values["vdsat1"]), tail=values["tail"],
@@ -1205,6 +1222,10 @@ def print_headroom(title, rows):
 def headroom_warnings(rows):
     warnings = []
     for row in rows:
+        if row.steered and row.pair_margin <= 0.0:
+            warnings.append(f"M1 in triode with the whole tail at {row.corner}, VIN {row.tap:.4f} V")
+        if row.steered:
+            continue
         if row.tap == max(TAPS) and row.pair_margin <= 0.0:
             warnings.append(f"M1 in triode at {row.corner}, tap {row.tap:.4f} V")
         if row.tap == min(TAPS) and row.tail_margin <= 0.0:
@@ -1247,11 +1268,17 @@ def main(argv=None):
             rows = all_biases(key, netlist)
             print_headroom("Headroom of the netlist from the tables (V)", rows)
         else:
-            rows = simulate_netlist(args.netlist, ports, netlist, args.tables)
+            every = simulate_netlist(args.netlist, ports, netlist, args.tables)
+            rows = [row for row in every if not row.steered]
             print_headroom(f"Headroom of the netlist from its DC operating point in tracking "
                            f"(ngspice, 50 uA bias diode at M8's size; gain from a 1 mV step)", rows)
             print("  tail current: " + ", ".join(f"{r.corner} {r.tap:.4f} V {r.tail_current * 1e6:.1f} uA"
                                                   for r in rows))
+            print()
+            steered = [row for row in every if row.steered]
+            print_headroom(f"Headroom of M1 with the whole tail in it, VIN {STEERED_INPUT[0]:g} V "
+                           f"against {STEERED_INPUT[1]:g} V (ngspice)", steered)
+            rows += steered
             print()
         print_headroom("Headroom from the tables, netlist sizes (V)", all_biases(key, netlist))
         print_headroom("Headroom from the tables, proposed sizes (V)", all_biases(key, proposal))

@@ -236,8 +236,16 @@ def test_numbers():
 def test_parse_check_output():
     text = "\n".join(f"t{i}_{field} = {0.1 * (n + 1):.3e}"
                      for i in range(2) for n, field in enumerate(sizing.CHECK_FIELDS))
+    text += "\nsteered_a1 = 7.0e-01\nsteered_s1 = 5.5e-01\nsteered_vdsat1 = 8.0e-02"
     rows = sizing.parse_check(text)
     assert rows[1]["s1"] == pytest.approx(0.2)
+    assert rows[2] == {"a1": pytest.approx(0.7), "s1": pytest.approx(0.55), "vdsat1": pytest.approx(0.08)}
+
+
+def test_parse_check_without_the_steered_point_fails():
+    text = "\n".join(f"t{i}_{field} = 1.0e-01" for i in range(2) for field in sizing.CHECK_FIELDS)
+    with pytest.raises(sizing.SizingError, match="steered"):
+        sizing.parse_check(text)
 
 
 def test_parse_check_missing_value_fails():
