@@ -5,13 +5,14 @@ Vddd vddd 0 {vddd}
 
 Xclock clk_pin clk clkb conn connb equalise equaliseb vddd 0 habcom_clock
 
-* fifteen slices' gate load on each phase, estimated from their device areas, plus the wire
-Cl_clk clk 0 200f
-Cl_clkb clkb 0 360f
-Cl_conn conn 0 180f
-Cl_connb connb 0 200f
-Cl_equalise equalise 0 170f
-Cl_equaliseb equaliseb 0 135f
+* fifteen slices' load on each phase: gate capacitance from their device areas plus the wiring of
+* the extracted slice
+Cl_clk clk 0 720f
+Cl_clkb clkb 0 1350f
+Cl_conn conn 0 930f
+Cl_connb connb 0 975f
+Cl_equalise equalise 0 610f
+Cl_equaliseb equaliseb 0 650f
 
 * mid-supply reference for the crossings
 Rhalf_top vddd half 1meg

@@ -18,47 +18,49 @@ Changes from the 0.18 um original
      - Change
      - Reason
    * - Loads M11/M12
-     - pfet_01v8_lvt 30/0.8 with their gates on a common node ``cm``, and a res_high_po resistor
-       (R1/R2, about 10.6 kOhm) from each of a1/a2 to ``cm``
+     - pfet_01v8_lvt 60/1.6 with their gates on a common node ``cm``, and a res_high_po resistor
+       (R1/R2, 0.69/11.8, about 6.1 kOhm) from each of a1/a2 to ``cm``
      - A plain diode load gave a differential gain of only 0.9 in SKY130 (note 1), which leaves the
        latch offset unattenuated. The loads are still never switched, which is the point of the
-       paper's equations (2) and (3). They are diodes for the common mode, and R1/R2 set a
-       differential gain of about 3 while bounding the swing of a cut-off side.
+       paper's equations (2) and (3). They are diodes for the common mode, and R1/R2 set the
+       differential gain while bounding the swing of a cut-off side (notes 14 and 15).
    * - Latch M3 to M6
      - Powered only while clk is high, through a footer M19 (clk) and a header M20 (clkb)
      - The paper balances M3/M4 against M5/M6 so that the equalised latch settles at the level of
        a1/a2. In SKY130 that level moves from 0.9 V (ss_m40) to 1.5 V (ff_125), and no fixed sizing
        tracks it. An unpowered latch has no level of its own during tracking.
    * - Equaliser M7
-     - Driven by its own pulse ``equalise`` after clk falls, not by clkb, and helped by ME1/ME2, two
-       minimum transmission gates from outp/outn to ``cm``
+     - Complementary (M7N 3/0.15, M7P 1.5/0.35), driven by its own pulses ``equalise`` and
+       ``equaliseb`` after clk falls, not by clkb, and helped by ME1/ME2, transmission gates from
+       outp/outn to ``cm``
      - The latch nodes start each tracking phase at the load's own common mode, so reconnection moves
        a1/a2 only by the signal. M7 is off before conn falls, so it can never erase the held sample.
    * - Switches M9/M10 and dummies M15/M16
-     - Complementary nfet_01v8_lvt 0.84/0.15 and pfet_01v8_lvt 0.84/0.35, closed on the delayed
+     - Complementary nfet_01v8_lvt 2.52/0.15 and pfet_01v8_lvt 2.52/0.35, closed on the delayed
        phase conn/connb; dummies of half width at the same length on the opposite phase
      - A single NMOS hardly conducts at the reset level at tt and ff_125, and a single PMOS is weak
-       at ss_m40. 0.84 um is the narrowest switch whose half-width dummy the kit can draw, and the
-       dummies keep equation (4) of the paper.
+       at ss_m40. The width follows the drawn latch node's wiring (note 19), and the dummies keep
+       equation (4) of the paper.
    * - Neutralisation M17/M18
-     - nfet_01v8 10/0.5, gate on one input and source and drain on the other side's source node
+     - nfet_01v8 24/0.25 (M1's geometry), gate on one input and source and drain on the other
+       side's source node
      - See the section below.
    * - a1/a2 capacitors MC1/MC2
-     - nfet_01v8 2/2 MOS capacitors, about 30 fF each
-     - The latch's charge at reconnection then moves a1/a2 less. The preamplifier pole stays near
-       250 MHz.
+     - nfet_01v8 3/2 MOS capacitors, about 45 fF each
+     - The latch's charge at reconnection then moves a1/a2 less.
    * - Tail M8
      - nfet_01v8 20/1, 50 uA, mirrored from a 10 uA bench current
      - Long for matching, and wide enough to stay saturated under the M13/M1 stack at the lowest
        tap (note 9).
    * - Tap decoupling
-     - nfet_01v8 20/2 MOS capacitor (about 320 fF) on the slice's tap
+     - Six nfet_01v8_lvt 18/5.4 MOS capacitors (about 4.4 pF) on the slice's tap
      - The tap is a DC node, so a capacitor there divides the kick that the comparator sends into
-       the ladder (note 10).
+       the ladder (note 10) and holds the tap still against a 90 MHz input (note 16).
 
 The source-coupled pair M13/M14 under the input pair and the clock-independent loads are kept as
-the paper has them. The input pair and M13/M14 are nfet_01v8 10/0.5, so that M1 stays saturated at
-the highest tap at ss_m40 and the pair's mismatch stays near 1.7 mV.
+the paper has them. The input pair and M13/M14 are nfet_01v8 24/0.25: short and wide, so that the
+pair runs close to weak inversion, where it gives the most gain for the a1/a2 swing that the top of
+the input range allows (note 14).
 
 Sizing M17/M18 without small capacitors
 ---------------------------------------
@@ -92,6 +94,9 @@ times M1's Cgs at equal width, so we expected the best width near 0.73 of M1's. 
 The kick falls steadily up to the full width at both corners, so M17/M18 are as wide as M1. A
 wider ratio than 1.0 was not tried, because the devices would then add more input capacitance
 than the Cgs that they cancel.
+
+The sweep was run on the first circuit, with M1 at 10/0.5. When the input pair became 24/0.25
+(note 14), M17/M18 followed it at the full width and the sweep was not repeated.
 
 Design failures and their fixes
 -------------------------------
@@ -143,14 +148,79 @@ Design failures and their fixes
     M5 in w/l. The sizing script's budget fell from 4.20 to 3.72 mV, and the CI run of
     2026-12-23 measured 4.26 mV at tt and 4.49 mV at ff_125.
 
+14. **M1 in triode at the top of the range.** With the tap at 1.1625 V and VIN stepping to
+    1.4625 V, the kickback bench read 8.44 mV at the input at ss_m40. With the whole tail in one
+    side, a1 fell to 0.63 V (cm is only 0.92 V there) while M1's source sat at 0.56 V. An lvt M1
+    made it worse (13 mV), because a1 is set by the loads and R1/R2, not by M1. R1/R2 at half
+    their value gave 0.70 mV but an offset sigma of 6.47 mV at ff_125. The fix keeps the swing
+    small and buys the gain back from gm/I: R1/R2 at about 6.1 kOhm, and the input devices, M13/M14
+    and M17/M18 at 24/0.25. The kickback bench then read at most 2.3 mV at ss_m40 on the schematic
+    (``signoff sim`` runs of 2026-12-24), and the sizing script prints M1's margin with the whole
+    tail in one side at VIN 1.5 V.
+15. **Offset without margin.** The first circuit read 4.49 mV at ff_125. With the gain lower
+    (note 14), the latch became the largest term: doubling M3 to M6 took ff_125 from 4.44 to
+    3.52 mV but raised the input kick at ss_m40 to 3.8 mV and stopped the SR latch at ss_m40.
+    The latch is now 1.5 times the first cut, MC1/MC2 grew with it, and the loads are 60/1.6 (four
+    times the area at the same w/l). On the schematic the offset sigma read 2.95 mV at tt,
+    2.70 mV at ss_m40 and 3.40 mV at ff_125 (30 samples, lowest tap).
+16. **The ladder moved at 90 MHz.** The ``sine_taps`` bench read 24.9 mV of tap movement at tt with
+    320 fF a tap. A sweep of the tap capacitor gave 8.1 mV at 1.5 pF, 4.2 mV at 3 pF and 3.1 mV at
+    4.1 pF, so each slice now carries six 18/5.4 lvt MOS capacitors, about 4.4 pF, and the bench
+    reads 3.05 mV at tt on the schematic. Halving the ladder unit instead would have cost 0.34 mW
+    and helped far less, because the tap capacitor sets the movement once it dominates.
+17. **No recovery from overrange at ss, 125 C.** At that crossing the first circuit kept its old
+    decision after VIN came back from 0.5 V or 1.8 V to 5 mV beside the tap. M7 alone, an NMOS
+    with about 0.6 V of gate drive there, left 0.1 V of the last decision on the latch when conn
+    closed. M7 is now complementary, and equaliseb has its own driver, because the first
+    equaliseb (a NAND with a 2.6 um pull-down) never went below 0.7 V at that crossing.
+18. **The tap's settling read as kickback.** With 4.4 pF behind the kickback bench's 8 kOhm, the
+    300 mV step settles with a 35 ns time constant, and the tap read 1.5 mV at every corner in
+    the old window. The kickback and idle benches now run to 245 ns and read the last 40 ns.
+19. **The drawn slice's wiring.** The first extraction put about 40 fF of wiring on each latch node
+    and 32 to 50 fF on each clock phase a slice, against about 15 fF of devices on the latch
+    node. At ss_m40 the latch then ended tracking 10 mV short of a1/a2 and the comparator held
+    one decision, and with the bench's clock loads still at the schematic's estimate, slow
+    equalise and conn edges gave a systematic offset of 9.5 mV at tt. The slice benches' loads
+    now include the extracted wiring of the other fourteen slices, every phase driver of the
+    clock block is about 3.5 times its first width, the switches are 2.52 um, ME1/ME2 1.68 um,
+    and the SR latch is twice its first width with its NOR stacks twice that again.
+
+Attempts on the extracted slice's kickback
+------------------------------------------
+
+The stretch row asks for 1 mV at tt, extracted, and on the drawn slice even the 3 mV row is not
+met everywhere. Each attempt below ran the kickback bench on the extracted slice at ff_125, the
+worst corner, with ``signoff sim`` on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Attempt
+     - Worst input kick at ff_125 (mV)
+     - Other effect
+   * - Switches M9/M10 at 0.84, 1.68 and 2.52 um (ME1/ME2 at 0.84 um)
+     - 2.5, 4.2 and 5.2
+     - At 0.84 and 1.68 um the comparator holds its decision at ss_m40
+   * - ME1/ME2 at 0.84, 1.68 and 3.36 um (switches at 2.52 um)
+     - 5.2, 4.3 and 4.2
+     - None seen
+   * - A vss shield between the outn and outp tracks
+     - 4.7
+     - outn and outp differ by 3.8 fF, so it was dropped
+   * - A 1 pF MOS capacitor on ``cm``
+     - 3.9
+     - The slice doubles in width and the loop probe finds a third device on ``cm``
+
+The kick comes from the latch nodes' wiring. Equalising 40 fF on each node to ``cm`` disturbs the
+loads' gates, and the a1/a2 common mode then moves by 40 to 50 mV at ff_125. The next layout has to
+put the latch beside its switches and the SR latch, so that the latch nodes carry a few
+femtofarads of wiring rather than forty.
+
 Open items
 ----------
 
-The rows that are not met yet are listed in signoff/pending with their reasons. The offset sigma
-meets its limit but not the plan's budget of 3.5 mV. The sizing script splits it into the pair
-(1.74 mV), the loads (2.75 mV) and the latch through the gain (2.07 mV), worst over corners, so
-the loads need more area still. More area from a longer device lowers a1 at ss_m40, where M1
-keeps 0.25 V of margin at the highest tap, and R1/R2 must then be retuned for the gain.
+The rows that are not met yet are listed in signoff/pending with their reasons and figures.
 
 The clock block's clk to clkb skew is 35 to 42 ps against the plan's budget of 20 ps. clkb rises
 early at the falling edge, when the header turns off after the decision, so it costs nothing that

@@ -140,6 +140,76 @@ Second reading of the plan
        edge (row clock_release). The fault tests/faults/conn_from_late_clock.patch fails
        clock_conn_lead.
 
+Review of the first circuit
+---------------------------
+
+The first converter was reviewed as a whole, on the schematic at all three corners. Seven more
+findings came out (R12 to R17, and R2 carried over). Figures marked extracted are from the drawn
+slice through ``signoff sim`` on 2026-12-24; figures marked schematic are from the same kind of
+run before the slice was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R12
+     - serious
+     - Tap 1.1625 V with VIN stepping to 1.4625 V: 8.44 mV of input kick at ss_m40, because the
+       conducting M1 runs in triode with the whole tail in one side.
+     - R1/R2 down to about 6.1 kOhm, so a1 falls only 0.16 V under ``cm``, and the input devices
+       short and wide (24/0.25) to keep the gain (design notes, note 14).
+     - Kickback at the four locked points: at most 1.28 mV at ss_m40 on the schematic. Extracted,
+       2.6 mV at ss_m40 and 4.3 mV at ff_125, listed in signoff/pending. The sizing script prints
+       M1's margin with the whole tail in one side at VIN 1.5 V.
+   * - R13
+     - serious
+     - A full-scale 89 MHz sine moves tap 8 by 24 mV.
+     - About 4.4 pF of lvt MOS capacitance on each tap (note 16).
+     - ``sine_taps`` (own row tap_movement, at most 3.75 mV at every corner): 3.05 mV at tt on the
+       schematic, against 24.9 mV before.
+   * - R14
+     - serious
+     - Offset sigma 4.49 mV at ff_125 from one draw of 30 samples.
+     - Loads 60/1.6, latch 1.5 times wider, more gain per volt of swing (note 15).
+     - Schematic: 2.95, 2.70 and 3.40 mV at tt, ss_m40 and ff_125. ``make offset-study`` runs 200
+       samples with the staircase up and down at ff_125 and at ss, 1.71 V, 125 C. Its only run so
+       far was on an intermediate circuit (before the complementary equaliser): offset sigma 3.01 and
+       2.67 mV, mean -0.19 and -0.11 mV, RMS 3.01 and 2.66 mV, and hysteresis 5.7 and 11.7 mV on
+       average, which the complementary equaliser was then added to cut. It was not repeated on the
+       final circuit.
+   * - R15
+     - serious
+     - Hold ran at tt only, and nothing recovered from overrange.
+     - Hold rows at every corner. The equaliser is complementary with its own equaliseb driver
+       (note 17).
+     - Extracted: hold error at most 2.7 mV and no flips at every corner. Own row
+       overrange_recovery: 0 wrong decisions at tt and ff_125, 2 at ss_m40 and the highest tap
+       (listed in signoff/pending).
+   * - R16
+     - moderate
+     - The delay deck loaded q with one maj3.
+     - q drives the five encoder inputs of t7, the busiest line, in every slice bench. The delay
+       bench also prints CLK pin to q (``pin_valid_ns``).
+     - Extracted: delay 0.85, 1.47 and 0.72 ns at tt, ss_m40 and ff_125.
+   * - R17
+     - serious
+     - The loads' common-mode loop had no stability shown.
+     - A loop probe (Tian's method) breaks the loop at the loads' gates in a copy of the slice's
+       netlist.
+     - Extracted, locked row load_cm_stability: 63.9, 60.4 and 68.8 degrees at tt, ss_m40 and
+       ff_125 (at least 45).
+   * - R2
+     - serious
+     - A slow decision at ss_m40 reaches the encoder late.
+     - As before, and the converter bench below is a row of its own.
+     - ``slow_decisions`` (own row, every corner): VIN 0.05, 0.3 and 1 mV above taps 4 and 8 for 16
+       cycles each. On the schematic every code was one of the two adjacent codes at ss_m40 and tt.
+
 Headroom
 --------
 

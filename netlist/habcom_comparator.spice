@@ -45,32 +45,32 @@ XMC2 vss a2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6
 
 * connect switches
 * complementary because the reset level runs from about 0.9 V (ss_m40) to 1.5 V (ff_125);
-* 0.84 um, the smallest width whose half-width dummy the kit can draw
-XM9N a1 conn outn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM9P a1 connb outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM10N a2 conn outp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XM10P a2 connb outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 2.52 um: the drawn latch node carries about 40 fF of wiring, and at ss_m40 a 0.84 um switch left it
+* 10 mV short of a1/a2 at the end of tracking
+XM9N a1 conn outn vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XM9P a1 connb outn vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XM10N a2 conn outp vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XM10P a2 connb outp vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * dummies
 * half of each switch's width at its length, on the opposite phase, equation (4) of the paper
-XM15N a1 connb a1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM15P a1 conn a1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM16N a2 connb a2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM16P a2 conn a2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM15N a1 connb a1 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM15P a1 conn a1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM16N a2 connb a2 vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XM16P a2 conn a2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * latch equalisation
 * M7 shorts the latch after regeneration; ME1/ME2 then set both nodes to cm, the load's own level at
 * balance, so that closing M9/M10 moves a1/a2 only by the signal (the reset level follows the corner).
 * M7 is complementary because at ss, 125 C an NMOS alone left 0.1 V of the last decision on the latch,
-* which outweighed a 5 mV input after overrange. Its PMOS half is kept small and ME1/ME2 are twice the
-* narrowest, so that the latch still ends near cm rather than mid-supply at ff_125 (the kickback bench
-* there read up to 3.4 mV with a 3 um PMOS or with ME1/ME2 at 1.26 um).
+* which outweighed a 5 mV input after overrange. Its PMOS half is kept small so that the latch still
+* ends near cm rather than mid-supply at ff_125. ME1/ME2 move the drawn latch nodes' wiring to cm.
 XM7N outp equalise outn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM7P outp equaliseb outn vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XME1N outp equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XME1P outp equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XME2N outn equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XME2P outn equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XME1N outp equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XME1P outp equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XME2N outn equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XME2P outn equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Class-AB latch
 * powered only while clk is high, so that during tracking the latch nodes follow a1/a2 and load them

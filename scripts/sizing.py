@@ -1259,7 +1259,12 @@ def main(argv=None):
         tables = load_tables(args.tables)
         key = register(tables)
         problems = print_avt(args.tables, netlist)
-        proposal, scale = propose(key, netlist)
+        try:
+            proposal, scale = propose(key, netlist)
+        except SizingError as error:
+            # the netlist is still checked; its own sizes stand in for the proposal
+            print(f"NOTE: no proposal from the tables: {error}\n")
+            proposal, scale = netlist, 1.0
         print_budget(key, netlist, proposal, scale)
         print_proposal(key, proposal)
         print_performance(key, netlist, proposal)

@@ -1,0 +1,876 @@
+#!/usr/bin/env python3
+"""Habcom comparator slice (habcom_slice) drawn with gdstk from the slice's netlists."""
+
+import argparse
+import math
+import pathlib
+import re
+from dataclasses import dataclass, field
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETLISTS = ["netlist/habcom_slice.spice", "netlist/habcom_comparator.spice",
+            "netlist/habcom_srlatch.spice", "netlist/habcom_ladder_unit.spice"]
+TOP = "habcom_slice"
+
+# Placement. Device names are the flattened instance names of the netlists (comp.M1 is Xcomp's XM1),
+# so a resize in the netlists needs no edit here. Each row's finger is the largest finger width
+# in that row, so the slice keeps its height while devices grow in width.
+FINGER = {"caps": 9.0, "tail": 5.0, "input": 4.0, "switch_n": 2.0, "switch_p": 3.2, "loads": 5.0,
+          "latch": 1.68}
+INPUT_ORDER = ["comp.M1", "comp.M2", "comp.M18", "comp.M17", "comp.M13", "comp.M14"]
+# Port bus left of the core, from the core outwards, with vss between every two signals. VIN is
+# outermost, so its track crosses every clock phase once and complementary phases cancel, and the tap
+# column is outermost on the right for the same reason. Without the vss columns, 5 fF from equaliseb
+# to VIN moved it by 70 mV at every edge, 5 fF from equaliseb to vbn doubled the input kick, and
+# 12 to 17 fF between the phases skewed the equaliser against the connect switches.
+PORTS_LEFT = ["vss", "vbn", "vss", "equaliseb", "vss", "equalise", "vss", "connb", "vss", "conn", "vss", "clkb", "vss",
+              "clk", "vss", "vin"]
+PORTS_RIGHT = ["vdd", "vss", "taph", "vss"]
+WIDE_PORTS = {"vss": 1.6, "vdd": 1.6}
+MIRRORED_NETS = [("comp.a1", "comp.a2"), ("outn", "outp"), ("comp.s1", "comp.s2")]
+SIDE_PORT = "q"
+CLOCK_NETS = {"clk", "clkb", "conn", "connb", "equalise", "equaliseb"}
+
+# layers
+DIFF, TAP, NWELL, POLY = (65, 20), (65, 44), (64, 20), (66, 20)
+LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
+VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
+NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
+POLY_RES, RPM, BOUNDARY = (66, 13), (86, 20), (235, 4)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+GRID = 0.005
+
+# device geometry (um)
+SD = 0.29              # source/drain strip between gates
+CONTACT = 0.17         # licon and mcon
+LICON_PITCH = 0.34
+MCON_PITCH = 0.36
+ENDCAP = 0.13
+BAR_GAP = 0.25         # diffusion to gate bar
+BAR = 0.33
+STRAP = 0.26           # met1 strap and stub width
+TAP_WIDTH = 0.45
+RING_CLEARANCE = 0.4
+HEAD = 2.2             # poly resistor head beyond the body
+ITEM_GAP = 0.45
+RESISTOR_GAP = 1.0
+
+# routing (um)
+TRACK = 0.3            # met2 track height
+TRACK_PITCH = 0.5
+TRACK_OVERHANG = 0.25
+CHANNEL_MARGIN = 0.35
+COLUMN = 0.4           # met3 column width
+COLUMN_PITCH = 0.8
+EDGE_MARGIN = 0.6
+
+
+def snap(value):
+    return math.floor(value / GRID + 0.5) * GRID
+
+
+def ceil_grid(value, step=0.01):
+    return math.ceil(round(value / step, 6)) * step
+
+
+# netlists
+
+@dataclass
+class Element:
+    name: str
+    model: str
+    nets: list
+    w: float
+    l: float
+
+    @property
+    def kind(self):
+        return "p" if "pfet" in self.model else "n"
+
+    @property
+    def lvt(self):
+        return self.model.endswith("_lvt")
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_subckts(paths):
+    subckts = {}
+    for path in paths:
+        lines = []
+        for raw in pathlib.Path(path).read_text().splitlines():
+            line = raw.split("$")[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.lstrip().startswith("+") and lines:
+                lines[-1] += " " + line.lstrip()[1:]
+            else:
+                lines.append(line.strip())
+        current = None
+        for line in lines:
+            tokens = line.split()
+            head = tokens[0].lower()
+            if head == ".subckt":
+                current = {"ports": tokens[2:], "items": []}
+                subckts[tokens[1]] = current
+            elif head == ".ends":
+                current = None
+            elif current is not None and head.startswith("x"):
+                current["items"].append(tokens)
+    return subckts
+
+
+def flatten(subckts, top):
+    elements = []
+
+    def walk(name, prefix, mapping):
+        for tokens in subckts[name]["items"]:
+            params = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
+            positional = [token for token in tokens[1:] if "=" not in token]
+            reference, nets = positional[-1], [mapping.get(net, prefix + net) for net in positional[:-1]]
+            instance = tokens[0][1:]
+            if reference in subckts:
+                ports = subckts[reference]["ports"]
+                walk(reference, prefix + instance + ".", dict(zip(ports, nets)))
+            else:
+                if "m" in params or "nf" in params:
+                    raise ValueError(f"{prefix}{instance}: draw repeated instances, not m or nf")
+                elements.append(Element(prefix + instance, reference, nets,
+                                        spice_number(params["w"]), spice_number(params["l"])))
+
+    walk(top, "", {port: port for port in subckts[top]["ports"]})
+    return {element.name: element for element in elements}, subckts[top]["ports"]
+
+
+# drawing
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        import gdstk
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                      (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def label(self, layer, text, x, y):
+        import gdstk
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def column_of(low, high, size, pitch, margin):
+    """Centres of contacts of a given size and pitch that fit between low and high with a margin."""
+    room = high - low - 2 * margin
+    count = max(1, int(math.floor((room - size) / pitch + 1e-6)) + 1)
+    start = low + (high - low - (count - 1) * pitch) / 2
+    return [snap(start + k * pitch) for k in range(count)]
+
+
+@dataclass
+class Pin:
+    net: str
+    x: float
+    y: float            # inner end of the stub, inside the item's own met1
+    side: str           # "down" to the channel below the row, "up" to the one above
+
+
+class Item:
+    """Something placed in a row. Local x starts at the left of its bounding box, y = 0 at the diffusion's bottom."""
+    x0 = y0 = y1 = 0.0
+    width = 0.0
+    kind = "n"
+
+    def draw(self, canvas, dx, dy):
+        raise NotImplementedError
+
+
+def contact_strap(canvas, x, y0, y1):
+    """licon column, li, mcon column and met1 strap over a diffusion or tap strip from y0 to y1."""
+    licons = column_of(y0, y1, CONTACT, LICON_PITCH, 0.06)
+    for y in licons:
+        canvas.rect(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    li_low, li_high = licons[0] - 0.165, licons[-1] + 0.165
+    if li_high - li_low < 0.4:
+        middle = (li_low + li_high) / 2
+        li_low, li_high = middle - 0.2, middle + 0.2
+    canvas.rect(LI, x - 0.085, li_low, x + 0.085, li_high)
+    mcons = column_of(li_low, li_high, CONTACT, MCON_PITCH, 0.0)
+    for y in mcons:
+        canvas.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    canvas.rect(MET1, x - STRAP / 2, mcons[0] - 0.145, x + STRAP / 2, mcons[-1] + 0.145)
+    return mcons[0], mcons[-1]
+
+
+class Chain(Item):
+    """One diffusion with fingers of one gate net; strips names the source/drain net of every strip."""
+
+    def __init__(self, name, strips, gate, l, w, kind, lvt):
+        self.name, self.strips, self.gate = name, list(strips), gate
+        self.l, self.w, self.kind, self.lvt = l, w, kind, lvt
+        self.margin = 0.18 if lvt else 0.125
+        self.diff_length = len(strips) * SD + (len(strips) - 1) * l
+        self.x0 = 0.0
+        self.width = ceil_grid(self.diff_length + 2 * self.margin)
+        self.y0 = -max(self.margin, ENDCAP)
+        self.licon_low = w + BAR_GAP + 0.08
+        self.y1 = self.licon_low + CONTACT + 0.1
+
+    def gate_x(self, k):
+        return SD * (k + 1) + self.l * k + self.l / 2
+
+    def draw(self, canvas, dx, dy):
+        left = dx + self.margin
+        w, l = self.w, self.l
+        fingers = len(self.strips) - 1
+        canvas.rect(DIFF, left, dy, left + self.diff_length, dy + w)
+        implant = PSDM if self.kind == "p" else NSDM
+        canvas.rect(implant, left - 0.125, dy - 0.125, left + self.diff_length + 0.125, dy + w + 0.125)
+        if self.lvt:
+            canvas.rect(LVTN, left - 0.18, dy - 0.18, left + self.diff_length + 0.18, dy + w + 0.18)
+        pins = []
+
+        # gates and their bar
+        bar_low, bar_high = dy + w + BAR_GAP, dy + w + BAR_GAP + BAR
+        for k in range(fingers):
+            x = left + SD * (k + 1) + l * k
+            canvas.rect(POLY, x, dy - ENDCAP, x + l, bar_high)
+        first, last = snap(left + self.gate_x(0)), snap(left + self.gate_x(fingers - 1))
+        reach = max(l / 2, 0.085 + 0.05)
+        canvas.rect(POLY, first - reach, bar_low, last + reach, bar_high)
+        licon_low = dy + self.licon_low
+        for k in range(fingers):
+            x = snap(left + self.gate_x(k))
+            canvas.rect(LICON, x - 0.085, licon_low, x + 0.085, licon_low + CONTACT)
+        li_left, li_right = first - 0.165, last + 0.165
+        if li_right - li_left < 0.4:
+            li_left, li_right = (first + last) / 2 - 0.2, (first + last) / 2 + 0.2
+        canvas.rect(LI, li_left, licon_low, li_right, licon_low + CONTACT)
+        canvas.rect(NPC, first - 0.185, licon_low - 0.1, last + 0.185, licon_low + CONTACT + 0.1)
+        x = snap(left + self.gate_x(fingers // 2))
+        canvas.rect(MCON, x - 0.085, licon_low, x + 0.085, licon_low + CONTACT)
+        canvas.rect(MET1, x - STRAP / 2, licon_low - 0.06, x + STRAP / 2, licon_low + CONTACT + 0.06)
+        pins.append(Pin(self.gate, x, licon_low - 0.06, "up"))
+
+        # source/drain strips
+        for k, net in enumerate(self.strips):
+            x = snap(left + k * (SD + l) + SD / 2)
+            low, high = contact_strap(canvas, x, dy, dy + w)
+            pins.append(Pin(net, x, high + 0.145, "down"))
+        return pins
+
+
+class Tap(Item):
+    def __init__(self, kind, height, net):
+        self.kind, self.net = kind, net
+        self.height = max(height, 0.42)
+        self.x0, self.y0, self.y1 = 0.0, -0.125, self.height + 0.125
+        self.width = ceil_grid(TAP_WIDTH + 0.25)
+
+    def draw(self, canvas, dx, dy):
+        left = dx + 0.125
+        canvas.rect(TAP, left, dy, left + TAP_WIDTH, dy + self.height)
+        implant = NSDM if self.kind == "p" else PSDM
+        canvas.rect(implant, left - 0.125, dy - 0.125, left + TAP_WIDTH + 0.125, dy + self.height + 0.125)
+        x = left + TAP_WIDTH / 2
+        low, high = contact_strap(canvas, x, dy, dy + self.height)
+        return [Pin(self.net, x, high + 0.145, "down")]
+
+
+class Ring(Item):
+    """A p-tap guard ring round a group of items that share one diffusion height."""
+
+    def __init__(self, items, net="vss"):
+        self.items, self.net, self.kind = items, net, "n"
+        inner_low = min(item.y0 for item in items) - RING_CLEARANCE
+        inner_high = max(item.y1 for item in items) + RING_CLEARANCE
+        self.inner = (RING_CLEARANCE + TAP_WIDTH + 0.125, inner_low, inner_high)
+        self.inside = sum(item.width for item in items) + ITEM_GAP * (len(items) - 1)
+        self.x0 = 0.0
+        self.width = ceil_grid(2 * (self.inner[0]) + self.inside)
+        self.y0 = inner_low - TAP_WIDTH - 0.125
+        self.y1 = inner_high + TAP_WIDTH + 0.125
+
+    def draw(self, canvas, dx, dy):
+        pins = []
+        x = dx + self.inner[0]
+        for item in self.items:
+            pins += item.draw(canvas, x, dy)
+            x += item.width + ITEM_GAP
+        outer_left, outer_right = dx + 0.125, dx + self.width - 0.125
+        low, high = dy + self.y0 + 0.125, dy + self.y1 - 0.125
+        for x0, y0, x1, y1 in ((outer_left, low, outer_right, low + TAP_WIDTH),
+                               (outer_left, high - TAP_WIDTH, outer_right, high),
+                               (outer_left, low, outer_left + TAP_WIDTH, high),
+                               (outer_right - TAP_WIDTH, low, outer_right, high)):
+            canvas.rect(TAP, x0, y0, x1, y1)
+        canvas.rect(PSDM, outer_left - 0.125, low - 0.125, outer_right + 0.125, low + TAP_WIDTH + 0.125)
+        canvas.rect(PSDM, outer_left - 0.125, high - TAP_WIDTH - 0.125, outer_right + 0.125, high + 0.125)
+        canvas.rect(PSDM, outer_left - 0.125, low - 0.125, outer_left + TAP_WIDTH + 0.125, high + 0.125)
+        canvas.rect(PSDM, outer_right - TAP_WIDTH - 0.125, low - 0.125, outer_right + 0.125, high + 0.125)
+
+        # licons along the middle of the ring, li over them
+        half = TAP_WIDTH / 2
+        xl, xr, yb, yt = outer_left + half, outer_right - half, low + half, high - half
+        for x in column_of(xl + 0.3, xr - 0.3, CONTACT, LICON_PITCH, 0.0):
+            for y in (yb, yt):
+                canvas.rect(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        for y in column_of(yb + 0.3, yt - 0.3, CONTACT, LICON_PITCH, 0.0):
+            for x in (xl, xr):
+                canvas.rect(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        canvas.rect(LI, xl - 0.085, yb - 0.085, xr + 0.085, yb + 0.085)
+        canvas.rect(LI, xl - 0.085, yt - 0.085, xr + 0.085, yt + 0.085)
+        canvas.rect(LI, xl - 0.085, yb - 0.085, xl + 0.085, yt + 0.085)
+        canvas.rect(LI, xr - 0.085, yb - 0.085, xr + 0.085, yt + 0.085)
+        for x in (xl, xr):
+            canvas.rect(MCON, x - 0.085, yb - 0.085, x + 0.085, yb + 0.085)
+            canvas.rect(MET1, x - STRAP / 2, yb - 0.145, x + STRAP / 2, yb + 0.145)
+            pins.append(Pin(self.net, x, yb + 0.145, "down"))
+        return pins
+
+
+class Resistors(Item):
+    """res_high_po bodies along x, stacked in y: (w, l, left net, right net, left side, right side) each."""
+
+    def __init__(self, bodies, gap=0.6):
+        self.bodies, self.gap, self.kind = bodies, gap, "n"
+        self.length = max(2 * HEAD + body[1] for body in bodies)
+        self.height = sum(body[0] for body in bodies) + gap * (len(bodies) - 1)
+        self.extra = max(0.2, ceil_grid((1.27 - self.height) / 2))
+        self.x0 = 0.0
+        self.width = ceil_grid(self.length + 0.4)
+        self.y0, self.y1 = -self.extra, self.height + self.extra
+
+    def draw(self, canvas, dx, dy):
+        pins = []
+        left = dx + 0.2
+        canvas.rect(RPM, left - 0.2, dy - self.extra, left + self.length + 0.2, dy + self.height + self.extra)
+        canvas.rect(PSDM, left - 0.11, dy - 0.11, left + self.length + 0.11, dy + self.height + 0.11)
+        canvas.rect(NPC, left - 0.095, dy - 0.095, left + self.length + 0.095, dy + self.height + 0.095)
+        y = dy
+        for w, l, left_net, right_net, left_side, right_side in self.bodies:
+            start = snap(left + (self.length - 2 * HEAD - l) / 2)
+            canvas.rect(POLY, start, y, start + 2 * HEAD + l, y + w)
+            canvas.rect(POLY_RES, start + HEAD, y, start + HEAD + l, y + w)
+            for head, net, side in ((start, left_net, left_side), (start + HEAD + l, right_net, right_side)):
+                contact = head + 0.12 if head == start else head + 0.08
+                for yc in column_of(y, y + w, 0.19, 0.70, 0.08):
+                    canvas.rect(LICON, contact, yc - 0.095, contact + 2.0, yc + 0.095)
+                canvas.rect(LI, contact - 0.08, y, contact + 2.08, y + w)
+                xs = column_of(contact, contact + 2.0, CONTACT, MCON_PITCH, 0.0)
+                ys = column_of(y, y + w, CONTACT, MCON_PITCH, 0.03)
+                for xc in xs:
+                    for yc in ys:
+                        canvas.rect(MCON, xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
+                canvas.rect(MET1, xs[0] - 0.145, ys[0] - 0.115, xs[-1] + 0.145, ys[-1] + 0.115)
+                end = ys[-1] + 0.115 if side == "down" else ys[0] - 0.115
+                pins.append(Pin(net, snap(head + HEAD / 2), end, side))
+            y += w + self.gap
+        return pins
+
+
+# placement
+
+def finger_split(width, limit):
+    count = max(1, math.ceil(width / limit - 1e-9))
+    return count, snap(width / count)
+
+
+def mos(element, limit, parts=1, mirror=False, name=None):
+    """A device (or one of its equal parts) as a chain with sources at both ends when it can."""
+    drain, gate, source, _ = element.nets
+    count, finger = finger_split(element.w / parts, limit)
+    strips = [source if k % 2 == 0 else drain for k in range(count + 1)]
+    if mirror:
+        strips.reverse()
+    return Chain(name or element.name, strips, gate, element.l, finger, element.kind, element.lvt)
+
+
+def interdigitated(first, second, limit, longest=20.0):
+    """Two devices with a common gate and source as chains of s d1 s d2 s d2 s d1 s units, so that both
+    drains get the same diffusion and the same neighbours. A row of chains keeps every finger near a tap."""
+    d1, gate, source, _ = first.nets
+    d2, gate2, source2, _ = second.nets
+    if (gate, source, first.w, first.l, first.model) != (gate2, source2, second.w, second.l, second.model):
+        raise ValueError(f"{first.name} and {second.name} must match to be interdigitated")
+    units = max(1, math.ceil(first.w / (4 * limit) - 1e-9))
+    finger = snap(first.w / (4 * units))
+    per_chain = max(1, int(longest // (8 * (first.l + SD))))
+    chains = []
+    while units > 0:
+        count = min(per_chain, units)
+        strips = [source, d1, source, d2, source, d2, source, d1] * count + [source]
+        chains.append(Chain(f"{first.name}+{second.name}", strips, gate, first.l, finger, first.kind, first.lvt))
+        units -= count
+    return chains
+
+
+def dummy(like, finger, net="vss"):
+    return Chain("dummy", [net, net], net, like.l, finger, like.kind, like.lvt)
+
+
+def tap_for(kind, height):
+    return Tap(kind, height, "vdd" if kind == "p" else "vss")
+
+
+@dataclass
+class Row:
+    name: str
+    kind: str
+    core: list
+    side: list = field(default_factory=list)
+    placed: list = field(default_factory=list)
+
+    def height(self):
+        items = self.core + self.side
+        return min(item.y0 for item in items), max(item.y1 for item in items)
+
+
+def spaced(items):
+    """Left edges of items laid out in a line, with a resistor's wider gap where one is next to it."""
+    positions, x = [], 0.0
+    for k, item in enumerate(items):
+        if k:
+            wide = isinstance(item, Resistors) or isinstance(items[k - 1], Resistors)
+            x += RESISTOR_GAP if wide else ITEM_GAP
+        positions.append(x)
+        x += item.width
+    return positions, x
+
+
+def plan(elements):
+    """Rows from bottom to top; each row's core is centred and mirrored about x = 0."""
+    used = set()
+
+    def get(name):
+        used.add(name)
+        return elements[name]
+
+    def present(*names):
+        return [get(name) for name in names if name in elements]
+
+    rows = []
+
+    # R1/R2 as a mirrored pair, every pin to the channel below, and the ladder unit
+    r1, r2, unit = get("comp.R1"), get("comp.R2"), get("unit.R0")
+    resistors = [Resistors([(r1.w, r1.l, r1.nets[0], r1.nets[1], "down", "down")]),
+                 Resistors([(r2.w, r2.l, r2.nets[1], r2.nets[0], "down", "down")])]
+    ladder = Resistors([(unit.w, unit.l, unit.nets[0], unit.nets[1], "down", "up")])
+
+    # tail, a1/a2 capacitors and R1/R2
+    tails = [mos(get("comp.M8"), FINGER["tail"], parts=2, name="comp.M8a"),
+             mos(get("comp.M8"), FINGER["tail"], parts=2, mirror=True, name="comp.M8b")]
+    mc1, mc2 = mos(get("comp.MC1"), FINGER["tail"]), mos(get("comp.MC2"), FINGER["tail"], mirror=True)
+    height = tails[0].w
+    tail_row = Row("tail", "n", [tap_for("n", height), mc1, tails[0]] + resistors + [tails[1], mc2, tap_for("n", height)])
+    # input group: common centroid, dummies at the ends, guard ring round it
+    left = [mos(get(name), FINGER["input"], parts=2, name=name + "a") for name in INPUT_ORDER]
+    right = [mos(get(name), FINGER["input"], parts=2, mirror=True, name=name + "b") for name in INPUT_ORDER][::-1]
+    end = dummy(get(INPUT_ORDER[0]), left[0].w)
+    rows.append(Row("input", "n", [Ring([end] + left + right + [dummy(get(INPUT_ORDER[0]), left[0].w)])]))
+
+    # switches, equaliser and the latch's NMOS, with the SR latch's NMOS at the side
+    def pairs(names, limit):
+        return ([mos(get(a), limit) for a, _ in names],
+                [mos(get(b), limit, mirror=True) for _, b in names][::-1])
+
+    n_left, n_right = pairs([("comp.ME2N", "comp.ME1N"), ("comp.M15N", "comp.M16N"), ("comp.M9N", "comp.M10N"),
+                             ("comp.M4", "comp.M3")], FINGER["switch_n"])
+    footer = ([mos(get("comp.M19"), FINGER["switch_n"], parts=2, name="comp.M19a")]
+              + [mos(element, FINGER["switch_n"]) for element in present("comp.M7", "comp.M7N")]
+              + [mos(get("comp.M19"), FINGER["switch_n"], parts=2, mirror=True, name="comp.M19b")])
+    latch_n = [mos(get(name), FINGER["latch"]) for name, element in elements.items()
+               if name.startswith("latch.") and element.kind == "n"]
+    height = max(chain.w for chain in n_left + footer)
+    side_height = max(chain.w for chain in latch_n)
+    rows.append(Row("switch_n", "n", [tap_for("n", height)] + n_left + footer + n_right + [tap_for("n", height)],
+                    [tap_for("n", side_height)] + latch_n + [tap_for("n", side_height)]))
+
+    p_left, p_right = pairs([("comp.ME2P", "comp.ME1P"), ("comp.M15P", "comp.M16P"), ("comp.M9P", "comp.M10P"),
+                             ("comp.M6", "comp.M5")], FINGER["switch_p"])
+    header = ([mos(get("comp.M20"), FINGER["switch_p"], parts=2, name="comp.M20a")]
+              + [mos(element, FINGER["switch_p"]) for element in present("comp.M7P")]
+              + [mos(get("comp.M20"), FINGER["switch_p"], parts=2, mirror=True, name="comp.M20b")])
+    latch_p = [mos(get(name), FINGER["latch"]) for name, element in elements.items()
+               if name.startswith("latch.") and element.kind == "p"]
+    height = max(chain.w for chain in p_left + header)
+    side_height = max(chain.w for chain in latch_p)
+    rows.append(Row("switch_p", "p", [tap_for("p", height)] + p_left + header + p_right + [tap_for("p", height)],
+                    [tap_for("p", side_height)] + latch_p + [tap_for("p", side_height)]))
+
+    # loads
+    loads = interdigitated(get("comp.M11"), get("comp.M12"), FINGER["loads"])
+    core = [tap_for("p", loads[0].w)]
+    for chain in loads:
+        core += [chain, tap_for("p", loads[0].w)]
+    rows.append(Row("loads", "p", core))
+
+    # tap capacitors: rows at the bottom, each filled up to the width of the widest other row
+    caps = [mos(get(name), FINGER["caps"]) for name, element in elements.items()
+            if "." not in name and element.model.startswith("sky130_fd_pr__nfet")]
+    width = max(spaced(row.core)[1] for row in rows + [tail_row])
+    height = max(chain.w for chain in caps)
+    cap_rows = [[]]
+    for cap in caps:
+        trial = [tap_for("n", height)] * (len(cap_rows[-1]) + 2) + cap_rows[-1] + [cap]
+        if cap_rows[-1] and spaced(trial)[1] > width:
+            cap_rows.append([])
+        cap_rows[-1].append(cap)
+    rows.insert(0, tail_row)
+    for k, group in enumerate(reversed(cap_rows)):
+        core = [tap_for("n", height)]
+        for cap in group:
+            core += [cap, tap_for("n", height)]
+        rows.insert(0, Row(f"caps{k}", "n", core, [ladder] if k == len(cap_rows) - 1 else []))
+
+    # anything the rows above do not name goes beside the SR latch in the switch row of its kind
+    for name in [name for name in elements if name not in used]:
+        element = elements[name]
+        if not element.model.startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")):
+            raise ValueError(f"{name} ({element.model}) has no place in the slice")
+        row = next(row for row in rows if row.name == f"switch_{element.kind}")
+        row.side.insert(-1, mos(element, FINGER["latch"]))
+    return rows
+
+
+# routing
+
+@dataclass
+class Column:
+    net: str
+    x: float
+    width: float
+    low: int            # channel index, -1 for the bottom edge
+    high: int           # channel index, channels for the top edge
+    edge_label: str = ""
+
+
+def separated(below_high, above_low):
+    """Two spans on one column position keep apart when a row lies between their channels."""
+    return above_low > below_high and (above_low - below_high >= 2 or below_high % 2 == 0 or below_high < 0)
+
+
+def clash(column, x, width, low, high):
+    if abs(column.x - x) >= (column.width + width) / 2 + COLUMN_PITCH - COLUMN - 1e-9:
+        return False
+    return not (separated(column.high, low) or separated(high, column.low))
+
+
+def build(netlist_paths):
+    import gdstk
+
+    subckts = read_subckts(netlist_paths)
+    elements, ports = flatten(subckts, TOP)
+    rows = plan(elements)
+
+    # x placement: cores centred on 0, side items right of their own row's core
+    core_half = max(spaced(row.core)[1] for row in rows) / 2
+    core_edge = snap(ceil_grid(core_half + 1.0))
+    right_most = core_edge
+    for row in rows:
+        positions, total = spaced(row.core)
+        start = -snap(total / 2)
+        row.placed = [(item, start + x) for item, x in zip(row.core, positions)]
+        positions, _ = spaced(row.side)
+        side_start = snap(ceil_grid(total / 2 + 1.0))
+        row.placed += [(item, side_start + x) for item, x in zip(row.side, positions)]
+        if row.side:
+            right_most = max(right_most, side_start + spaced(row.side)[1])
+
+    # draw the rows on a scratch canvas first, to learn the pins
+    scratch = Canvas(gdstk.Cell("scratch"))
+    row_pins = []
+    for row in rows:
+        pins = []
+        for item, x in row.placed:
+            pins += item.draw(scratch, x, 0.0)
+        row_pins.append(pins)
+
+    channel_count = 2 * len(rows)
+    pins_in = {}
+    for k, pins in enumerate(row_pins):
+        for pin in pins:
+            channel = 2 * k + (1 if pin.side == "up" else 0)
+            pins_in.setdefault(pin.net, {}).setdefault(channel, []).append(pin)
+
+    # port columns
+    taph_low, tapl_high = min(pins_in["taph"]), max(pins_in["tapl"])
+    columns = []
+
+    def bus(nets, x, direction, first):
+        previous = None
+        for k, net in enumerate(nets):
+            width = WIDE_PORTS.get(net, COLUMN) if k == 0 else COLUMN
+            if previous is not None:
+                x += direction * ((previous + width) / 2 + COLUMN_PITCH - COLUMN)
+            else:
+                x += direction * (first + width / 2)
+            label = "" if any(column.net == net for column in columns) else "both"
+            if net == "taph":
+                columns.append(Column("taph", snap(x), width, taph_low, channel_count, "top"))
+                columns.append(Column("tapl", snap(x), width, -1, tapl_high, "bottom"))
+            else:
+                columns.append(Column(net, snap(x), width, -1, channel_count, label))
+            previous = width
+        return x + direction * previous / 2
+
+    left_edge = bus(PORTS_LEFT, -core_edge, -1, 0.0) - EDGE_MARGIN
+    right_edge = bus(PORTS_RIGHT, right_most, 1, 1.0) + EDGE_MARGIN
+    vdd_x = next(column.x for column in columns if column.net == "vdd")
+    fixed = {column.net for column in columns}
+    missing_ports = [port for port in ports if port not in fixed and port != SIDE_PORT]
+    if missing_ports:
+        raise ValueError(f"ports without a column: {missing_ports}")
+
+    # inner columns, mirrored pairs first
+    def free(x, low, high):
+        return all(not clash(column, x, COLUMN, low, high) for column in columns)
+
+    def candidates(target):
+        steps = sorted(range(int((left_edge - 1) / COLUMN_PITCH), int((right_edge + 1) / COLUMN_PITCH) + 1),
+                       key=lambda k: abs(k * COLUMN_PITCH - target))
+        return [snap(k * COLUMN_PITCH) for k in steps]
+
+    def span(net):
+        return min(pins_in[net]), max(pins_in[net])
+
+    def target(net):
+        xs = [pin.x for pins in pins_in[net].values() for pin in pins]
+        return sum(xs) / len(xs)
+
+    inner_limit = (-core_edge + COLUMN_PITCH, vdd_x - WIDE_PORTS["vdd"])
+    for a, b in MIRRORED_NETS:
+        if a not in pins_in or len(pins_in[a]) < 2:
+            continue
+        low, high = min(span(a)[0], span(b)[0]), max(span(a)[1], span(b)[1])
+        for x in candidates(min(target(a), -2 * COLUMN_PITCH)):
+            if x <= -2 * COLUMN_PITCH and x > inner_limit[0] and free(x, low, high) and free(-x, low, high):
+                columns += [Column(a, x, COLUMN, low, high), Column(b, -x, COLUMN, low, high)]
+                for shield in (x - COLUMN_PITCH, x + COLUMN_PITCH):
+                    if shield < 0 and free(shield, low, high) and free(-shield, low, high):
+                        columns += [Column("vss", shield, COLUMN, low, high), Column("vss", -shield, COLUMN, low, high)]
+                break
+        else:
+            raise RuntimeError(f"no mirrored columns for {a}/{b}")
+    placed = {column.net for column in columns}
+    inner = sorted((net for net in pins_in if net not in placed and len(pins_in[net]) > 1),
+                   key=lambda net: span(net)[0] - span(net)[1])
+    for net in inner:
+        low, high = span(net)
+        for x in candidates(target(net)):
+            if inner_limit[0] < x < inner_limit[1] and free(x, low, high):
+                columns.append(Column(net, x, COLUMN, low, high))
+                break
+        else:
+            raise RuntimeError(f"no column for {net}")
+    column_of_net = {}
+    for column in columns:
+        column_of_net.setdefault(column.net, []).append(column)
+
+    # tracks, in groups with a vss shield between groups: the supply at the channel's far side, the
+    # mirrored pairs nested (a1 s1 s2 a2) so that both members of a pair see the same neighbours, the
+    # other quiet nets, the latch outputs, the clock phases and the SR latch, next to the row
+    side_channel = min(pins_in[SIDE_PORT])
+    nested = [pair for pair in MIRRORED_NETS if pair != ("outn", "outp")]
+    firsts, seconds = [a for a, _ in nested], [b for _, b in nested]
+
+    def group(net):
+        if net in ("vss", "vdd"):
+            return 0
+        if net in firsts or net in seconds:
+            return 1
+        if net in ("outp", "outn"):
+            return 3
+        if net in CLOCK_NETS:
+            return 4
+        if net.startswith("latch.") or net == SIDE_PORT:
+            return 5
+        return 2
+
+    def extent(net, channel):
+        xs = [pin.x for pin in pins_in.get(net, {}).get(channel, [])]
+        for column in column_of_net.get(net, []):
+            if column.low <= channel <= column.high:
+                xs += [column.x - column.width / 2 + 0.1, column.x + column.width / 2 - 0.1]
+        low, high = min(xs) - TRACK_OVERHANG, max(xs) + TRACK_OVERHANG
+        if net == SIDE_PORT and channel == side_channel:
+            high = right_edge
+        return low, high
+
+    tracks, shields = {}, []
+    channel_tracks = [0] * channel_count
+    for channel in range(channel_count):
+        nets = [net for net in pins_in if channel in pins_in[net]]
+        groups = [[net for net in ("vss", "vdd") if net in nets],
+                  [net for net in firsts if net in nets] + [net for net in seconds[::-1] if net in nets],
+                  sorted(net for net in nets if group(net) == 2),
+                  [net for net in ("outn", "outp") if net in nets],
+                  sorted(net for net in nets if group(net) == 4),
+                  sorted(net for net in nets if group(net) == 5)]
+        if "vss" not in groups[0] and any(groups[1:]):
+            groups[0].insert(0, "vss")
+        order = list(groups[0])
+        for members in groups[1:]:
+            if members:
+                order += (["shield"] if len(order) > len(groups[0]) else []) + members
+        if groups[1] and not any(groups[2:]):
+            order.append("shield")
+        if channel % 2:
+            order = order[::-1]
+        # Both members of a pair get the same track length unless their tracks are mirror images,
+        # because a few tenths of a femtofarad between outp and outn already move the trip point.
+        spans = {net: extent(net, channel) for net in nets}
+        for a, b in MIRRORED_NETS:
+            if a in spans and b in spans:
+                (la, ha), (lb, hb) = spans[a], spans[b]
+                if abs(la + hb) > 0.01 or abs(ha + lb) > 0.01:
+                    spans[a] = spans[b] = (min(la, lb), max(ha, hb))
+        placed = []
+        for net in order:
+            low, high = spans.get(net) or extent("vss", channel)
+            lone = net == "shield" or (net == "vss" and channel not in pins_in["vss"])
+            if lone:
+                low = min([low] + [other[1] for other in placed])
+                high = max([high] + [other[2] for other in placed] + [extent(n, channel)[1] for n in nets])
+            k = 1 + max([other[0] for other in placed if other[1] < high + 0.25 and low < other[2] + 0.25], default=-1)
+            placed.append((k, low, high))
+            if lone:
+                shields.append((channel, k, low, high))
+            else:
+                tracks[(net, channel)] = (k, low, high)
+        channel_tracks[channel] = 1 + max((item[0] for item in placed), default=-1)
+
+    # y placement
+    def channel_height(count):
+        return max(0.7, 2 * CHANNEL_MARGIN + count * TRACK_PITCH - (TRACK_PITCH - TRACK))
+
+    y = EDGE_MARGIN
+    channel_base, row_base = [0.0] * channel_count, []
+    for k, row in enumerate(rows):
+        low, high = row.height()
+        channel_base[2 * k] = y
+        y += channel_height(channel_tracks[2 * k])
+        row_base.append(y - low)
+        y += high - low
+        channel_base[2 * k + 1] = y
+        y += channel_height(channel_tracks[2 * k + 1])
+    height = snap(y + EDGE_MARGIN)
+
+    def shield_y(channel, k):
+        return snap(channel_base[channel] + CHANNEL_MARGIN + TRACK / 2 + k * TRACK_PITCH)
+
+    def track_y(net, channel):
+        return shield_y(channel, tracks[(net, channel)][0])
+
+    # draw for real, centred on x = 0, and move to the origin at the end
+    cell = gdstk.Cell(TOP)
+    canvas = Canvas(cell)
+    for k, row in enumerate(rows):
+        pins = []
+        for item, x in row.placed:
+            pins += item.draw(canvas, x, row_base[k])
+        for pin in pins:
+            channel = 2 * k + (1 if pin.side == "up" else 0)
+            ty = track_y(pin.net, channel)
+            if pin.side == "down":
+                canvas.rect(MET1, pin.x - STRAP / 2, ty - 0.16, pin.x + STRAP / 2, pin.y)
+            else:
+                canvas.rect(MET1, pin.x - STRAP / 2, pin.y, pin.x + STRAP / 2, ty + 0.16)
+            canvas.rect(VIA1, pin.x - 0.075, ty - 0.075, pin.x + 0.075, ty + 0.075)
+
+    for (net, channel), (_, low, high) in tracks.items():
+        ty = track_y(net, channel)
+        canvas.rect(MET2, low, ty - TRACK / 2, high, ty + TRACK / 2)
+    for channel, k, low, high in shields:
+        ty = shield_y(channel, k)
+        canvas.rect(MET2, low, ty - TRACK / 2, high, ty + TRACK / 2)
+
+    for column in columns:
+        connected = [channel for channel in pins_in.get(column.net, {}) if column.low <= channel <= column.high]
+        levels = [track_y(column.net, channel) for channel in connected]
+        if column.net == "vss":
+            levels += [shield_y(channel, k) for channel, k, low, high in shields
+                       if column.low <= channel <= column.high and low < column.x < high]
+        if not levels:
+            raise RuntimeError(f"column {column.net} reaches no track")
+        bottom = 0.0 if column.low < 0 else min(levels) - 0.2
+        top = height if column.high >= channel_count else max(levels) + 0.2
+        half = column.width / 2
+        canvas.rect(MET3, column.x - half, bottom, column.x + half, top)
+        for ty in levels:
+            for xv in column_of(column.x - half, column.x + half, 0.2, 0.4, 0.065):
+                canvas.rect(VIA2, xv - 0.1, ty - 0.1, xv + 0.1, ty + 0.1)
+        if column.edge_label in ("both", "bottom"):
+            canvas.label(MET3, column.net, column.x, 0.3)
+        if column.edge_label == "top":
+            canvas.label(MET3, column.net, column.x, height - 0.3)
+    canvas.label(MET2, SIDE_PORT, right_edge - 0.2, track_y(SIDE_PORT, side_channel))
+
+    # n-well over the PMOS rows
+    p_rows = [k for k, row in enumerate(rows) if row.kind == "p"]
+    if p_rows:
+        xs = [(x + item.x0, x + item.width) for k in p_rows for item, x in rows[k].placed]
+        first, last = rows[p_rows[0]], rows[p_rows[-1]]
+        canvas.rect(NWELL, min(a for a, _ in xs) - 0.2, row_base[p_rows[0]] + first.height()[0] - 0.2,
+                    max(b for _, b in xs) + 0.2, row_base[p_rows[-1]] + last.height()[1] + 0.2)
+
+    width = snap(right_edge - left_edge)
+    canvas.rect(BOUNDARY, left_edge, 0.0, right_edge, height)
+    shift = -snap(left_edge)
+    for polygon in cell.polygons:
+        polygon.translate(shift, 0)
+    for label in cell.labels:
+        label.origin = (snap(label.origin[0] + shift), label.origin[1])
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    return library, width, height
+
+
+def render(gds, png):
+    """A picture of the drawn slice for the documents (needs the klayout module)."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), 0)
+    view.max_hier()
+    colours = {DIFF: 0x2e8b57, TAP: 0x66cdaa, NWELL: 0xdddddd, POLY: 0xd03030, POLY_RES: 0x8b0000,
+               LI: 0x9370db, MET1: 0x4169e1, MET2: 0xdaa520, MET3: 0x20b2aa}
+    view.clear_layers()
+    for (layer, datatype), colour in colours.items():
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@1"
+        props.fill_color = props.frame_color = colour
+        props.dither_pattern = 1 if (layer, datatype) in (NWELL, MET2, MET3) else 0
+        view.insert_layer(view.end_layers(), props)
+    view.set_config("background-color", "#ffffff")
+    view.zoom_fit()
+    box = view.active_cellview().layout().top_cell().dbbox()
+    view.save_image(str(png), round(800 * box.width() / box.height()), 800)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build/layout/habcom_slice.gds"))
+    parser.add_argument("--netlist", nargs="*", default=[str(ROOT / path) for path in NETLISTS])
+    parser.add_argument("--png", help="render an existing GDS (--out) to this PNG and stop")
+    args = parser.parse_args()
+    if args.png:
+        render(args.out, args.png)
+        return
+    library, width, height = build(args.netlist)
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(out))
+    print(f"{out}: {TOP} {width:.2f} x {height:.2f} um")
+
+
+if __name__ == "__main__":
+    main()

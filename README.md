@@ -64,7 +64,9 @@ make test      # sets up the test environment under build/ and runs the tests
 
 `signoff run signoff/habcom.toml` is the sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
-`.ci/run` builds everything, runs `make test` and then `signoff run` on every configuration.
+`.ci/run` builds everything, runs `make test`, draws the slice and then runs `signoff run` on
+every configuration: signoff/habcom.toml for the converter and every slice row, and
+signoff/habcom_slice.toml for the drawn slice's DRC, LVS and extraction.
 
 | Target | What it does |
 |---|---|
@@ -72,8 +74,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 | `make kickback CORNER=ss_m40` | peak disturbance at the input gate and at the ladder tap, one slice, both end taps |
 | `make delay`, `make offset`, `make hold`, `make switch`, `make input_cap`, `make idle`, `make clock` | the other slice and clock benches, at `CORNER` (default tt) |
 | `make ramp CORNER=tt` | the whole converter: transition levels, DNL, missing codes and power |
+| `make layout` | draws the slice (build/layout/habcom_slice.gds), extracts it with the LVS match, and runs kickback, delay and offset on the extracted slice at `CORNER` |
+| `make crossings` | each block's shortest benches at the five crossings of the ranges (benches/studies.toml), outside CI |
+| `make offset-study` | 200 mismatch samples with the staircase up and down at ff_125 and at ss, 1.71 V, 125 C: offset sigma, mean and RMS, and hysteresis, outside CI |
 | `make ablation` | kickback of the conventional baseline against the full circuit, the simultaneous reconnection variant and the M17/M18 width sweep |
-| `make test` | measurement, sizing, hold and encoder tests |
+| `make test` | measurement, sizing, probe, hold and encoder tests |
 
 ## CPU time of each bench
 
@@ -100,6 +105,7 @@ runs, which equals CPU time for a one-thread ngspice run. In all 69 CPU-minutes,
 | Path | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a block |
+| layout/ | the gdstk script that draws the slice |
 | rtl/ | the encoder in SystemVerilog |
 | benches/ | ngspice decks for `signoff` |
 | habcom_meas/ | the waveform measurements that the benches' post commands run |
