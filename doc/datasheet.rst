@@ -4,8 +4,10 @@ Habcom datasheet
 Habcom is a 4-bit flash ADC macro for SKY130 that samples at 200 MS/s from 1.8 V. Fifteen
 low-kickback Class-AB latched comparators compare VIN with the taps of a 16-unit res_high_po ladder
 between VREFN and VREFP, and a registered encoder gives offset binary one cycle after the sampling
-edge. Every figure here is from the schematic with estimated wire loads. Nothing is from the model
-or from an extracted layout yet, because neither exists.
+edge. Every figure here is from the first circuit's schematic with estimated wire loads (CI run of
+2026-12-23). The comparator has since been resized and drawn, and the README's results table holds
+the extracted figures of the CI run of 2026-12-24. This sheet is rewritten from the final circuit
+together with the model.
 
 Pins
 ----

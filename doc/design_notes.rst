@@ -185,6 +185,11 @@ Design failures and their fixes
     clock block is about 3.5 times its first width, the switches are 2.52 um, ME1/ME2 1.68 um,
     and the SR latch is twice its first width with its NOR stacks twice that again.
 
+20. **Power over its row with the drawn wiring.** The CI run of 2026-12-24 read 7.38 mW at tt on
+    the converter with fifteen extracted slices, against 3.20 mW on the schematic. The clock
+    phases carry about 5 pF of gate and wiring in all, and their drivers are now about 3.5 times
+    their first widths. Shorter phase tracks in the next layout are the fix.
+
 Attempts on the extracted slice's kickback
 ------------------------------------------
 
@@ -222,7 +227,8 @@ Open items
 
 The rows that are not met yet are listed in signoff/pending with their reasons and figures.
 
-The clock block's clk to clkb skew is 35 to 42 ps against the plan's budget of 20 ps. clkb rises
+The clock block's clk to clkb skew is 92 to 168 ps against the plan's budget of 20 ps (35 to 42 ps
+before its drivers grew for the drawn wiring). clkb rises
 early at the falling edge, when the header turns off after the decision, so it costs nothing that
 a bench can see. It is printed by the clock bench (``skew_ps``).
 

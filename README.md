@@ -31,25 +31,40 @@ binary and registers D[3:0] one cycle after the sampling edge.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes from the CI run of
-2026-12-23 (`signoff run signoff/habcom.toml`), unless another run is named. Slice figures are the
-worse of the lowest and the highest tap.
+The slice is drawn (layout/habcom_slice.py, 76.9 by 95.4 um) and every slice row is judged on its
+extracted netlist, including the fifteen slices inside the converter benches. The figures below
+come from the CI run of 2026-12-24 on commit e042f56 (`.ci/run` on a clean clone) and are
+extracted unless marked. Slice figures are the worst over the points that each row names.
 
 | Figure | Limit | tt | ss_m40 | ff_125 |
 |---|---|---|---|---|
-| Kickback at the input gate (mV) | 3 (stretch 1 at tt) | 1.36 | 2.13 | 1.81 |
-| Kickback at the ladder tap (mV) | 3 (stretch 1 at tt) | 0.31 | 1.63 | 0.29 |
-| Clock to valid output at 5 mV (ns) | 1.6 | 0.45 | 0.63 | 0.37 |
-| Offset sigma, 30 samples (mV) | 5 | 4.26 | 3.99 | 4.49 |
-| Ramp DNL (LSB, with the 1/15 LSB bracket) | 0.5 | 0.067 | 0.067 | 0.133 |
+| Kickback at the input gate, four points (mV) | 3 (stretch 1 at tt) | 2.39 | 2.56 | 4.32 (missed) |
+| Kickback at the ladder tap (mV) | 3 (stretch 1 at tt) | 0.068 | 0.070 | 0.117 |
+| Comparator clk to valid output at 5 mV (ns) | 1.6 | 0.85 | 1.47 | 0.72 |
+| CLK pin to valid output at 5 mV (ns) | none | 1.40 | 2.21 | 1.30 |
+| Offset sigma, 30 samples (mV) | 5 | 3.65 | 3.66 | 4.66 |
+| Loads' common-mode loop phase margin (deg) | 45 | 63.9 | 60.4 | 68.8 |
+| Overrange recovery, wrong decisions | 0 | 0 | 2 (missed) | 0 |
+| Hold error during reset (mV) | 180 | 2.6 | 2.7 | 2.5 |
+| Input capacitance per slice (fF) | 110 | 122 | 126 (missed) | 120 |
+| Largest tap movement, 89 MHz full-scale sine (mV) | 3.75 | 3.21 | 3.12 | 3.34 |
+| Ramp DNL (LSB, with the 1/15 LSB bracket) | 0.5 | 0.129 | 0.129 | 0.067 |
 | Ramp missing codes | 0 | 0 | 0 | 0 |
-| Power, ladder included (mW) | 4 at tt | 3.20 | 2.89 | 3.65 |
-| Input capacitance per slice (fF) | 110 (plan's budget) | 69 | 73 | 65 |
+| Power, ladder included (mW) | 4 at tt | 7.38 (missed) | 6.42 | 8.77 |
+| Codes outside the adjacent pair, VIN just above taps 4 and 8 | 0 | 0 | 0 | 0 |
 
-The kickback stretch goal of 1 mV at tt is missed at the input (1.36 mV) and met at the tap.
-The table is refreshed from each whole run. Rows that are not met yet, and the parts of the
-specification that are not built yet (the model, the encoder's own bench and flow, the drawn
-slice), are listed in [signoff/pending](signoff/pending) with their reasons.
+That run ended SIGNOFF FAIL for signoff/habcom.toml on three items that were not on the pending
+list: the power row (a real miss, now listed), the tap movement at ff_125 (the measurement refused
+the record, and its post now reads the sine at the source), and the planted clock fault, whose
+patch no longer applied to the resized clock block (regenerated, and checked by hand to fail
+clock_conn_lead at ss_m40 with -276 ps). No whole CI run has been made since those three changes.
+The kickback stretch goal of 1 mV at tt is missed (2.39 mV). The drawn latch nodes carry about
+40 fF of wiring each, which the schematic did not have, and that is where the extracted kick and
+offset come from (design notes, notes 19 and the attempts table). The tap movement figures were
+read by the measurement from the saved waveforms of that run with the sine taken at the source,
+after the CI run had refused the ff_125 record because VIN itself carried 6 mV of kick (see below).
+Rows that are not met, and the parts of the specification that are not built yet (the model, the
+encoder's own bench and flow), are listed in [signoff/pending](signoff/pending) with their reasons.
 
 ## Set-up and use
 
@@ -82,23 +97,29 @@ signoff/habcom_slice.toml for the drawn slice's DRC, LVS and extraction.
 
 ## CPU time of each bench
 
-From the CI run of 2026-12-23, with one ngspice thread a run:
+From the CI run of 2026-12-24, with one ngspice thread a run and every slice extracted:
 
 | Bench | Runs | CPU time (min) | Longest run (s) |
 |---|---|---|---|
-| ramp | 3 | 32.4 | 686 |
-| offset | 180 | 32.3 | 14 |
-| kickback | 6 | 1.6 | 17 |
-| idle | 6 | 1.1 | 12 |
-| delay | 6 | 0.6 | 7 |
-| hold | 2 | 0.3 | 10 |
-| switch | 6 | 0.3 | 5 |
-| clock | 3 | 0.2 | 5 |
-| input_cap | 6 | under 0.1 | 0.3 |
+| ramp | 3 | 136 | 2828 |
+| offset | 180 | 103 | 50 |
+| slow_decisions | 3 | 68 | 1439 |
+| kickback | 12 | 29 | 153 |
+| sine_taps | 3 | 20 | 401 |
+| idle | 6 | 8.0 | 91 |
+| overrange | 6 | 6.5 | 67 |
+| hold | 6 | 2.9 | 31 |
+| switch | 6 | 2.3 | 51 |
+| delay | 6 | 1.7 | 19 |
+| clock | 3 | 0.3 | 7 |
+| input_cap | 6 | 0.1 | 1 |
 
 Each figure is the time from a run's deck being written to its log being closed, summed over the
-runs, which equals CPU time for a one-thread ngspice run. In all 69 CPU-minutes, and the whole
-`.ci/run` took 16.4 minutes on 8 cores. The fault reruns the clock bench at three corners (6 s).
+runs (the stability command bench is not timed this way). In all about 380 CPU-minutes, and
+signoff/habcom.toml took 64 minutes of wall time on 8 cores, against the aim of 30 minutes for the
+whole CI. The converter benches now simulate fifteen extracted slices, which made the ramp about
+four times slower than on the schematic. Nothing has been shortened yet: the time limits of the
+ramp, slow_decisions and sine_taps benches were raised to 60, 45 and 20 minutes so that they finish.
 
 ## Layout of the repository
 
