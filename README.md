@@ -53,7 +53,9 @@ extracted unless marked. Slice figures are the worst over the points that each r
 | Power, ladder included (mW) | 4 at tt | 7.38 (missed) | 6.42 | 8.77 |
 | Codes outside the adjacent pair, VIN just above taps 4 and 8 | 0 | 0 | 0 | 0 |
 
-That run ended SIGNOFF FAIL for signoff/habcom.toml on three items that were not on the pending
+In that run signoff/habcom_slice.toml ended SIGNOFF OPEN: DRC in both decks, LVS, extraction and
+the layout fault passed, and its kickback row is the pending one. signoff/habcom.toml ended SIGNOFF
+FAIL on three items that were not on the pending
 list: the power row (a real miss, now listed), the tap movement at ff_125 (the measurement refused
 the record, and its post now reads the sine at the source), and the planted clock fault, whose
 patch no longer applied to the resized clock block (regenerated, and checked by hand to fail
@@ -115,9 +117,8 @@ From the CI run of 2026-12-24, with one ngspice thread a run and every slice ext
 | input_cap | 6 | 0.1 | 1 |
 
 Each figure is the time from a run's deck being written to its log being closed, summed over the
-runs (the stability command bench is not timed this way). In all about 380 CPU-minutes, and
-signoff/habcom.toml took 64 minutes of wall time on 8 cores, against the aim of 30 minutes for the
-whole CI. The converter benches now simulate fifteen extracted slices, which made the ramp about
+runs (the stability command bench is not timed this way). The whole `.ci/run` took 68.5 minutes of
+wall time and 367 CPU-minutes on 8 cores, against the aim of 30 minutes. The converter benches now simulate fifteen extracted slices, which made the ramp about
 four times slower than on the schematic. Nothing has been shortened yet: the time limits of the
 ramp, slow_decisions and sine_taps benches were raised to 60, 45 and 20 minutes so that they finish.
 
