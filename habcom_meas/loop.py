@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .reader import FOREIGN
+from .reader import FOREIGN, read_lines
 from .wave import MeasurementError
 
 # A loop whose gain never reaches 1 cannot ring, so it is given the largest margin a
@@ -26,14 +26,7 @@ def read_ac(path):
     wrdata writes a complex vector as two columns under the same name, real part first.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror or error}") from None
-    except UnicodeDecodeError:
-        raise MeasurementError(f"{path}: not a text file") from None
-
-    lines = text.rstrip().splitlines()
+    lines = read_lines(path)
     if len(lines) < 2:
         raise MeasurementError(f"{path}: needs a header and at least one row")
     names = lines[0].split()

@@ -57,7 +57,8 @@ class Record:
             return self.column(token)
 
 
-def read_wrdata(path):
+def read_lines(path):
+    """Lines of a text file, trailing blank lines dropped; a missing or binary file fails."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -65,8 +66,12 @@ def read_wrdata(path):
         raise MeasurementError(f"cannot read {path}: {error.strerror or error}") from None
     except UnicodeDecodeError:
         raise MeasurementError(f"{path}: not a text file") from None
+    return text.rstrip().splitlines()
 
-    lines = text.rstrip().splitlines()
+
+def read_wrdata(path):
+    path = Path(path)
+    lines = read_lines(path)
     if not lines:
         raise MeasurementError(f"{path}: the file is empty")
     names = lines[0].split()
