@@ -190,6 +190,15 @@ Design failures and their fixes
     phases carry about 5 pF of gate and wiring in all, and their drivers are now about 3.5 times
     their first widths. Shorter phase tracks in the next layout are the fix.
 
+21. **The tap movement refused its own input.** At ff_125 on the extracted converter, VIN carried
+    6 mV of the comparators' kick, and the tap measurement rejected it as not a clean sine. The
+    post now takes the sine at the source, ahead of the 200 Ohm. On the saved waveforms of the CI
+    run of 2026-12-24 that reads 3.21, 3.12 and 3.34 mV at tt, ss_m40 and ff_125.
+22. **The clock fault stopped applying.** Its patch named the decode gates at their first widths,
+    so after the clock drivers grew it no longer applied, and the CI run of 2026-12-24 counted it
+    as an error. It was regenerated against the present clock block and fails clock_conn_lead at
+    ss_m40 (-276 ps).
+
 Attempts on the extracted slice's kickback
 ------------------------------------------
 

@@ -211,6 +211,11 @@ def parser():
         sub.add_argument("--offset", type=number, required=True,
                          help="read time after the latency cycles (write --offset=-1n for a negative value)")
 
+    def coded(sub):
+        sub.add_argument("--input", required=True, help="column of the input source")
+        sub.add_argument("--bits", nargs=4, required=True, metavar="BIT",
+                         help="output bit columns, least significant first")
+
     sub = command("kickback", run_kickback, "peak disturbance at the input gate and the ladder tap (mV)")
     sub.add_argument("--input", help="input gate column")
     sub.add_argument("--input-ref", help="column or value of the source driving the input")
@@ -239,9 +244,7 @@ def parser():
     sub = command("ramp", run_ramp, "transition levels, DNL, missing codes and power of the converter")
     clocked(sub)
     aligned(sub)
-    sub.add_argument("--input", required=True, help="column of the ramp source")
-    sub.add_argument("--bits", nargs=4, required=True, metavar="BIT",
-                     help="output bit columns, least significant first")
+    coded(sub)
     sub.add_argument("--cycles", type=int, help="number of clock edges the window must hold")
     sub.add_argument("--supply", action="append", metavar="VOLTAGE:CURRENT",
                      help="supply pair, repeatable; prefix the current with - to flip its sign")
@@ -270,9 +273,7 @@ def parser():
     sub = command("dwell", run_dwell, "codes outside the two on either side of a tap while the input dwells near it")
     clocked(sub)
     aligned(sub)
-    sub.add_argument("--input", required=True, help="column of the input source")
-    sub.add_argument("--bits", nargs=4, required=True, metavar="BIT",
-                     help="output bit columns, least significant first")
+    coded(sub)
     sub.add_argument("--vrefn", required=True, help="column or value of the ladder's low end")
     sub.add_argument("--vrefp", required=True, help="column or value of the ladder's high end")
     sub.add_argument("--settle", type=int, required=True, help="cycles left out after each change of level")

@@ -481,29 +481,24 @@ def plan(elements):
         return ([mos(get(a), limit) for a, _ in names],
                 [mos(get(b), limit, mirror=True) for _, b in names][::-1])
 
-    n_left, n_right = pairs([("comp.ME2N", "comp.ME1N"), ("comp.M15N", "comp.M16N"), ("comp.M9N", "comp.M10N"),
-                             ("comp.M4", "comp.M3")], FINGER["switch_n"])
-    footer = ([mos(get("comp.M19"), FINGER["switch_n"], parts=2, name="comp.M19a")]
-              + [mos(element, FINGER["switch_n"]) for element in present("comp.M7", "comp.M7N")]
-              + [mos(get("comp.M19"), FINGER["switch_n"], parts=2, mirror=True, name="comp.M19b")])
-    latch_n = [mos(get(name), FINGER["latch"]) for name, element in elements.items()
-               if name.startswith("latch.") and element.kind == "n"]
-    height = max(chain.w for chain in n_left + footer)
-    side_height = max(chain.w for chain in latch_n)
-    rows.append(Row("switch_n", "n", [tap_for("n", height)] + n_left + footer + n_right + [tap_for("n", height)],
-                    [tap_for("n", side_height)] + latch_n + [tap_for("n", side_height)]))
+    def switch_row(kind, names, rail, middle):
+        finger = FINGER[f"switch_{kind}"]
+        left, right = pairs(names, finger)
+        rail_devices = ([mos(get(rail), finger, parts=2, name=rail + "a")]
+                        + [mos(element, finger) for element in present(*middle)]
+                        + [mos(get(rail), finger, parts=2, mirror=True, name=rail + "b")])
+        latch = [mos(get(name), FINGER["latch"]) for name, element in elements.items()
+                 if name.startswith("latch.") and element.kind == kind]
+        height = max(chain.w for chain in left + rail_devices)
+        side_height = max(chain.w for chain in latch)
+        return Row(f"switch_{kind}", kind,
+                   [tap_for(kind, height)] + left + rail_devices + right + [tap_for(kind, height)],
+                   [tap_for(kind, side_height)] + latch + [tap_for(kind, side_height)])
 
-    p_left, p_right = pairs([("comp.ME2P", "comp.ME1P"), ("comp.M15P", "comp.M16P"), ("comp.M9P", "comp.M10P"),
-                             ("comp.M6", "comp.M5")], FINGER["switch_p"])
-    header = ([mos(get("comp.M20"), FINGER["switch_p"], parts=2, name="comp.M20a")]
-              + [mos(element, FINGER["switch_p"]) for element in present("comp.M7P")]
-              + [mos(get("comp.M20"), FINGER["switch_p"], parts=2, mirror=True, name="comp.M20b")])
-    latch_p = [mos(get(name), FINGER["latch"]) for name, element in elements.items()
-               if name.startswith("latch.") and element.kind == "p"]
-    height = max(chain.w for chain in p_left + header)
-    side_height = max(chain.w for chain in latch_p)
-    rows.append(Row("switch_p", "p", [tap_for("p", height)] + p_left + header + p_right + [tap_for("p", height)],
-                    [tap_for("p", side_height)] + latch_p + [tap_for("p", side_height)]))
+    rows.append(switch_row("n", [("comp.ME2N", "comp.ME1N"), ("comp.M15N", "comp.M16N"), ("comp.M9N", "comp.M10N"),
+                                 ("comp.M4", "comp.M3")], "comp.M19", ("comp.M7", "comp.M7N")))
+    rows.append(switch_row("p", [("comp.ME2P", "comp.ME1P"), ("comp.M15P", "comp.M16P"), ("comp.M9P", "comp.M10P"),
+                                 ("comp.M6", "comp.M5")], "comp.M20", ("comp.M7P",)))
 
     # loads
     loads = interdigitated(get("comp.M11"), get("comp.M12"), FINGER["loads"])
