@@ -7,12 +7,12 @@ Xclock clk_pin clk clkb conn connb equalise equaliseb vddd 0 habcom_clock
 
 * fifteen slices' load on each phase: gate capacitance from their device areas plus the wiring of
 * the extracted slice
-Cl_clk clk 0 720f
-Cl_clkb clkb 0 1350f
-Cl_conn conn 0 930f
-Cl_connb connb 0 975f
-Cl_equalise equalise 0 610f
-Cl_equaliseb equaliseb 0 650f
+Cl_clk clk 0 634f
+Cl_clkb clkb 0 1094f
+Cl_conn conn 0 695f
+Cl_connb connb 0 750f
+Cl_equalise equalise 0 501f
+Cl_equaliseb equaliseb 0 596f
 
 * mid-supply reference for the crossings
 Rhalf_top vddd half 1meg

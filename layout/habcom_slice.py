@@ -15,7 +15,7 @@ TOP = "habcom_slice"
 # Placement. Device names are the flattened instance names of the netlists (comp.M1 is Xcomp's XM1),
 # so a resize in the netlists needs no edit here. Each row's finger is the largest finger width
 # in that row, so the slice keeps its height while devices grow in width.
-FINGER = {"caps": 9.0, "tail": 5.0, "input": 4.0, "switch_n": 2.0, "switch_p": 3.2, "loads": 5.0,
+FINGER = {"caps": 9.0, "tail": 5.0, "input": 4.0, "switch_n": 2.0, "switch_p": 3.2, "loads": 7.5,
           "latch": 1.68}
 INPUT_ORDER = ["comp.M1", "comp.M2", "comp.M18", "comp.M17", "comp.M13", "comp.M14"]
 # Port bus left of the core, from the core outwards, with vss between every two signals. VIN is
@@ -55,6 +55,8 @@ RING_CLEARANCE = 0.4
 HEAD = 2.2             # poly resistor head beyond the body
 ITEM_GAP = 0.45
 RESISTOR_GAP = 1.0
+SIDE_GAP = 1.0         # core to side items
+STAGGER = 2.6          # R2's body right of R1's, so that R2's pins pass R1's heads
 
 # routing (um)
 TRACK = 0.3            # met2 track height
@@ -63,6 +65,8 @@ TRACK_OVERHANG = 0.25
 CHANNEL_MARGIN = 0.35
 COLUMN = 0.4           # met3 column width
 COLUMN_PITCH = 0.8
+BUS_GAP = 0.8          # between port columns
+QUIET_GAP = 1.6        # either side of VIN's column
 EDGE_MARGIN = 0.6
 
 
@@ -337,11 +341,13 @@ class Ring(Item):
 
 
 class Resistors(Item):
-    """res_high_po bodies along x, stacked in y: (w, l, left net, right net, left side, right side) each."""
+    """res_high_po bodies along x, stacked in y: (w, l, left net, right net, left side, right side) each.
+    With a stagger, each body starts that far right of the one below, so that the pins of an upper body
+    pass the heads of the lower ones on their way down."""
 
-    def __init__(self, bodies, gap=0.6):
-        self.bodies, self.gap, self.kind = bodies, gap, "n"
-        self.length = max(2 * HEAD + body[1] for body in bodies)
+    def __init__(self, bodies, gap=0.6, stagger=0.0):
+        self.bodies, self.gap, self.kind, self.stagger = bodies, gap, "n", stagger
+        self.length = max(2 * HEAD + body[1] for body in bodies) + stagger * (len(bodies) - 1)
         self.height = sum(body[0] for body in bodies) + gap * (len(bodies) - 1)
         self.extra = max(0.2, ceil_grid((1.27 - self.height) / 2))
         self.x0 = 0.0
@@ -355,8 +361,9 @@ class Resistors(Item):
         canvas.rect(PSDM, left - 0.11, dy - 0.11, left + self.length + 0.11, dy + self.height + 0.11)
         canvas.rect(NPC, left - 0.095, dy - 0.095, left + self.length + 0.095, dy + self.height + 0.095)
         y = dy
-        for w, l, left_net, right_net, left_side, right_side in self.bodies:
-            start = snap(left + (self.length - 2 * HEAD - l) / 2)
+        for k, (w, l, left_net, right_net, left_side, right_side) in enumerate(self.bodies):
+            body = 2 * HEAD + l
+            start = snap(left + k * self.stagger + (self.length - self.stagger * (len(self.bodies) - 1) - body) / 2)
             canvas.rect(POLY, start, y, start + 2 * HEAD + l, y + w)
             canvas.rect(POLY_RES, start + HEAD, y, start + HEAD + l, y + w)
             for head, net, side in ((start, left_net, left_side), (start + HEAD + l, right_net, right_side)):
@@ -422,15 +429,60 @@ def tap_for(kind, height):
 
 @dataclass
 class Row:
+    """Items in a line. side goes right of the core and left goes left of it, both listed from the core
+    outwards. A flipped row is drawn upside down, with its gates below; a row that merges below sends
+    its lower pins to the channel above the row beneath, so that both rows' gates share one track a net.
+    A row under the bus (the tap capacitors) may reach under the port columns."""
     name: str
     kind: str
     core: list
     side: list = field(default_factory=list)
+    left: list = field(default_factory=list)
+    flipped: bool = False
+    merge_below: bool = False
+    under_bus: bool = False
     placed: list = field(default_factory=list)
 
     def height(self):
-        items = self.core + self.side
-        return min(item.y0 for item in items), max(item.y1 for item in items)
+        items = self.core + self.side + self.left
+        low, high = min(item.y0 for item in items), max(item.y1 for item in items)
+        return (-high, -low) if self.flipped else (low, high)
+
+    def extent(self):
+        """Half-width of the core and the widths of the two sides, with their gaps."""
+        side = spaced(self.side)[1] + SIDE_GAP if self.side else 0.0
+        left = spaced(self.left)[1] + SIDE_GAP if self.left else 0.0
+        return spaced(self.core)[1] / 2, left, side
+
+
+class Flipped:
+    """A canvas seen upside down about y = axis; pins change side."""
+
+    def __init__(self, canvas, axis):
+        self.canvas, self.axis = canvas, axis
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.canvas.rect(layer, x0, 2 * self.axis - y1, x1, 2 * self.axis - y0)
+
+    def label(self, layer, text, x, y):
+        self.canvas.label(layer, text, x, 2 * self.axis - y)
+
+
+def draw_row(row, canvas, base):
+    pins = []
+    target = Flipped(canvas, base) if row.flipped else canvas
+    for item, x in row.placed:
+        for pin in item.draw(target, x, base):
+            if row.flipped:
+                pin = Pin(pin.net, pin.x, 2 * base - pin.y, "up" if pin.side == "down" else "down")
+            pins.append(pin)
+    return pins
+
+
+def channel_of(rows, k, side):
+    if side == "down" and rows[k].merge_below and k > 0:
+        return 2 * k - 1
+    return 2 * k + (1 if side == "up" else 0)
 
 
 def spaced(items):
@@ -458,10 +510,12 @@ def plan(elements):
 
     rows = []
 
-    # R1/R2 as a mirrored pair, every pin to the channel below, and the ladder unit
+    # R1/R2 side by side in one staggered item, every pin to the channel below: a1 and a2 at its outer
+    # ends and both cm pins inside, so that the pins are mirror images about the item's centre and the
+    # tail row is one resistor long rather than two
     r1, r2, unit = get("comp.R1"), get("comp.R2"), get("unit.R0")
-    resistors = [Resistors([(r1.w, r1.l, r1.nets[0], r1.nets[1], "down", "down")]),
-                 Resistors([(r2.w, r2.l, r2.nets[1], r2.nets[0], "down", "down")])]
+    resistors = [Resistors([(r1.w, r1.l, r1.nets[0], r1.nets[1], "down", "down"),
+                            (r2.w, r2.l, r2.nets[1], r2.nets[0], "down", "down")], stagger=STAGGER)]
     ladder = Resistors([(unit.w, unit.l, unit.nets[0], unit.nets[1], "down", "up")])
 
     # tail, a1/a2 capacitors and R1/R2
@@ -481,24 +535,33 @@ def plan(elements):
         return ([mos(get(a), limit) for a, _ in names],
                 [mos(get(b), limit, mirror=True) for _, b in names][::-1])
 
-    def switch_row(kind, names, rail, middle):
+    def switch_row(kind, names, rail, middle, set_half, reset_half, **flags):
+        """The latch's equaliser M7 is drawn as two equal parts in the same orientation, which makes
+        its outp and outn strips mirror images. The SR latch's set half (inputs on outn) goes right of
+        the core and its reset half (inputs on outp) left of it, inputs nearest the core, so that outp
+        and outn reach the SR latch on mirror-image tracks."""
         finger = FINGER[f"switch_{kind}"]
         left, right = pairs(names, finger)
         rail_devices = ([mos(get(rail), finger, parts=2, name=rail + "a")]
-                        + [mos(element, finger) for element in present(*middle)]
+                        + [mos(element, finger, parts=2, name=element.name + part)
+                           for element in present(*middle) for part in "ab"]
                         + [mos(get(rail), finger, parts=2, mirror=True, name=rail + "b")])
-        latch = [mos(get(name), FINGER["latch"]) for name, element in elements.items()
-                 if name.startswith("latch.") and element.kind == kind]
+        halves = [[mos(get("latch." + name), FINGER["latch"]) for name in half] for half in (set_half, reset_half)]
         height = max(chain.w for chain in left + rail_devices)
-        side_height = max(chain.w for chain in latch)
+        side_height = max(chain.w for half in halves for chain in half)
         return Row(f"switch_{kind}", kind,
                    [tap_for(kind, height)] + left + rail_devices + right + [tap_for(kind, height)],
-                   [tap_for(kind, side_height)] + latch + [tap_for(kind, side_height)])
+                   halves[0] + [tap_for(kind, side_height)], halves[1] + [tap_for(kind, side_height)], **flags)
 
     rows.append(switch_row("n", [("comp.ME2N", "comp.ME1N"), ("comp.M15N", "comp.M16N"), ("comp.M9N", "comp.M10N"),
-                                 ("comp.M4", "comp.M3")], "comp.M19", ("comp.M7", "comp.M7N")))
-    rows.append(switch_row("p", [("comp.ME2P", "comp.ME1P"), ("comp.M15P", "comp.M16P"), ("comp.M9P", "comp.M10P"),
-                                 ("comp.M6", "comp.M5")], "comp.M20", ("comp.M7P",)))
+                                 ("comp.M4", "comp.M3")], "comp.M19", ("comp.M7", "comp.M7N"),
+                           ["MS3", "MS4", "ML7", "ML8", "MB2"], ["MR3", "MR4", "ML3", "ML4"]))
+    # upside down, gates below, so that both switch rows' gates meet in one channel
+    # and the dummies and switches swap places, so that each gate stub meets a stub of its own phase
+    rows.append(switch_row("p", [("comp.ME2P", "comp.ME1P"), ("comp.M9P", "comp.M10P"), ("comp.M15P", "comp.M16P"),
+                                 ("comp.M6", "comp.M5")], "comp.M20", ("comp.M7P",),
+                           ["MS2", "MS1", "ML6", "ML5", "MB1"], ["MR2", "MR1", "ML2", "ML1"],
+                           flipped=True, merge_below=True))
 
     # loads
     loads = interdigitated(get("comp.M11"), get("comp.M12"), FINGER["loads"])
@@ -507,10 +570,11 @@ def plan(elements):
         core += [chain, tap_for("p", loads[0].w)]
     rows.append(Row("loads", "p", core))
 
-    # tap capacitors: rows at the bottom, each filled up to the width of the widest other row
+    # tap capacitors: rows at the bottom, each filled up to the width of the widest other row with its
+    # sides; they carry only taph and vss, so they may reach under the port columns
     caps = [mos(get(name), FINGER["caps"]) for name, element in elements.items()
             if "." not in name and element.model.startswith("sky130_fd_pr__nfet")]
-    width = max(spaced(row.core)[1] for row in rows + [tail_row])
+    width = max(2 * (row.extent()[0] + max(row.extent()[1:])) for row in rows + [tail_row])
     height = max(chain.w for chain in caps)
     cap_rows = [[]]
     for cap in caps:
@@ -523,7 +587,7 @@ def plan(elements):
         core = [tap_for("n", height)]
         for cap in group:
             core += [cap, tap_for("n", height)]
-        rows.insert(0, Row(f"caps{k}", "n", core, [ladder] if k == len(cap_rows) - 1 else []))
+        rows.insert(0, Row(f"caps{k}", "n", core, [ladder] if k == len(cap_rows) - 1 else [], under_bus=True))
 
     # anything the rows above do not name goes beside the SR latch in the switch row of its kind
     for name in [name for name in elements if name not in used]:
@@ -558,6 +622,34 @@ def clash(column, x, width, low, high):
     return not (separated(column.high, low) or separated(high, column.low))
 
 
+def stub_order(order, pins):
+    """Track order (bottom first) in which no stub from the row below crosses a stub of another net
+    from the row above: where two such stubs share an x, the lower row's net takes the lower track.
+    Only a channel that two rows share has stubs from both sides; elsewhere the order stands."""
+    below = [pin for pin in pins if pin.side == "up"]
+    above = [pin for pin in pins if pin.side == "down"]
+    after = {net: set() for net in order}
+    for a in below:
+        for b in above:
+            if a.net != b.net and abs(a.x - b.x) < STRAP + 0.14:
+                after[a.net].add(b.net)
+    if not any(after.values()):
+        return order
+    rank = {net: k for k, net in enumerate(order)}
+    waiting = {net: sum(net in later for later in after.values()) for net in order}
+    result, ready = [], sorted((net for net in order if not waiting[net]), key=rank.get)
+    while ready:
+        net = ready.pop(0)
+        result.append(net)
+        for later in sorted(after[net], key=rank.get):
+            waiting[later] -= 1
+            if not waiting[later]:
+                ready = sorted(ready + [later], key=rank.get)
+    if len(result) != len(order):
+        raise RuntimeError(f"stubs cross in a shared channel: {sorted(set(order) - set(result))}")
+    return result
+
+
 def build(netlist_paths):
     import gdstk
 
@@ -565,34 +657,33 @@ def build(netlist_paths):
     elements, ports = flatten(subckts, TOP)
     rows = plan(elements)
 
-    # x placement: cores centred on 0, side items right of their own row's core
-    core_half = max(spaced(row.core)[1] for row in rows) / 2
-    core_edge = snap(ceil_grid(core_half + 1.0))
-    right_most = core_edge
+    # x placement: cores centred on 0, side items right of their own row's core and left items left of it
+    core_edge = snap(ceil_grid(max(half + left for half, left, _ in (row.extent() for row in rows
+                                                                      if not row.under_bus)) + 1.0))
+    right_most, under_left = core_edge, 0.0
     for row in rows:
         positions, total = spaced(row.core)
         start = -snap(total / 2)
         row.placed = [(item, start + x) for item, x in zip(row.core, positions)]
+        side_start = snap(ceil_grid(total / 2 + SIDE_GAP))
         positions, _ = spaced(row.side)
-        side_start = snap(ceil_grid(total / 2 + 1.0))
         row.placed += [(item, side_start + x) for item, x in zip(row.side, positions)]
-        if row.side:
-            right_most = max(right_most, side_start + spaced(row.side)[1])
+        positions, _ = spaced(row.left)
+        row.placed += [(item, -side_start - x - item.width) for item, x in zip(row.left, positions)]
+        half, left, side = row.extent()
+        right_most = max(right_most, half + side)
+        if row.under_bus:
+            under_left = max(under_left, half + left)
 
     # draw the rows on a scratch canvas first, to learn the pins
     scratch = Canvas(gdstk.Cell("scratch"))
-    row_pins = []
-    for row in rows:
-        pins = []
-        for item, x in row.placed:
-            pins += item.draw(scratch, x, 0.0)
-        row_pins.append(pins)
+    row_pins = [draw_row(row, scratch, 0.0) for row in rows]
 
     channel_count = 2 * len(rows)
     pins_in = {}
     for k, pins in enumerate(row_pins):
         for pin in pins:
-            channel = 2 * k + (1 if pin.side == "up" else 0)
+            channel = channel_of(rows, k, pin.side)
             pins_in.setdefault(pin.net, {}).setdefault(channel, []).append(pin)
 
     # port columns
@@ -604,7 +695,8 @@ def build(netlist_paths):
         for k, net in enumerate(nets):
             width = WIDE_PORTS.get(net, COLUMN) if k == 0 else COLUMN
             if previous is not None:
-                x += direction * ((previous + width) / 2 + COLUMN_PITCH - COLUMN)
+                quiet = QUIET_GAP if "vin" in (net, nets[k - 1]) else BUS_GAP
+                x += direction * ((previous + width) / 2 + quiet)
             else:
                 x += direction * (first + width / 2)
             label = "" if any(column.net == net for column in columns) else "both"
@@ -616,7 +708,7 @@ def build(netlist_paths):
             previous = width
         return x + direction * previous / 2
 
-    left_edge = bus(PORTS_LEFT, -core_edge, -1, 0.0) - EDGE_MARGIN
+    left_edge = min(bus(PORTS_LEFT, -core_edge, -1, 0.0), -under_left) - EDGE_MARGIN
     right_edge = bus(PORTS_RIGHT, right_most, 1, 1.0) + EDGE_MARGIN
     vdd_x = next(column.x for column in columns if column.net == "vdd")
     fixed = {column.net for column in columns}
@@ -719,6 +811,7 @@ def build(netlist_paths):
             order.append("shield")
         if channel % 2:
             order = order[::-1]
+        order = stub_order(order, [pin for net in nets for pin in pins_in[net][channel]])
         # Both members of a pair get the same track length unless their tracks are mirror images,
         # because a few tenths of a femtofarad between outp and outn already move the trip point.
         spans = {net: extent(net, channel) for net in nets}
@@ -735,6 +828,10 @@ def build(netlist_paths):
                 low = min([low] + [other[1] for other in placed])
                 high = max([high] + [other[2] for other in placed] + [extent(n, channel)[1] for n in nets])
             k = 1 + max([other[0] for other in placed if other[1] < high + 0.25 and low < other[2] + 0.25], default=-1)
+            if net == "vin":
+                # an empty level either side of VIN's track, for the input capacitance
+                k += 1 if placed else 0
+                placed.append((k + 1, low, high))
             placed.append((k, low, high))
             if lone:
                 shields.append((channel, k, low, high))
@@ -767,17 +864,22 @@ def build(netlist_paths):
     # draw for real, centred on x = 0, and move to the origin at the end
     cell = gdstk.Cell(TOP)
     canvas = Canvas(cell)
+    vias = {}
     for k, row in enumerate(rows):
-        pins = []
-        for item, x in row.placed:
-            pins += item.draw(canvas, x, row_base[k])
-        for pin in pins:
-            channel = 2 * k + (1 if pin.side == "up" else 0)
+        for pin in draw_row(row, canvas, row_base[k]):
+            channel = channel_of(rows, k, pin.side)
             ty = track_y(pin.net, channel)
             if pin.side == "down":
                 canvas.rect(MET1, pin.x - STRAP / 2, ty - 0.16, pin.x + STRAP / 2, pin.y)
             else:
                 canvas.rect(MET1, pin.x - STRAP / 2, pin.y, pin.x + STRAP / 2, ty + 0.16)
+            # In a shared channel a stub from each side may land at nearly the same x on one track:
+            # one via, and a met1 bridge between the two stubs.
+            near = [x for x in vias.setdefault((pin.net, channel), []) if abs(x - pin.x) < 0.45]
+            if near:
+                canvas.rect(MET1, min(near[0], pin.x) - STRAP / 2, ty - 0.16, max(near[0], pin.x) + STRAP / 2, ty + 0.16)
+                continue
+            vias[(pin.net, channel)].append(pin.x)
             canvas.rect(VIA1, pin.x - 0.075, ty - 0.075, pin.x + 0.075, ty + 0.075)
 
     for (net, channel), (_, low, high) in tracks.items():

@@ -58,7 +58,7 @@ XMcnbpb connb_n delayed cnb_mid vddd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2
 XMcnbna connb_n early vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMcnbnb connb_n delayed vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMcnb1p connb connb_n vddd vddd sky130_fd_pr__pfet_01v8_hvt w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
-XMcnb1n connb connb_n vss vss sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.8208 as=6.8208 pd=47.62 ps=47.62
+XMcnb1n connb connb_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * equalise: clk low at the latch, until just after conn closes
 * clk_drive is clk's inverse one stage ahead of the driver, so equalise rises just after clk falls
