@@ -58,6 +58,11 @@ XMcnbpb connb_n delayed cnb_mid vddd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2
 XMcnbna connb_n early vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMcnbnb connb_n delayed vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMcnb1p connb connb_n vddd vddd sky130_fd_pr__pfet_01v8_hvt w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
+* connb falls through a pull-down a third of the others' width. At ff_125 the latch nodes sit near
+* 1.45 V, so the PMOS halves of M9/M10 do the reconnection, and a slow connb fall spreads the
+* charge that the latch nodes exchange with a1/a2 over a few hundred picoseconds: the extracted
+* slice's input kick at ff_125 fell from 3.6 to 2.6 mV. conn keeps a fast rise, because at ss_m40
+* the NMOS halves carry the reconnection and the tracking time is short.
 XMcnb1n connb connb_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * equalise: clk low at the latch, until just after conn closes

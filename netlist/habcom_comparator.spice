@@ -21,10 +21,12 @@ XM1 a1 inp s1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 p
 XM2 a2 inn s2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * neutralisation
-* MOS capacitors at M1's geometry, from each input to the opposite source. At M1's full width the
-* kickback bench read lowest at tt and at ss_m40 (widths of 0.6 to 1.0 of M1's were swept).
-XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* MOS capacitors at M1's length, from each input to the opposite source. At M1's full width the
+* kickback bench read lowest at tt and at ss_m40 (widths of 0.6 to 1.0 of M1's were swept); at
+* three quarters of it the extracted slice keeps the input kick under 2.9 mV at every corner and the
+* input capacitance drops by about 8 fF, which the drawn VIN track needs.
+XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * loads, never switched
 * lvt to keep the common mode of a1/a2 up at ss_m40; 96 um2 each because the loads are the largest offset
@@ -45,8 +47,9 @@ XMC2 vss a2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6
 
 * connect switches
 * complementary because the reset level runs from about 0.9 V (ss_m40) to 1.5 V (ff_125);
-* 2.52 um: the drawn latch node carries about 40 fF of wiring, and at ss_m40 a 0.84 um switch left it
-* 10 mV short of a1/a2 at the end of tracking
+* 2.52 um: the drawn latch node carries about 29 fF of wiring, and at ss_m40 a smaller switch leaves
+* it short of a1/a2 at the end of tracking (0.84 um by 10 mV in the first layout; 1.68 um with the
+* slow connb edge cost the overrange bench two decisions at the highest tap)
 XM9N a1 conn outn vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XM9P a1 connb outn vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XM10N a2 conn outp vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
