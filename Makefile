@@ -37,11 +37,13 @@ kickback delay offset clock idle hold switch input_cap:
 CROSSINGS := ss_125 ff_m40 ff_125_low tt_passives_high tt_passives_low
 CROSSING_BENCHES := stability kickback delay overrange clock sine_taps
 
+# The crossings run side by side, one run folder each; the benches of one crossing run in turn.
 crossings: encoder venv
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim benches/studies.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner ended with $$?" >> build/crossings/failures; \
-	done; done
+	rm -f build/crossings/failures
+	for corner in $(CROSSINGS); do ( for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/studies.toml $$bench --corner $$corner --out build/crossings/run_$$corner > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner ended with $$?" >> build/crossings/failures; \
+	done ) & done; wait
 	grep -h '^row' build/crossings/*.log
 
 # long offset record, outside CI: 200 samples at ff_125 and at ss, 1.71 V, 125 C, staircase up and down

@@ -199,12 +199,54 @@ Design failures and their fixes
     as an error. It was regenerated against the present clock block and fails clock_conn_lead at
     ss_m40 (-276 ps).
 
+23. **The second layout.** The first drawn slice gave each switch row its own gate channel, drew M7
+    as one device (so outp and outn tracks were not mirror images and both were stretched to
+    their union), and put the whole SR latch on one side, so each latch node ran through four
+    channels, about 77 um of track. The second layout draws the PMOS switch row upside down, so
+    that both rows' gates share one channel and each phase needs one track; a rule orders that
+    channel's tracks so that no stub from below crosses a stub of another net from above, and
+    the PMOS row's dummies and switches swap places so that each gate meets a gate of its own
+    phase. M7 is drawn as two equal parts in one orientation, the SR latch's set half goes right
+    of the core and its reset half left, R1/R2 are one staggered pair, the loads have 7.5 um
+    fingers, and the port columns stand 0.8 um apart (1.6 um beside VIN). Extraction
+    (``signoff extract``, 2026-12-24) gives 29 and 30 fF of wiring on outp and outn (42 and 44
+    before) and 25 to 33 fF on each clock phase (32 to 50 before); the slice is 78.6 by 91.0 um.
+    The slice benches' clock loads were recomputed from this extraction.
+24. **Charge exchanged at reconnection.** On the second layout the kickback bench still read
+    3.6 mV at ff_125. The waveforms showed the largest kick when conn closes, not during the
+    equalisation: the latch nodes sit at ``cm`` while a1 and a2 are 250 mV apart, so closing
+    M9/M10 moves a1 by about 60 mV within a hundred picoseconds, and M1's gate-drain capacitance
+    carries that into VIN. At ff_125 the latch nodes sit near 1.45 V, where the PMOS halves do
+    the reconnection, so connb now falls through a pull-down a third of the others' width, which
+    spreads the exchange over a few hundred picoseconds: 2.62 mV at ff_125. A slow conn rise as
+    well (pull-up at a third or a sixth) cost the overrange bench two decisions at ss_m40 and the
+    highest tap, where the NMOS halves carry the reconnection and tracking is short, so conn keeps
+    its fast rise. Switches of 1.68 um gave 3.55 mV at ff_125 with fast edges, and with the slow
+    edges again missed overrange at ss_m40, so they stay at 2.52 um.
+25. **Input capacitance.** The second layout's VIN track and column carry 22.7 fF (29 fF before),
+    and the input_cap bench read 113 to 120 fF. With M17/M18 at three quarters of M1's width it
+    reads 108.5, 111.9 and 105.8 fF at tt, ss_m40 and ff_125, and the input kick at ff_125 rises
+    to 2.88 mV. Moving VIN's column next to the core, which shortens its track by 13 um, gave the
+    same 22.7 fF (it then has a vss column on both sides) and was not kept. Narrower M17/M18 would
+    put the input kick at ff_125 at about 3 mV, so the row stays listed at ss_m40.
+26. **Power.** Ten cycles of the converter at tt with fifteen extracted slices (a short trial
+    deck, not committed) drew 2.06 mW from VDDA, 4.17 mW from VDDD and 0.34 mW from the ladder,
+    6.57 mW in all (7.38 mW in the CI run on the first layout). VDDD is nearly all the six clock
+    phases: about 280 fF a slice and phase cycle (gates and wiring) across fifteen slices is
+    about 4.3 pF, or 2.8 mW at 1.8 V and 200 MHz, and the drivers' own capacitance adds most of
+    the rest. Drivers at three quarters of their width saved only 0.23 mW and left the
+    equaliser's start 197 ps after clk at ss_m40 (row clock_release, at most 200 ps), so they were
+    not kept. With VDDA and the ladder at 2.4 mW, the 4 mW row leaves VDDD 1.6 mW, while the
+    phases' gate capacitance alone (about 1.7 pF) and the shortest wiring that crosses a slice
+    this tall (about 20 fF a phase, 1.8 pF in all) already cost 2.3 mW. The row is out of reach
+    without fewer phases crossing the slices or a smaller tail current, and stays listed.
+
 Attempts on the extracted slice's kickback
 ------------------------------------------
 
-The stretch row asks for 1 mV at tt, extracted, and on the drawn slice even the 3 mV row is not
-met everywhere. Each attempt below ran the kickback bench on the extracted slice at ff_125, the
-worst corner, with ``signoff sim`` on 2026-12-24.
+On the first drawn slice the 3 mV row was missed at ff_125. Each attempt below ran the kickback
+bench on the extracted slice at ff_125, the worst corner, with ``signoff sim`` on 2026-12-24; the
+first four are on the first layout, the rest on the second.
 
 .. list-table::
    :header-rows: 1
@@ -225,11 +267,33 @@ worst corner, with ``signoff sim`` on 2026-12-24.
    * - A 1 pF MOS capacitor on ``cm``
      - 3.9
      - The slice doubles in width and the loop probe finds a third device on ``cm``
+   * - The second layout (note 23), switches at 2.52 um
+     - 3.6
+     - Overrange at ss_m40 and the highest tap met again
+   * - Second layout, switches at 1.68 um
+     - 3.55
+     - None seen
+   * - Second layout, switches at 1.68 um, conn and connb both slow (pull-up and pull-down at a sixth)
+     - 2.54
+     - 2 wrong decisions in the overrange bench at ss_m40
+   * - As above at a third
+     - 2.91
+     - 2 wrong decisions in the overrange bench at ss_m40
+   * - Switches at 2.52 um, conn and connb both slow at a third
+     - 2.66
+     - 1 wrong decision in the overrange bench at ss_m40
+   * - Switches at 2.52 um, connb slow at a third, conn fast (kept)
+     - 2.62
+     - None: tt 2.34 mV, ss_m40 1.98 mV
+   * - As kept, M17/M18 at three quarters of M1's width (kept, note 25)
+     - 2.88
+     - tt 2.49 mV, ss_m40 2.14 mV; input capacitance 8 fF lower
 
-The kick comes from the latch nodes' wiring. Equalising 40 fF on each node to ``cm`` disturbs the
-loads' gates, and the a1/a2 common mode then moves by 40 to 50 mV at ff_125. The next layout has to
-put the latch beside its switches and the SR latch, so that the latch nodes carry a few
-femtofarads of wiring rather than forty.
+On the first layout the kick came from the latch nodes' wiring: equalising 40 fF on each node to
+``cm`` disturbed the loads' gates, and the a1/a2 common mode moved by 40 to 50 mV at ff_125. The
+second layout cut that wiring by a third, and the rest of the kick came from the charge exchanged
+at reconnection (note 24). The row is met at every corner on the extracted slice. The stretch goal
+of 1 mV at tt is not: 2.49 mV, and no attempt aimed at it alone.
 
 Open items
 ----------

@@ -73,7 +73,9 @@ XMeqna equalise_n clk_drive eq_mid vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1
 XMeqnb eq_mid delayed_late vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 XMeq1p equalise equalise_n vddd vddd sky130_fd_pr__pfet_01v8_hvt w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
 XMeq1n equalise equalise_n vss vss sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.8208 as=6.8208 pd=47.62 ps=47.62
-* equaliseb: equalise inverted by its own driver, as wide as equalise's
+* equaliseb: equalise inverted by its own driver, as wide as equalise's, with its pull-down twice as
+* wide: equaliseb's fall is the later half of the equaliser's start, which at ss, 1.71 V, 125 C came
+* 208 ps after clk fell (row clock_release, at most 200 ps) and now comes 170 ps after it
 XMeqb1p equaliseb equalise vddd vddd sky130_fd_pr__pfet_01v8_hvt w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58
-XMeqb1n equaliseb equalise vss vss sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.8208 as=6.8208 pd=47.62 ps=47.62
+XMeqb1n equaliseb equalise vss vss sky130_fd_pr__nfet_01v8 w=47.04 l=0.15 ad=13.64 as=13.64 pd=94.66 ps=94.66
 .ends habcom_clock
