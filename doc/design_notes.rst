@@ -241,6 +241,11 @@ Design failures and their fixes
     this tall (about 20 fF a phase, 1.8 pF in all) already cost 2.3 mW. The row is out of reach
     without fewer phases crossing the slices or a smaller tail current, and stays listed.
 
+27. **The equaliser started late at ss, 1.71 V, 125 C.** The first crossings pass read
+    equalise_start 207.7 ps there (row clock_release, at most 200 ps): equaliseb's fall, 127 ps
+    behind equalise's rise, is the later half. Its pull-down is now twice as wide, and the clock
+    bench reads 169.5 ps at that crossing and 96, 106 and 71 ps at ss_m40, tt and ff_125.
+
 Attempts on the extracted slice's kickback
 ------------------------------------------
 
@@ -294,6 +299,114 @@ On the first layout the kick came from the latch nodes' wiring: equalising 40 fF
 second layout cut that wiring by a third, and the rest of the kick came from the charge exchanged
 at reconnection (note 24). The row is met at every corner on the extracted slice. The stretch goal
 of 1 mV at tt is not: 2.49 mV, and no attempt aimed at it alone.
+
+Crossings
+---------
+
+``make crossings`` of 2026-12-24 ran each block's shortest benches once on the final circuit
+(second layout, every slice extracted) at the five crossings of the specification's ranges. ss_125
+is ss at 1.71 V and 125 C, ff_m40 is ff at 1.89 V and -40 C, ff_125_low is ff at 1.71 V and
+125 C, and the two tt crossings have typical transistors with the passives high or low. Each
+figure is the worst over the points that its row names.
+
+.. list-table:: Crossings, ``make crossings`` of 2026-12-24
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss_125
+     - ff_m40
+     - ff_125_low
+     - tt, passives high
+     - tt, passives low
+   * - kickback_input, mV (3)
+     - 1.89
+     - 2.37
+     - 2.37
+     - 2.15
+     - 2.02
+   * - kickback_tap, mV (3)
+     - 0.070
+     - 0.077
+     - 0.069
+     - 0.070
+     - 0.064
+   * - delay, ns (1.6)
+     - 1.06
+     - 0.62
+     - 0.79
+     - 0.81
+     - 0.83
+   * - load_cm_stability, degrees (at least 45)
+     - 62.5
+     - 63.9
+     - 67.5
+     - 61.3
+     - 65.2
+   * - overrange_recovery, wrong decisions (0)
+     - 1 (missed)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - clock_conn_lead, ps (at least 20)
+     - 276
+     - 223
+     - 269
+     - 229
+     - 229
+   * - clock_equalise, ns (at least 0.2)
+     - 0.75
+     - 0.39
+     - 0.45
+     - 0.56
+     - 0.56
+   * - clock_release, ps (at most 200)
+     - 170
+     - -7
+     - 79
+     - 106
+     - 106
+   * - tap_movement, mV (3.75)
+     - 2.94
+     - 2.75
+     - 2.95
+     - 2.85
+     - 2.79
+
+The first pass of the same command, before equaliseb's pull-down was doubled, read 207.7 ps for
+clock_release at ss_125; that was mended (note 27) and the table above is the second pass. The
+overrange miss at ss_125 is listed in signoff/pending (overrange-ss-125): at the highest tap a1
+and a2 are still recovering from 320 mV apart when the sample comes 3.55 ns after VIN returns.
+With connb falling fast again it read two wrong decisions, so the slow connb fall is not the cause.
+
+Long offset record
+------------------
+
+``make offset-study`` of 2026-12-24 on the final circuit, 200 mismatch samples at the lowest tap
+with the staircase up and then down:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma (mV)
+     - Mean (mV)
+     - RMS (mV)
+     - Hysteresis, mean and largest (mV)
+   * - ff_125
+     - 4.13
+     - 0.03
+     - 4.12
+     - 0.44, 0.68
+   * - ss, 1.71 V, 125 C
+     - 3.53
+     - -0.46
+     - 3.55
+     - 0.68, 1.73
+
+Both are under the 5 mV row; ff_125 is above the plan's budget of 3.5 mV. On an intermediate
+circuit, before the complementary equaliser, the same command had read hysteresis of 5.7 and
+11.7 mV on average.
 
 Open items
 ----------

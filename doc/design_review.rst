@@ -144,9 +144,10 @@ Review of the first circuit
 ---------------------------
 
 The first converter was reviewed as a whole, on the schematic at all three corners. Seven more
-findings came out (R12 to R17, and R2 carried over). Figures marked extracted are from the drawn
-slice through ``signoff sim`` on 2026-12-24; figures marked schematic are from the same kind of
-run before the slice was drawn.
+findings came out (R12 to R17, and R2 carried over). Figures marked extracted are from the second
+drawn slice (design notes, note 23) through ``signoff sim`` on 2026-12-24, each row's bench at
+tt, ss_m40 and ff_125; figures marked schematic are from the same kind of run before the slice was
+drawn. The README's table gives the figures of the last whole CI run.
 
 .. list-table::
    :header-rows: 1
@@ -164,44 +165,48 @@ run before the slice was drawn.
      - R1/R2 down to about 6.1 kOhm, so a1 falls only 0.16 V under ``cm``, and the input devices
        short and wide (24/0.25) to keep the gain (design notes, note 14).
      - Kickback at the four locked points: at most 1.28 mV at ss_m40 on the schematic. Extracted,
-       2.6 mV at ss_m40 and 4.3 mV at ff_125, listed in signoff/pending. The sizing script prints
-       M1's margin with the whole tail in one side at VIN 1.5 V.
+       on the first layout, 2.6 mV at ss_m40 and 4.3 mV at ff_125; on the second layout, with the
+       slow connb fall (note 24), 2.49, 2.14 and 2.88 mV at tt, ss_m40 and ff_125. The sizing script
+       prints M1's margin with the whole tail in one side at VIN 1.5 V.
    * - R13
      - serious
      - A full-scale 89 MHz sine moves tap 8 by 24 mV.
      - About 4.4 pF of lvt MOS capacitance on each tap (note 16).
      - ``sine_taps`` (own row tap_movement, at most 3.75 mV at every corner): 3.05 mV at tt on the
-       schematic, against 24.9 mV before.
+       schematic, against 24.9 mV before. Extracted, second layout, at the five crossings
+       (``make crossings``): 2.75 to 2.95 mV.
    * - R14
      - serious
      - Offset sigma 4.49 mV at ff_125 from one draw of 30 samples.
      - Loads 60/1.6, latch 1.5 times wider, more gain per volt of swing (note 15).
-     - Schematic: 2.95, 2.70 and 3.40 mV at tt, ss_m40 and ff_125. ``make offset-study`` runs 200
-       samples with the staircase up and down at ff_125 and at ss, 1.71 V, 125 C. Its only run so
-       far was on an intermediate circuit (before the complementary equaliser): offset sigma 3.01 and
-       2.67 mV, mean -0.19 and -0.11 mV, RMS 3.01 and 2.66 mV, and hysteresis 5.7 and 11.7 mV on
-       average, which the complementary equaliser was then added to cut. It was not repeated on the
-       final circuit.
+     - Schematic: 2.95, 2.70 and 3.40 mV at tt, ss_m40 and ff_125. Extracted, second layout:
+       3.95 mV at ff_125 (30 samples, before M17/M18 were narrowed). ``make offset-study`` runs 200
+       samples with the staircase up and down at ff_125 and at ss, 1.71 V, 125 C; on the final
+       circuit (run of 2026-12-24, lowest tap) it read offset sigma 4.13 and 3.53 mV, mean 0.03 and
+       -0.46 mV, RMS 4.12 and 3.55 mV, and hysteresis 0.44 and 0.68 mV on average (at most 0.68
+       and 1.73 mV). The limit is 5 mV; the plan's budget of 3.5 mV is not reached at ff_125.
    * - R15
      - serious
      - Hold ran at tt only, and nothing recovered from overrange.
      - Hold rows at every corner. The equaliser is complementary with its own equaliseb driver
        (note 17).
-     - Extracted: hold error at most 2.7 mV and no flips at every corner. Own row
-       overrange_recovery: 0 wrong decisions at tt and ff_125, 2 at ss_m40 and the highest tap
-       (listed in signoff/pending).
+     - Extracted: hold error at most 6.4 mV and no flips at every corner. Own row
+       overrange_recovery: 0 wrong decisions at tt, ss_m40 and ff_125 (2 at ss_m40 on the first
+       layout). At the crossing ss, 1.71 V, 125 C one return of four is wrong (listed in
+       signoff/pending as overrange-ss-125).
    * - R16
      - moderate
      - The delay deck loaded q with one maj3.
      - q drives the five encoder inputs of t7, the busiest line, in every slice bench. The delay
        bench also prints CLK pin to q (``pin_valid_ns``).
-     - Extracted: delay 0.85, 1.47 and 0.72 ns at tt, ss_m40 and ff_125.
+     - Extracted: delay 0.82, 1.17 and 0.68 ns at tt, ss_m40 and ff_125 (CLK pin to q 1.37, 1.91
+       and 1.26 ns).
    * - R17
      - serious
      - The loads' common-mode loop had no stability shown.
      - A loop probe (Tian's method) breaks the loop at the loads' gates in a copy of the slice's
        netlist.
-     - Extracted, locked row load_cm_stability: 63.9, 60.4 and 68.8 degrees at tt, ss_m40 and
+     - Extracted, locked row load_cm_stability: 63.1, 59.8 and 67.5 degrees at tt, ss_m40 and
        ff_125 (at least 45).
    * - R2
      - serious
