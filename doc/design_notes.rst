@@ -96,7 +96,9 @@ wider ratio than 1.0 was not tried, because the devices would then add more inpu
 than the Cgs that they cancel.
 
 The sweep was run on the first circuit, with M1 at 10/0.5. When the input pair became 24/0.25
-(note 14), M17/M18 followed it at the full width and the sweep was not repeated.
+(note 14), M17/M18 followed it at the full width and the sweep was not repeated. On the second
+drawn slice they went down to three quarters of M1's width, 18/0.25, to bring the input
+capacitance down (note 25).
 
 Design failures and their fixes
 -------------------------------
@@ -231,7 +233,8 @@ Design failures and their fixes
     put the input kick at ff_125 at about 3 mV, so the row stays listed at ss_m40.
 26. **Power.** Ten cycles of the converter at tt with fifteen extracted slices (a short trial
     deck, not committed) drew 2.06 mW from VDDA, 4.17 mW from VDDD and 0.34 mW from the ladder,
-    6.57 mW in all (7.38 mW in the CI run on the first layout). VDDD is nearly all the six clock
+    6.57 mW in all (7.38 mW in the CI run on the first layout; the CI run of 2026-12-24 on commit
+    613b4cf read 6.66 mW from the ramp bench). VDDD is nearly all the six clock
     phases: about 280 fF a slice and phase cycle (gates and wiring) across fifteen slices is
     about 4.3 pF, or 2.8 mW at 1.8 V and 200 MHz, and the drivers' own capacitance adds most of
     the rest. Drivers at three quarters of their width saved only 0.23 mW and left the
@@ -245,6 +248,10 @@ Design failures and their fixes
     equalise_start 207.7 ps there (row clock_release, at most 200 ps): equaliseb's fall, 127 ps
     behind equalise's rise, is the later half. Its pull-down is now twice as wide, and the clock
     bench reads 169.5 ps at that crossing and 96, 106 and 71 ps at ss_m40, tt and ff_125.
+    The kickback bench was not run again after this change before the whole CI run, which read
+    3.01 mV at ff_125 and the highest tap (2.88 mV before). The cause of the rise has not been
+    analysed yet: the earlier, harder equaliser start is the only change between the two figures.
+    The row is listed in signoff/pending.
 
 Attempts on the extracted slice's kickback
 ------------------------------------------
@@ -293,12 +300,18 @@ first four are on the first layout, the rest on the second.
    * - As kept, M17/M18 at three quarters of M1's width (kept, note 25)
      - 2.88
      - tt 2.49 mV, ss_m40 2.14 mV; input capacitance 8 fF lower
+   * - As kept, with equaliseb's pull-down doubled (note 27), converter configuration in the CI run
+       of 2026-12-24 on commit 613b4cf
+     - 3.01 (missed)
+     - The drawn slice's own configuration passed its kickback row in the same run
 
 On the first layout the kick came from the latch nodes' wiring: equalising 40 fF on each node to
 ``cm`` disturbed the loads' gates, and the a1/a2 common mode moved by 40 to 50 mV at ff_125. The
 second layout cut that wiring by a third, and the rest of the kick came from the charge exchanged
-at reconnection (note 24). The row is met at every corner on the extracted slice. The stretch goal
-of 1 mV at tt is not: 2.49 mV, and no attempt aimed at it alone.
+at reconnection (note 24). With the slow connb fall the row was met at every corner on the extracted
+slice, but after equaliseb's pull-down was doubled (note 27) the CI run read 3.01 mV at ff_125 and
+the highest tap, so the row is listed in signoff/pending again. The stretch goal of 1 mV at tt is
+not met either: 2.49 mV, and no attempt aimed at it alone.
 
 Crossings
 ---------

@@ -166,7 +166,9 @@ drawn. The README's table gives the figures of the last whole CI run.
        short and wide (24/0.25) to keep the gain (design notes, note 14).
      - Kickback at the four locked points: at most 1.28 mV at ss_m40 on the schematic. Extracted,
        on the first layout, 2.6 mV at ss_m40 and 4.3 mV at ff_125; on the second layout, with the
-       slow connb fall (note 24), 2.49, 2.14 and 2.88 mV at tt, ss_m40 and ff_125. The sizing script
+       slow connb fall (note 24), 2.49, 2.14 and 2.88 mV at tt, ss_m40 and ff_125. After
+       equaliseb's pull-down was doubled, the CI run of 2026-12-24 on commit 613b4cf read 3.01 mV
+       at ff_125 in the converter configuration (listed in signoff/pending). The sizing script
        prints M1's margin with the whole tail in one side at VIN 1.5 V.
    * - R13
      - serious
