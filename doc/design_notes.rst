@@ -252,6 +252,21 @@ Design failures and their fixes
     3.01 mV at ff_125 and the highest tap (2.88 mV before). The cause of the rise has not been
     analysed yet: the earlier, harder equaliser start is the only change between the two figures.
     The row is listed in signoff/pending.
+28. **Where the latch's reset charge comes from.** After a decision the latch nodes sit at 0 and
+    VDD; M7 shorts them to mid-supply and ME1/ME2 lift them to cm, 1.5 V at ff_125 and 0.9 V at
+    ss_m40. The charge for that lift, about 50 fC a slice at ff_125, comes out of cm: through
+    ME1/ME2 at the equaliser's start, or through M9/M10 at reconnection if the latch is still short
+    of cm then. On the kickback bench at ff_125 the peak came 150 ps after equalise rose, with the
+    a1/a2 common mode 26 mV down, and equaliseb's faster fall (note 27) made that draw sharper. A
+    scan of ME1P/ME2P's width (``signoff sim`` of the kickback bench on the extracted slice,
+    2026-12-24, worst of the four points) read 3.01, 2.85, 2.76 and 2.64 mV at ff_125 for 1.68,
+    1.4, 1.26 and 1.05 um, and 2.66, 2.81, 2.89 and 3.04 mV at ss_m40, where a latch left short of
+    cm exchanges charge with a1/a2 at reconnection; at 1.05 um the overrange bench also made one
+    wrong decision at ss_m40 and the highest tap. At 1.4 um the worst corner reads 2.85 mV, tt
+    2.10 mV, and the overrange bench is met at tt, ss_m40 and ff_125. The margin stays thin, since
+    the lift's charge still comes from cm: a reference for the equaliser that does not load the
+    preamplifier (a replica of the loads' level, buffered once for the fifteen slices) would remove
+    it, at the cost of a new net across every slice, and is not built.
 
 Attempts on the extracted slice's kickback
 ------------------------------------------
@@ -304,20 +319,27 @@ first four are on the first layout, the rest on the second.
        of 2026-12-24 on commit 613b4cf
      - 3.01 (missed)
      - The drawn slice's own configuration passed its kickback row in the same run
+   * - As above, ME1P/ME2P at 1.26 um, then 1.05 um (note 28)
+     - 2.76, then 2.64
+     - ss_m40 rises to 2.89, then 3.04 mV; at 1.05 um one wrong decision after overrange at ss_m40
+   * - As above, ME1P/ME2P at 1.4 um (kept, note 28)
+     - 2.85
+     - tt 2.10 mV, ss_m40 2.81 mV; overrange met at tt, ss_m40 and ff_125
 
 On the first layout the kick came from the latch nodes' wiring: equalising 40 fF on each node to
 ``cm`` disturbed the loads' gates, and the a1/a2 common mode moved by 40 to 50 mV at ff_125. The
 second layout cut that wiring by a third, and the rest of the kick came from the charge exchanged
 at reconnection (note 24). With the slow connb fall the row was met at every corner on the extracted
 slice, but after equaliseb's pull-down was doubled (note 27) the CI run read 3.01 mV at ff_125 and
-the highest tap, so the row is listed in signoff/pending again. The stretch goal of 1 mV at tt is
-not met either: 2.49 mV, and no attempt aimed at it alone.
+the highest tap. Narrower PMOS halves of ME1/ME2 (note 28) bring the worst corner to 2.85 mV.
+The stretch goal of 1 mV at tt is not met: 2.10 mV, and no attempt aimed at it alone; note 28 names
+the change that would take the largest remaining part of the kick away.
 
 Crossings
 ---------
 
 ``make crossings`` of 2026-12-24 ran each block's shortest benches once on the final circuit
-(second layout, every slice extracted) at the five crossings of the specification's ranges. ss_125
+(second layout, every slice extracted, ME1P/ME2P at 1.4 um after note 28) at the five crossings of the specification's ranges. ss_125
 is ss at 1.71 V and 125 C, ff_m40 is ff at 1.89 V and -40 C, ff_125_low is ff at 1.71 V and
 125 C, and the two tt crossings have typical transistors with the passives high or low. Each
 figure is the worst over the points that its row names.
@@ -333,15 +355,15 @@ figure is the worst over the points that its row names.
      - tt, passives low
    * - kickback_input, mV (3)
      - 1.89
-     - 2.37
-     - 2.37
+     - 2.39
+     - 2.24
      - 2.15
-     - 2.02
+     - 2.03
    * - kickback_tap, mV (3)
      - 0.070
      - 0.077
-     - 0.069
-     - 0.070
+     - 0.064
+     - 0.071
      - 0.064
    * - delay, ns (1.6)
      - 1.06
@@ -356,7 +378,7 @@ figure is the worst over the points that its row names.
      - 61.3
      - 65.2
    * - overrange_recovery, wrong decisions (0)
-     - 1 (missed)
+     - 2 (missed)
      - 0
      - 0
      - 0
@@ -387,16 +409,20 @@ figure is the worst over the points that its row names.
      - 2.79
 
 The first pass of the same command, before equaliseb's pull-down was doubled, read 207.7 ps for
-clock_release at ss_125; that was mended (note 27) and the table above is the second pass. The
-overrange miss at ss_125 is listed in signoff/pending (overrange-ss-125): at the highest tap a1
-and a2 are still recovering from 320 mV apart when the sample comes 3.55 ns after VIN returns.
-With connb falling fast again it read two wrong decisions, so the slow connb fall is not the cause.
+clock_release at ss_125; that was mended (note 27). The second pass, with ME1P/ME2P still at
+1.68 um, read one wrong decision of four in the overrange bench at ss_125 and kickback_input of
+2.37 mV at ff_m40 and ff_125_low; the table above is the third pass. The overrange miss at ss_125
+is listed in signoff/pending (overrange-ss-125): at the highest tap a1 and a2 are still recovering
+from 320 mV apart when the sample comes 3.55 ns after VIN returns. With connb falling fast again
+it read two wrong decisions, so the slow connb fall is not the cause; the narrower PMOS halves of
+ME1/ME2 (note 28) add the second wrong decision.
 
 Long offset record
 ------------------
 
-``make offset-study`` of 2026-12-24 on the final circuit, 200 mismatch samples at the lowest tap
-with the staircase up and then down:
+``make offset-study`` of 2026-12-24, 200 mismatch samples at the lowest tap with the staircase up
+and then down, on the circuit before note 28 (ME1P/ME2P at 1.68 um). It has not been run again since; the
+30-sample offset row of the CI run is on the final circuit.
 
 .. list-table::
    :header-rows: 1

@@ -168,8 +168,10 @@ drawn. The README's table gives the figures of the last whole CI run.
        on the first layout, 2.6 mV at ss_m40 and 4.3 mV at ff_125; on the second layout, with the
        slow connb fall (note 24), 2.49, 2.14 and 2.88 mV at tt, ss_m40 and ff_125. After
        equaliseb's pull-down was doubled, the CI run of 2026-12-24 on commit 613b4cf read 3.01 mV
-       at ff_125 in the converter configuration (listed in signoff/pending). The sizing script
-       prints M1's margin with the whole tail in one side at VIN 1.5 V.
+       at ff_125 in the converter configuration. With ME1P/ME2P at 1.4 um (design notes, note 28)
+       ``signoff sim`` of the kickback bench on the extracted slice read 2.10, 2.81 and 2.85 mV at
+       tt, ss_m40 and ff_125 (2026-12-24), and 1.89 to 2.39 mV at the five crossings. The sizing
+       script prints M1's margin with the whole tail in one side at VIN 1.5 V.
    * - R13
      - serious
      - A full-scale 89 MHz sine moves tap 8 by 24 mV.
@@ -183,8 +185,8 @@ drawn. The README's table gives the figures of the last whole CI run.
      - Loads 60/1.6, latch 1.5 times wider, more gain per volt of swing (note 15).
      - Schematic: 2.95, 2.70 and 3.40 mV at tt, ss_m40 and ff_125. Extracted, second layout:
        3.95 mV at ff_125 (30 samples, before M17/M18 were narrowed). ``make offset-study`` runs 200
-       samples with the staircase up and down at ff_125 and at ss, 1.71 V, 125 C; on the final
-       circuit (run of 2026-12-24, lowest tap) it read offset sigma 4.13 and 3.53 mV, mean 0.03 and
+       samples with the staircase up and down at ff_125 and at ss, 1.71 V, 125 C; on the circuit
+       before design note 28 (run of 2026-12-24, lowest tap) it read offset sigma 4.13 and 3.53 mV, mean 0.03 and
        -0.46 mV, RMS 4.12 and 3.55 mV, and hysteresis 0.44 and 0.68 mV on average (at most 0.68
        and 1.73 mV). The limit is 5 mV; the plan's budget of 3.5 mV is not reached at ff_125.
    * - R15
@@ -194,8 +196,8 @@ drawn. The README's table gives the figures of the last whole CI run.
        (note 17).
      - Extracted: hold error at most 6.4 mV and no flips at every corner. Own row
        overrange_recovery: 0 wrong decisions at tt, ss_m40 and ff_125 (2 at ss_m40 on the first
-       layout). At the crossing ss, 1.71 V, 125 C one return of four is wrong (listed in
-       signoff/pending as overrange-ss-125).
+       layout). At the crossing ss, 1.71 V, 125 C two returns of four are wrong (one before
+       design note 28; listed in signoff/pending as overrange-ss-125).
    * - R16
      - moderate
      - The delay deck loaded q with one maj3.

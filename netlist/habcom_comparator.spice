@@ -70,10 +70,14 @@ XM16P a2 conn a2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.36
 * ends near cm rather than mid-supply at ff_125. ME1/ME2 move the drawn latch nodes' wiring to cm.
 XM7N outp equalise outn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM7P outp equaliseb outn vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The charge that lifts the latch from mid-supply to cm comes from cm, at once through ME1/ME2 or
+* later through M9/M10 at reconnection. ME1P/ME2P at 1.4 um share it between the two: at 1.68 um the
+* fast draw kicked VIN by 3.01 mV at ff_125; at 1.26 um the latch, left short of cm, kicked it by
+* 2.89 mV at ss_m40, and at 1.05 um by 3.04 mV with a wrong decision after overrange at ss_m40.
 XME1N outp equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XME1P outp equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XME1P outp equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XME2N outn equalise cm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XME2P outn equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XME2P outn equaliseb cm vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * Class-AB latch
 * powered only while clk is high, so that during tracking the latch nodes follow a1/a2 and load them
