@@ -234,7 +234,7 @@ Design failures and their fixes
 26. **Power.** Ten cycles of the converter at tt with fifteen extracted slices (a short trial
     deck, not committed) drew 2.06 mW from VDDA, 4.17 mW from VDDD and 0.34 mW from the ladder,
     6.57 mW in all (7.38 mW in the CI run on the first layout; the CI run of 2026-12-24 on commit
-    613b4cf read 6.66 mW from the ramp bench). VDDD is nearly all the six clock
+    613b4cf read 6.66 mW from the ramp bench, and the one on commit 494544d 6.65 mW). VDDD is nearly all the six clock
     phases: about 280 fF a slice and phase cycle (gates and wiring) across fifteen slices is
     about 4.3 pF, or 2.8 mW at 1.8 V and 200 MHz, and the drivers' own capacitance adds most of
     the rest. Drivers at three quarters of their width saved only 0.23 mW and left the
@@ -263,7 +263,8 @@ Design failures and their fixes
     1.4, 1.26 and 1.05 um, and 2.66, 2.81, 2.89 and 3.04 mV at ss_m40, where a latch left short of
     cm exchanges charge with a1/a2 at reconnection; at 1.05 um the overrange bench also made one
     wrong decision at ss_m40 and the highest tap. At 1.4 um the worst corner reads 2.85 mV, tt
-    2.10 mV, and the overrange bench is met at tt, ss_m40 and ff_125. The margin stays thin, since
+    2.10 mV, and the overrange bench is met at tt, ss_m40 and ff_125; the CI run of 2026-12-24 on
+    commit 494544d read the same, and 2.81 mV at ff_125 in the drawn slice's own configuration. The margin stays thin, since
     the lift's charge still comes from cm: a reference for the equaliser that does not load the
     preamplifier (a replica of the loads' level, buffered once for the fifteen slices) would remove
     it, at the cost of a new net across every slice, and is not built.

@@ -184,7 +184,8 @@ drawn. The README's table gives the figures of the last whole CI run.
      - Offset sigma 4.49 mV at ff_125 from one draw of 30 samples.
      - Loads 60/1.6, latch 1.5 times wider, more gain per volt of swing (note 15).
      - Schematic: 2.95, 2.70 and 3.40 mV at tt, ss_m40 and ff_125. Extracted, second layout:
-       3.95 mV at ff_125 (30 samples, before M17/M18 were narrowed). ``make offset-study`` runs 200
+       3.95 mV at ff_125 (30 samples, before M17/M18 were narrowed); in the CI run of 2026-12-24 on
+       commit 494544d, 2.67, 2.94 and 3.41 mV at tt, ss_m40 and ff_125 (30 samples). ``make offset-study`` runs 200
        samples with the staircase up and down at ff_125 and at ss, 1.71 V, 125 C; on the circuit
        before design note 28 (run of 2026-12-24, lowest tap) it read offset sigma 4.13 and 3.53 mV, mean 0.03 and
        -0.46 mV, RMS 4.12 and 3.55 mV, and hysteresis 0.44 and 0.68 mV on average (at most 0.68
@@ -203,15 +204,15 @@ drawn. The README's table gives the figures of the last whole CI run.
      - The delay deck loaded q with one maj3.
      - q drives the five encoder inputs of t7, the busiest line, in every slice bench. The delay
        bench also prints CLK pin to q (``pin_valid_ns``).
-     - Extracted: delay 0.82, 1.17 and 0.68 ns at tt, ss_m40 and ff_125 (CLK pin to q 1.37, 1.91
-       and 1.26 ns).
+     - Extracted, CI run of 2026-12-24 on commit 494544d: delay 0.82, 1.17 and 0.68 ns at tt,
+       ss_m40 and ff_125 (CLK pin to q 1.37, 1.90 and 1.26 ns).
    * - R17
      - serious
      - The loads' common-mode loop had no stability shown.
      - A loop probe (Tian's method) breaks the loop at the loads' gates in a copy of the slice's
        netlist.
-     - Extracted, locked row load_cm_stability: 63.1, 59.8 and 67.5 degrees at tt, ss_m40 and
-       ff_125 (at least 45).
+     - Extracted, locked row load_cm_stability, CI run of 2026-12-24 on commit 494544d: 63.1, 59.8
+       and 67.1 degrees at tt, ss_m40 and ff_125 (at least 45).
    * - R2
      - serious
      - A slow decision at ss_m40 reaches the encoder late.

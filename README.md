@@ -31,42 +31,43 @@ binary and registers D[3:0] one cycle after the sampling edge.
 
 ## Results
 
-The slice is drawn (layout/habcom_slice.py, 76.9 by 95.4 um) and every slice row is judged on its
-extracted netlist, including the fifteen slices inside the converter benches. The figures below
-come from the CI run of 2026-12-24 on commit e042f56 (`.ci/run` on a clean clone) and are
-extracted unless marked. Slice figures are the worst over the points that each row names.
+The slice is drawn (layout/habcom_slice.py, 78.6 by 91.0 um) and every slice row is judged on its
+extracted netlist, including the fifteen slices inside the converter benches; only the kit's
+standard cells (the clock block's delay cells, the encoder and the benches' loads) are simulated
+from their SPICE netlists. The figures below come from the CI run of 2026-12-24 on commit 494544d
+(`.ci/run` on a clean clone, with an empty HOME) and are extracted. Slice figures are the worst
+over the points that each row names.
 
 | Figure | Limit | tt | ss_m40 | ff_125 |
 |---|---|---|---|---|
-| Kickback at the input gate, four points (mV) | 3 (stretch 1 at tt) | 2.39 | 2.56 | 4.32 (missed) |
-| Kickback at the ladder tap (mV) | 3 (stretch 1 at tt) | 0.068 | 0.070 | 0.117 |
-| Comparator clk to valid output at 5 mV (ns) | 1.6 | 0.85 | 1.47 | 0.72 |
-| CLK pin to valid output at 5 mV (ns) | none | 1.40 | 2.21 | 1.30 |
-| Offset sigma, 30 samples (mV) | 5 | 3.65 | 3.66 | 4.66 |
-| Loads' common-mode loop phase margin (deg) | 45 | 63.9 | 60.4 | 68.8 |
-| Overrange recovery, wrong decisions | 0 | 0 | 2 (missed) | 0 |
-| Hold error during reset (mV) | 180 | 2.6 | 2.7 | 2.5 |
-| Input capacitance per slice (fF) | 110 | 122 | 126 (missed) | 120 |
-| Largest tap movement, 89 MHz full-scale sine (mV) | 3.75 | 3.21 | 3.12 | 3.34 |
-| Ramp DNL (LSB, with the 1/15 LSB bracket) | 0.5 | 0.129 | 0.129 | 0.067 |
+| Kickback at the input gate, four points (mV) | 3 (stretch 1 at tt) | 2.10 | 2.81 | 2.85 |
+| Kickback at the ladder tap (mV) | 3 (stretch 1 at tt) | 0.068 | 0.073 | 0.078 |
+| Comparator clk to valid output at 5 mV (ns) | 1.6 | 0.82 | 1.17 | 0.68 |
+| CLK pin to valid output at 5 mV (ns) | none | 1.37 | 1.90 | 1.26 |
+| Offset sigma, 30 samples (mV) | 5 | 2.67 | 2.94 | 3.41 |
+| Loads' common-mode loop phase margin (deg) | 45 | 63.1 | 59.8 | 67.1 |
+| Overrange recovery, wrong decisions | 0 | 0 | 0 | 0 |
+| Hold error during reset (mV) | 180 | 6.2 | 6.1 | 6.3 |
+| Input capacitance per slice (fF) | 110 | 108.5 | 111.9 (missed) | 105.8 |
+| Largest tap movement, 89 MHz full-scale sine (mV) | 3.75 | 2.82 | 2.74 | 2.94 |
+| Ramp DNL (LSB, with the 1/15 LSB bracket) | 0.5 | 0.067 | 0.133 | 0.067 |
 | Ramp missing codes | 0 | 0 | 0 | 0 |
-| Power, ladder included (mW) | 4 at tt | 7.38 (missed) | 6.42 | 8.77 |
+| Power, ladder included (mW) | 4 at tt | 6.65 (missed) | 5.77 | 7.92 |
 | Codes outside the adjacent pair, VIN just above taps 4 and 8 | 0 | 0 | 0 | 0 |
 
-In that run signoff/habcom_slice.toml ended SIGNOFF OPEN: DRC in both decks, LVS, extraction and
-the layout fault passed, and its kickback row is the pending one. signoff/habcom.toml ended SIGNOFF
-FAIL on three items that were not on the pending
-list: the power row (a real miss, now listed), the tap movement at ff_125 (the measurement refused
-the record, and its post now reads the sine at the source), and the planted clock fault, whose
-patch no longer applied to the resized clock block (regenerated, and checked by hand to fail
-clock_conn_lead at ss_m40 with -276 ps). No whole CI run has been made since those three changes.
-The kickback stretch goal of 1 mV at tt is missed (2.39 mV). The drawn latch nodes carry about
-40 fF of wiring each, which the schematic did not have, and that is where the extracted kick and
-offset come from (design notes, notes 19 and the attempts table). The tap movement figures were
-read by the measurement from the saved waveforms of that run with the sine taken at the source,
-after the CI run had refused the ff_125 record because VIN itself carried 6 mV of kick (see below).
-Rows that are not met, and the parts of the specification that are not built yet (the model, the
-encoder's own bench and flow), are listed in [signoff/pending](signoff/pending) with their reasons.
+In that run signoff/habcom.toml ended SIGNOFF OPEN: every item that failed is on the pending list
+(power, input capacitance, and the model, encoder bench and flow rows that are not built yet), and
+the planted clock fault was caught by clock_conn_lead (-264 ps at ss_m40).
+signoff/habcom_slice.toml ended SIGNOFF PASS: DRC, LVS, extraction, its kickback row (2.81 mV at
+ff_125 and the highest tap) and the layout fault, which LVS caught. The input kick is now met at
+every corner; it was 3.01 mV at ff_125 in the CI run on commit 613b4cf, and the PMOS halves of the
+latch equaliser were narrowed to share the latch's lift to `cm` between the equaliser and
+reconnection (design notes, note 28). The kickback stretch goal of 1 mV at tt is missed (2.10 mV).
+The power row is missed by the six clock phases that cross every slice (design notes, note 26),
+and the input capacitance by 1.9 fF at ss_m40 (note 25). At the crossing ss, 1.71 V, 125 C two of
+four returns from overrange are wrong; the crossings table is in the design notes. Rows that are
+not met, and the parts of the specification that are not built yet, are listed in
+[signoff/pending](signoff/pending) with their reasons.
 
 ## Set-up and use
 
@@ -99,28 +100,32 @@ signoff/habcom_slice.toml for the drawn slice's DRC, LVS and extraction.
 
 ## CPU time of each bench
 
-From the CI run of 2026-12-24, with one ngspice thread a run and every slice extracted:
+From the CI run of 2026-12-24 on commit 494544d, with one ngspice thread a run and every slice
+extracted:
 
 | Bench | Runs | CPU time (min) | Longest run (s) |
 |---|---|---|---|
-| ramp | 3 | 136 | 2828 |
-| offset | 180 | 103 | 50 |
-| slow_decisions | 3 | 68 | 1439 |
-| kickback | 12 | 29 | 153 |
-| sine_taps | 3 | 20 | 401 |
-| idle | 6 | 8.0 | 91 |
-| overrange | 6 | 6.5 | 67 |
-| hold | 6 | 2.9 | 31 |
-| switch | 6 | 2.3 | 51 |
-| delay | 6 | 1.7 | 19 |
+| ramp | 3 | 94.6 | 1969 |
+| offset | 180 | 83.3 | 36 |
+| slow_decisions | 3 | 51.5 | 1087 |
+| kickback | 12 | 25.5 | 136 |
+| sine_taps | 3 | 11.4 | 239 |
+| idle | 6 | 7.6 | 81 |
+| overrange | 6 | 6.1 | 65 |
+| hold | 6 | 2.2 | 27 |
+| switch | 6 | 1.9 | 37 |
+| delay | 6 | 1.7 | 18 |
 | clock | 3 | 0.3 | 7 |
 | input_cap | 6 | 0.1 | 1 |
 
 Each figure is the time from a run's deck being written to its log being closed, summed over the
-runs (the stability command bench is not timed this way). The whole `.ci/run` took 68.5 minutes of
-wall time and 367 CPU-minutes on 8 cores, against the aim of 30 minutes. The converter benches now simulate fifteen extracted slices, which made the ramp about
-four times slower than on the schematic. Nothing has been shortened yet: the time limits of the
-ramp, slow_decisions and sine_taps benches were raised to 60, 45 and 20 minutes so that they finish.
+runs (the stability command bench is not timed this way). The whole `.ci/run` took 51 minutes of
+wall time and 310 CPU-minutes on 8 cores (68.5 minutes and 367 CPU-minutes in the CI run on the
+first layout), against the aim of 30 minutes. What was shortened: every run now uses KLU,
+ngspice's other direct solver, at the same tolerances, which ran a piece of the ramp in three
+quarters of the time and left the slice figures that were compared unchanged (the comment in
+signoff/habcom.toml lists them). The sign-off starts the converter benches about 12 minutes after the slice benches, so the
+ramp's 33 minutes end the run. Nothing that a row reads was shortened, and the aim is not met.
 
 ## Layout of the repository
 
