@@ -243,6 +243,14 @@ Design failures and their fixes
     phases' gate capacitance alone (about 1.7 pF) and the shortest wiring that crosses a slice
     this tall (about 20 fF a phase, 1.8 pF in all) already cost 2.3 mW. The row is out of reach
     without fewer phases crossing the slices or a smaller tail current, and stays listed.
+    A third attempt took the clkb driver's pull-up from 168 to 56 um and its pre-driver's pull-down
+    from 31.2 to 10.4 um, since only clkb's fall (the latch's header turning on) is timed. On a
+    62 ns trial copy of the ramp deck at tt (not committed; average from 21.5 to 61.5 ns,
+    ``signoff sim`` of 2026-12-24) it drew 6.43 mW against 6.59 mW, and the clock rows stayed met
+    at tt, ss_m40 and ss, 1.71 V, 125 C; but with the header on for longer into the equalisation the
+    kickback bench read 3.08 mV at ff_125 and 2.90 mV at ss_m40 (2.85 and 2.81 mV before), so it
+    was not kept. The three attempts and the estimate above leave the row out of reach in this
+    architecture.
 
 27. **The equaliser started late at ss, 1.71 V, 125 C.** The first crossings pass read
     equalise_start 207.7 ps there (row clock_release, at most 200 ps): equaliseb's fall, 127 ps
