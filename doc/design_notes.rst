@@ -341,8 +341,15 @@ second layout cut that wiring by a third, and the rest of the kick came from the
 at reconnection (note 24). With the slow connb fall the row was met at every corner on the extracted
 slice, but after equaliseb's pull-down was doubled (note 27) the CI run read 3.01 mV at ff_125 and
 the highest tap. Narrower PMOS halves of ME1/ME2 (note 28) bring the worst corner to 2.85 mV.
-The stretch goal of 1 mV at tt is not met: 2.10 mV, and no attempt aimed at it alone; note 28 names
-the change that would take the largest remaining part of the kick away.
+The stretch goal of 1 mV at tt is not met: 2.10 mV in the CI run of 2026-12-24 on commit 494544d.
+At tt and the highest tap that kick has three parts of about the same size: +2.0 mV as conn falls
+and the switches open, -1.8 mV as the equaliser draws the latch's lift from ``cm``, and -1.7 mV at
+reconnection. One attempt aimed at the goal alone: the half-width dummies M15/M16 at 0.84 and
+1.68 um instead of 1.26 um (and the NMOS dummies alone at 1.68 um), with the widths edited in the
+extracted netlist of that CI run and the kickback deck rerun at tt and the highest tap
+(2026-12-24): 2.05, 2.21 and 2.23 mV, so the switches' own charge is not the part that can be
+trimmed away. Each of the three parts is about twice the goal; note 28 names the change that would
+take the equaliser's and the reconnection's parts away.
 
 Crossings
 ---------
