@@ -234,7 +234,8 @@ Design failures and their fixes
 26. **Power.** Ten cycles of the converter at tt with fifteen extracted slices (a short trial
     deck, not committed) drew 2.06 mW from VDDA, 4.17 mW from VDDD and 0.34 mW from the ladder,
     6.57 mW in all (7.38 mW in the CI run on the first layout; the CI run of 2026-12-24 on commit
-    613b4cf read 6.66 mW from the ramp bench, and the one on commit 494544d 6.65 mW). VDDD is nearly all the six clock
+    613b4cf read 6.66 mW from the ramp bench, and the one on commit 494544d 6.65 mW). VDDD is
+    nearly all the six clock
     phases: about 280 fF a slice and phase cycle (gates and wiring) across fifteen slices is
     about 4.3 pF, or 2.8 mW at 1.8 V and 200 MHz, and the drivers' own capacitance adds most of
     the rest. Drivers at three quarters of their width saved only 0.23 mW and left the
@@ -266,16 +267,19 @@ Design failures and their fixes
     ME1/ME2 at the equaliser's start, or through M9/M10 at reconnection if the latch is still short
     of cm then. On the kickback bench at ff_125 the peak came 150 ps after equalise rose, with the
     a1/a2 common mode 26 mV down, and equaliseb's faster fall (note 27) made that draw sharper. A
-    scan of ME1P/ME2P's width (``signoff sim`` of the kickback bench on the extracted slice,
-    2026-12-24, worst of the four points) read 3.01, 2.85, 2.76 and 2.64 mV at ff_125 for 1.68,
-    1.4, 1.26 and 1.05 um, and 2.66, 2.81, 2.89 and 3.04 mV at ss_m40, where a latch left short of
-    cm exchanges charge with a1/a2 at reconnection; at 1.05 um the overrange bench also made one
+    scan of ME1P/ME2P's width (``signoff sim`` of the kickback bench on the slice drawn and
+    extracted at each width, 2026-12-24, worst of the four points) read 2.85, 2.76 and 2.64 mV at
+    ff_125 for 1.4, 1.26 and 1.05 um, and 2.81, 2.89 and 3.04 mV at ss_m40, where a latch left
+    short of cm exchanges charge with a1/a2 at reconnection. At 1.68 um the CI run on commit
+    613b4cf read 3.01 mV at ff_125, and the 1.4 um extraction with the width edited back to 1.68 um
+    read 2.66 mV at ss_m40 (worst point only); at 1.05 um the overrange bench also made one
     wrong decision at ss_m40 and the highest tap. At 1.4 um the worst corner reads 2.85 mV, tt
     2.10 mV, and the overrange bench is met at tt, ss_m40 and ff_125; the CI run of 2026-12-24 on
-    commit 494544d read the same, and 2.81 mV at ff_125 in the drawn slice's own configuration. The margin stays thin, since
-    the lift's charge still comes from cm: a reference for the equaliser that does not load the
-    preamplifier (a replica of the loads' level, buffered once for the fifteen slices) would remove
-    it, at the cost of a new net across every slice, and is not built.
+    commit 494544d read the same, and 2.81 mV at ff_125 in the drawn slice's own configuration.
+    The margin stays thin, since the lift's charge still comes from cm: a reference for the
+    equaliser that does not load the preamplifier (a replica of the loads' level, buffered once for
+    the fifteen slices) would remove it, at the cost of a new net across every slice, and is not
+    built.
 
 Attempts on the extracted slice's kickback
 ------------------------------------------
@@ -355,10 +359,10 @@ Crossings
 ---------
 
 ``make crossings`` of 2026-12-24 ran each block's shortest benches once on the final circuit
-(second layout, every slice extracted, ME1P/ME2P at 1.4 um after note 28) at the five crossings of the specification's ranges. ss_125
-is ss at 1.71 V and 125 C, ff_m40 is ff at 1.89 V and -40 C, ff_125_low is ff at 1.71 V and
-125 C, and the two tt crossings have typical transistors with the passives high or low. Each
-figure is the worst over the points that its row names.
+(second layout, every slice extracted, ME1P/ME2P at 1.4 um after note 28) at the five crossings
+of the specification's ranges. ss_125 is ss at 1.71 V and 125 C, ff_m40 is ff at 1.89 V
+and -40 C, ff_125_low is ff at 1.71 V and 125 C, and the two tt crossings have typical transistors
+with the passives high or low. Each figure is the worst over the points that its row names.
 
 .. list-table:: Crossings, ``make crossings`` of 2026-12-24
    :header-rows: 1
@@ -437,8 +441,8 @@ Long offset record
 ------------------
 
 ``make offset-study`` of 2026-12-24, 200 mismatch samples at the lowest tap with the staircase up
-and then down, on the circuit before note 28 (ME1P/ME2P at 1.68 um). It has not been run again since; the
-30-sample offset row of the CI run is on the final circuit.
+and then down, on the circuit before note 28 (ME1P/ME2P at 1.68 um). It has not been run again
+since; the 30-sample offset row of the CI run is on the final circuit.
 
 .. list-table::
    :header-rows: 1

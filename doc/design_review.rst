@@ -184,12 +184,13 @@ drawn. The README's table gives the figures of the last whole CI run.
      - Offset sigma 4.49 mV at ff_125 from one draw of 30 samples.
      - Loads 60/1.6, latch 1.5 times wider, more gain per volt of swing (note 15).
      - Schematic: 2.95, 2.70 and 3.40 mV at tt, ss_m40 and ff_125. Extracted, second layout:
-       3.95 mV at ff_125 (30 samples, before M17/M18 were narrowed); in the CI run of 2026-12-24 on
-       commit 494544d, 2.67, 2.94 and 3.41 mV at tt, ss_m40 and ff_125 (30 samples). ``make offset-study`` runs 200
-       samples with the staircase up and down at ff_125 and at ss, 1.71 V, 125 C; on the circuit
-       before design note 28 (run of 2026-12-24, lowest tap) it read offset sigma 4.13 and 3.53 mV, mean 0.03 and
-       -0.46 mV, RMS 4.12 and 3.55 mV, and hysteresis 0.44 and 0.68 mV on average (at most 0.68
-       and 1.73 mV). The limit is 5 mV; the plan's budget of 3.5 mV is not reached at ff_125.
+       3.95 mV at ff_125 (30 samples, before M17/M18 were narrowed); in the CI run of 2026-12-24
+       on commit 494544d, 2.67, 2.94 and 3.41 mV at tt, ss_m40 and ff_125 (30 samples).
+       ``make offset-study`` runs 200 samples with the staircase up and down at ff_125 and at ss,
+       1.71 V, 125 C; on the circuit before design note 28 (run of 2026-12-24, lowest tap) it read
+       offset sigma 4.13 and 3.53 mV, mean 0.03 and -0.46 mV, RMS 4.12 and 3.55 mV, and
+       hysteresis 0.44 and 0.68 mV on average (at most 0.68 and 1.73 mV). The limit is 5 mV; the
+       plan's budget of 3.5 mV is not reached at ff_125.
    * - R15
      - serious
      - Hold ran at tt only, and nothing recovered from overrange.
