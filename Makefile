@@ -6,10 +6,13 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 VENV := build/venv
 
+SLICE_BENCHES := kickback delay offset clock idle hold switch input_cap overrange stability
+CONVERTER_BENCHES := ramp slow_decisions sine_taps
+
 ENCODER_DIR := build/encoder
 ENCODER_SPICE := $(ENCODER_DIR)/habcom_encoder.spice
 
-.PHONY: all encoder venv tables sizing crossings offset-study kickback delay offset clock idle hold switch input_cap ramp ablation plots test signoff clean
+.PHONY: all encoder venv tables sizing crossings offset-study $(SLICE_BENCHES) $(CONVERTER_BENCHES) ramp-piece ablation plots test signoff clean
 
 all: encoder
 
@@ -29,8 +32,8 @@ tables:
 sizing:
 	$(PYTHON) scripts/sizing.py --tables build/tables --netlist netlist/habcom_comparator.spice --check
 
-# slice benches at one corner (make kickback CORNER=ss_m40)
-kickback delay offset clock idle hold switch input_cap:
+# slice benches at one corner (make kickback CORNER=ss_m40), on the drawn and extracted slice
+$(SLICE_BENCHES): slice
 	$(SIM) $@ --corner $(CORNER)
 
 # crossings of the ranges, outside CI: each block's shortest benches at every crossing
@@ -38,7 +41,7 @@ CROSSINGS := ss_125 ff_m40 ff_125_low tt_passives_high tt_passives_low
 CROSSING_BENCHES := stability kickback delay overrange clock sine_taps
 
 # The crossings run side by side, one run folder each; the benches of one crossing run in turn.
-crossings: encoder venv
+crossings: encoder slice
 	mkdir -p build/crossings
 	rm -f build/crossings/failures
 	for corner in $(CROSSINGS); do ( for bench in $(CROSSING_BENCHES); do \
@@ -47,7 +50,7 @@ crossings: encoder venv
 	grep -h '^row' build/crossings/*.log
 
 # long offset record, outside CI: 200 samples at ff_125 and at ss, 1.71 V, 125 C, staircase up and down
-offset-study: encoder venv
+offset-study: encoder slice
 	mkdir -p build/offset_study
 	rm -f build/offset_study/summary.txt
 	for corner in ff_125 ss_125; do \
@@ -56,11 +59,15 @@ offset-study: encoder venv
 	done
 	cat build/offset_study/summary.txt
 
-# whole converter
-ramp: encoder
-	$(SIM) ramp --corner $(CORNER)
+# whole converter, fifteen extracted slices and the synthesised encoder
+$(CONVERTER_BENCHES): encoder slice
+	$(SIM) $@ --corner $(CORNER)
 
-ablation:
+# the first 60 ns of the ramp, to time a converter run
+ramp-piece: encoder slice
+	signoff sim benches/studies.toml ramp_piece --corner $(CORNER) -j 1
+
+ablation: venv
 	$(PYTHON) scripts/ablation.py
 
 # datasheet plots from the last sign-off run (needs matplotlib)
@@ -78,24 +85,31 @@ $(VENV)/bin/pytest:
 test: encoder venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: encoder
+signoff: encoder slice
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
 
-# drawn slice: the GDS, its extraction with the LVS match, then the slice benches on the extracted
-# netlist (once the slice's [[cell]] in $(CONFIG) names the GDS as its layout)
+# drawn slice: the GDS, its extraction with the LVS match, and the extracted netlist with its parallel
+# fingers merged, which every bench of the slice and of the converter simulates. The GDS is drawn
+# again on every call, so the merged netlist always follows the current layout.
 SLICE_GDS := build/layout/habcom_slice.gds
+SLICE_NETLIST := build/extracted/habcom_slice_merged.spice
 
-.PHONY: layout $(SLICE_GDS)
+.PHONY: slice layout $(SLICE_GDS)
+
+slice: $(SLICE_NETLIST)
 
 $(SLICE_GDS): venv
-	$(VENV)/bin/python -c "import gdstk" 2>/dev/null || $(VENV)/bin/python -m pip install -q --disable-pip-version-check gdstk
 	$(VENV)/bin/python layout/habcom_slice.py --out $@
 
-layout: $(SLICE_GDS)
+$(SLICE_NETLIST): $(SLICE_GDS) scripts/merge_fingers.py
+	rm -f $@ build/extracted/habcom_slice.spice
 	signoff extract signoff/habcom_slice.toml habcom_slice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/habcom_slice.spice --output $@
+
+layout: slice
 	$(SIM) kickback --corner $(CORNER)
 	$(SIM) delay --corner $(CORNER)
 	$(SIM) offset --corner $(CORNER)

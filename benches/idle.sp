@@ -23,7 +23,7 @@ Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom
 
 .control
 set num_threads=1
-tran 5p 245n
+tran 100p 245n
 set wr_singlescale
 set wr_vecnames
 wrdata idle.dat v(vin) v(src) v(tap) v(tapsrc)

@@ -16,11 +16,18 @@ Vsrc src 0 PWL(0 {vtap} 10n {vtap} 10.1n {vtap + vstep})
 Rsrc src vin 8k
 Vtapsrc tapsrc 0 {vtap}
 Rtap tapsrc tap 8k
+
+* step guard
+* ngspice caps the time step once for the whole run. A 20 GHz sine into a capacitor of its own,
+* started 5 ns ahead of the measuring window, keeps every step in the window at 10 ps or less by
+* truncation-error control, while the settling before it runs at the 50 ps cap.
+Vguard guard 0 SIN(0 1 20G 200n)
+Cguard guard 0 1p
 Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom_slice
 
 .control
 set num_threads=1
-tran 5p 245n
+tran 50p 245n
 let acm = (v(xdut.xcomp.a1) + v(xdut.xcomp.a2)) / 2
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
-Habcom offset: trip point of one slice under mismatch, by a slow staircase across its tap
+Habcom offset: trip point of one slice under mismatch, by a coarse and then a fine staircase
 .include ../netlist/habcom_slice.spice
 .include ../netlist/habcom_comparator.spice
 .include ../netlist/habcom_srlatch.spice
@@ -9,10 +9,12 @@ Habcom offset: trip point of one slice under mismatch, by a slow staircase acros
 .include slice_fixture.inc
 
 * input ramp through 200 Ohm, the tap through 800 Ohm
-* 1 mV a cycle from 16 mV below the tap, so the samples at the edges near 11.5 + 5k ns
-* read -16 mV to +16 mV over 33 cycles
+* The sample at the edge near 11.5 + 5k ns reads sweep_start + k sweep_step. A first pass of 4 mV
+* steps from -16 to +16 mV brackets the trip point. A second pass at the old staircase's 1 mV a
+* cycle then runs from 1 mV below the bracket to 1 mV above it, and only its record is measured.
 .param sweep_start = -16m
-.param sweep_slope = {1m / 5n}
+.param sweep_step = 4m
+.param sweep_slope = {sweep_step / 5n}
 .param sweep_t0 = 11.5n
 Vsrc src 0 PWL(0 {vtap + sweep_start - sweep_slope * sweep_t0} 190n {vtap + sweep_start + sweep_slope * (190n - sweep_t0)})
 Rsrc src vin 200
@@ -22,9 +24,34 @@ Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom
 
 .control
 set num_threads=1
-tran 20p 180n
-set wr_singlescale
-set wr_vecnames
-wrdata offset.dat v(src) v(tapsrc) v(clk) v(q)
+
+* bracket: the first of nine decisions that is high, each read 4.5 ns after its edge
+tran 100p 57n
+linearize v(q) v(vdda)
+let first_high = -1
+let k = 0
+while k < 9
+  let read_index = (16n + 5n * k) / (time[1] - time[0])
+  if v(q)[read_index] > v(vdda)[read_index] / 2
+    if first_high < 0
+      let first_high = k
+    end
+  end
+  let k = k + 1
+end
+
+* A trip point outside -16 to +16 mV leaves no record, so the run fails.
+if first_high > 0
+  let fine_start = -16m + 4m * (first_high - 1) - 1m
+  alterparam sweep_start = $&fine_start
+  alterparam sweep_step = 1m
+  reset
+  tran 50p 48n
+  set wr_singlescale
+  set wr_vecnames
+  wrdata offset.dat v(src) v(tapsrc) v(clk) v(q)
+else
+  echo "offset: the trip point lies outside -16 to +16 mV (first high decision $&first_high)"
+end
 .endc
 .end

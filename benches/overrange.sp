@@ -45,7 +45,7 @@ Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom
 
 .control
 set num_threads=1
-tran 5p 137.5n
+tran 10p 137.5n
 set wr_singlescale
 set wr_vecnames
 wrdata overrange.dat v(src) v(tapsrc) v(clk) v(q)
