@@ -106,7 +106,7 @@ $(SLICE_GDS): venv
 
 $(SLICE_NETLIST): $(SLICE_GDS) scripts/merge_fingers.py
 	rm -f $@ build/extracted/habcom_slice.spice
-	signoff extract signoff/habcom_slice.toml habcom_slice
+	signoff extract -D slice_netlist= signoff/habcom_slice.toml habcom_slice
 	$(PYTHON) scripts/merge_fingers.py build/extracted/habcom_slice.spice --output $@
 
 layout: slice
