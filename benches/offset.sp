@@ -10,8 +10,8 @@ Habcom offset: trip point of one slice under mismatch, by a coarse and then a fi
 
 * input ramp through 200 Ohm, the tap through 800 Ohm
 * The sample at the edge near 11.5 + 5k ns reads sweep_start + k sweep_step. A first pass of 4 mV
-* steps from -16 to +16 mV brackets the trip point. A second pass at the old staircase's 1 mV a
-* cycle then runs from 1 mV below the bracket to 1 mV above it, and only its record is measured.
+* steps from -16 to +16 mV brackets the trip point. A second pass of 1 mV steps then runs from
+* 1 mV below the bracket to 1 mV above it, and only its record is measured.
 .param sweep_start = -16m
 .param sweep_step = 4m
 .param sweep_slope = {sweep_step / 5n}

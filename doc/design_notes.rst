@@ -281,6 +281,18 @@ Design failures and their fixes
     the fifteen slices) would remove it, at the cost of a new net across every slice, and is not
     built.
 
+29. **The README's main command stopped in a fresh clone.** Only ``.ci/run`` drew the slice, so
+    ``make ramp`` and every slice bench target failed at once with no GDS to extract. ``make
+    slice`` now draws the slice, extracts it and merges its fingers (see CI time below), and every
+    target that simulates the slice or the converter depends on it. Our first version of that
+    step failed in a fresh clone too. ``signoff extract`` read the configuration's new
+    ``extracted`` key and refused to extract, because the merged netlist that the key names did
+    not exist yet. The key now comes from the entry ``slice_netlist`` of the slice
+    configuration's ``[vars]``, which ``make slice`` empties for the extraction. In a fresh clone
+    (2026-12-25, empty HOME) ``make ramp`` drew, extracted and merged the slice and printed its
+    rows at tt in 19.4 CPU-minutes on one core. It exits with an error while the power row is
+    missed and the model's agreement row has no figure. ``make test`` passed.
+
 Attempts on the extracted slice's kickback
 ------------------------------------------
 
@@ -466,6 +478,213 @@ since; the 30-sample offset row of the CI run is on the final circuit.
 Both are under the 5 mV row; ff_125 is above the plan's budget of 3.5 mV. On an intermediate
 circuit, before the complementary equaliser, the same command had read hysteresis of 5.7 and
 11.7 mV on average.
+
+CI time
+-------
+
+CI's machine may have only two cores and stops a run at 120 minutes, while the whole run on commit
+e3fbc80 took 310 CPU-minutes. Three kinds of change bring that down, and none of them weakens a
+row: every sample, corner, point and cycle stays, every measuring window is the same length, and
+no tolerance changed.
+
+**Merged fingers.** Magic extracts every finger of the drawn slice as a transistor of its own, 133
+in all. ``scripts/merge_fingers.py`` merges the fingers that share their terminals, model, width
+and length into one instance with ``m=N mult=N``. A finger drawn with drain and source the other
+way round is turned back first, so that its junction area and perimeter are added to the right
+side, and the merged instance carries the average of each so that its N copies have the fingers'
+total. The two dummies at the ends of the input row, with every terminal on vss, are dropped as
+LVS drops them. That leaves 50 transistors, beside the three resistors and all 254 of Magic's
+wiring capacitors (714.9 fF), which are copied unchanged. The kit scales its threshold mismatch by
+1/sqrt(l w mult), so each merged device takes one draw with the spread of its whole area.
+``make slice`` rebuilds the merged netlist from the current layout on every call, signoff
+simulates it through the cell's ``extracted`` key, and its pex check refuses it unless it matches
+the schematic (a copy with one device deleted was refused).
+
+With nominal devices the merge moved these figures by less than they are reported to. The delay at
+tt and the lowest tap read 0.815242 ns before and 0.815243 ns after, and the kickback at ff_125
+and the highest tap 2.8469 and 2.8505 mV at the input and 0.07796 and 0.07816 mV at the tap. Over
+the first 60 ns of the ramp at tt the codes were the same, VIN stayed within 85 uV, and the mean
+supply currents moved from 1135.5 to 1130.1 uA (VDDA) and from 2319.9 to 2319.4 uA (VDDD). We have
+not traced these small shifts. The likeliest cause is the junctions, since the model works out
+each device's sidewall from its own perimeter, and a finger with a short perimeter and the merged
+average need not give the same total. Mismatch figures move by more, since each merged device now draws once where its
+fingers drew N times: the two offset samples at tt and the lowest tap read -2.47 and -1.46 mV on
+Magic's netlist and -3.46 and +1.53 mV merged.
+
+**Time steps.** A bench whose ``tran`` line caps the step finer than its figure needs spends most
+of its time between edges. Each trial below ran one bench at its worst corner with ``signoff sim``
+on the merged netlist (2026-12-24 and 25), against the old step at the same points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 48 20
+
+   * - Bench
+     - Step
+     - Figures at the new step against the old
+     - Time a run
+   * - kickback
+     - 5 ps cap; now a 50 ps cap and a step guard from 200 ns (below)
+     - At the four points, input kick within -0.0009 to +0.0018 mV and tap kick within -0.0003 to
+       +0.0003 mV at ss_m40 and ff_125; the worst point of each corner did not fall. A uniform
+       10 ps cap lost up to 0.0022 mV at ss_m40, and 20 ps lost 0.01 mV.
+     - 32 to 35 s against 74 to 78 s (four to eight runs side by side)
+   * - idle
+     - 5 ps; now 100 ps
+     - Clock stopped. At ff_125 the tap read 0.018834 mV against 0.018842 mV, the input 0.08 uV
+       against 0.07 uV.
+     - 5.9 s against 76 s
+   * - overrange
+     - 5 ps; now 10 ps
+     - At ss_m40 no wrong decision at either tap, and the shortest lead 3.2966 and 3.9066 ns
+       against 3.298 and 3.908 ns. At 20 ps the lead moved by 17 ps, so 10 ps was kept.
+     - 25 s against 45 s
+   * - hold
+     - 5 ps, kept
+     - At 10 ps the hold error at ss_m40 read 6.05 mV against 6.10 mV. It is a peak that a coarser
+       step misses, so the step stays.
+     - 28 s
+   * - sine_taps
+     - 20 ps; now 50 ps
+     - At ff_125 the tap movement read 2.9450 mV against 2.9452 mV (2.9449 mV at 100 ps).
+     - 99 s against 145 s
+   * - ramp, slow_decisions
+     - 100 ps, kept
+     - The converter's steps are bound by its edges: the 60 ns piece took 1574, 1286, 1202 and 1182
+       points at 50, 100, 200 and 400 ps, in 62, 57, 56 and 59 s.
+     - 57 s at 100 ps
+
+ngspice caps the step once for a whole run, and the kickback bench needs a fine step only in its
+last 40 ns. A 20 GHz sine into a 1 pF capacitor on a node of its own, started at 200 ns, holds
+every step of the measuring window at 10 ps or less (6.8 ps on average) through the
+truncation-error control, while the 195 ns of settling before it run at the 50 ps cap. It loads
+nothing in the circuit.
+
+**Offset search.** The old offset bench swept 1 mV a cycle from -16 to +16 mV, 33 cycles over
+180 ns at a 20 ps step. Its trip point depends on the decisions near the trip alone, each made
+after a run of low decisions one millivolt apart. The new bench finds the same decisions in two
+passes. The first steps 4 mV a cycle over the same range (nine cycles, 57 ns at 100 ps) to bracket
+the trip point. After ``alterparam`` and ``reset``, which keep the sample's mismatch, the second
+runs at the old 1 mV a cycle from 1 mV below the bracket to 1 mV above it (seven cycles, 48 ns at
+50 ps), and only its record is measured, exactly as before. A trip point outside -16 to +16 mV
+leaves no record, so the run fails as the old one did (tried with the source moved 30 mV either
+way). On eight samples at ff_125 and the highest tap the search read every trip point of the old
+bench to within 1 uV with its second pass at 20 ps, and to within 3 uV at 50 ps. At 100 ps one
+sample of the eight moved by a whole 1 mV step, as it did with the old sweep at 100 ps, so the
+second pass runs at 50 ps.
+
+**Each change, timed.** The three runs below ran one at a time on an otherwise idle machine
+(2026-12-25), and each time is the user CPU of the whole ``signoff sim`` command, its post and
+start-up included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - First 60 ns of the ramp, tt (s)
+     - Offset, two samples, tt, lowest tap (s)
+     - Kickback, ff_125, highest tap (s)
+     - Figures of these runs
+   * - Commit e3fbc80, Magic's netlist
+     - 110.7
+     - 53.7
+     - 107.7
+     - offset -2.47 and -1.46 mV, input kick 2.8469 mV
+   * - Fingers merged
+     - 54.3
+     - 36.1
+     - 65.1
+     - offset -3.46 and +1.53 mV (new draws), input kick 2.8505 mV
+   * - Offset search
+     - 54.3
+     - 14.7
+     - 65.1
+     - offset -3.46 and +1.53 mV
+   * - Kickback step guard
+     - 54.3
+     - 14.7
+     - 26.9
+     - input kick 2.8511 mV
+
+**The whole run before and after.** The CI run of 2026-12-24 on commit 494544d ran the same
+benches as commit e3fbc80 on Magic's netlist at the old steps; the CI run of 2026-12-25 on commit
+a9898f8 runs them merged and at the new steps. Each figure is the worst over the row's points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 494544d: tt, ss_m40, ff_125
+     - a9898f8: tt, ss_m40, ff_125
+   * - kickback_input (mV)
+     - 2.10, 2.81, 2.85
+     - 2.10, 2.82, 2.85
+   * - kickback_tap (mV)
+     - 0.068, 0.073, 0.078
+     - 0.068, 0.073, 0.078
+   * - delay (ns)
+     - 0.82, 1.17, 0.68
+     - 0.82, 1.17, 0.68
+   * - offset, sigma of 30 samples (mV)
+     - 2.67, 2.94, 3.41
+     - 3.02, 3.13, 3.91
+   * - load_cm_stability (degrees)
+     - 63.1, 59.8, 67.1
+     - 63.1, 59.8, 67.1
+   * - overrange_recovery, hold_flips, slow_decisions, ramp_missing
+     - 0 at every corner
+     - 0 at every corner
+   * - hold_error (mV)
+     - 6.2, 6.1, 6.3
+     - 6.2, 6.1, 6.3
+   * - input_capacitance (fF)
+     - 108.5, 111.9, 105.8
+     - 108.5, 111.9, 105.8
+   * - tap_movement (mV)
+     - 2.82, 2.74, 2.94
+     - 2.82, 2.74, 2.95
+   * - ramp_dnl (LSB)
+     - 0.067, 0.133, 0.067
+     - 0.067, 0.067, 0.067
+   * - power (mW)
+     - 6.65, 5.77, 7.92
+     - 6.65, 5.77, 7.92
+   * - kickback_input in the drawn slice's configuration (mV)
+     - 2.81 at ff_125
+     - 2.81 at ff_125
+
+The pending list is the same, with the same rows, and the planted faults are caught as before
+(clock_conn_lead -264 ps at ss_m40, LVS for the layout fault). Four figures moved by more than
+they are printed to.
+
+- The input kick at ss_m40 moved from 2.81 to 2.82 mV (2.8183 mV at vtap 1.1625). On the merged
+  netlist at the old 5 ps step the same point read 2.8165 mV, already past the rounding boundary,
+  and the step guard adds 0.0018 mV (the table of time steps above). At ff_125 the merge alone
+  raised the input kick by 0.0036 mV.
+- The offset sigmas are a new draw of the same 30 seeds. Each merged device draws its mismatch once
+  where its fingers drew N times, with the same spread, so the samples change while their
+  distribution does not. The moves, +0.35, +0.19 and +0.50 mV, are one standard error of a sigma
+  from 30 samples (13%, 0.45 mV at ff_125) or less. The ff_125 figure is now closer to the
+  4.13 mV of the 200-sample record.
+- The tap movement at ff_125 read 2.9450 mV. The merged netlist read 2.9452 mV at the old 20 ps
+  step, so the old figure sat near 2.945 mV and the last digit turned over.
+- The ramp's DNL at ss_m40 fell from 0.133 to 0.067 LSB. At ss_m40 every comparator on the ramp
+  trips close to 1.25 mV below its tap, where two ramp samples meet, so a shift of tens of
+  microvolts moves a level by a whole 2.5 mV step. The old ramp rerun on Magic's netlist at
+  ss_m40 (``signoff sim`` on commit e3fbc80, 2026-12-25) put levels 6 and 9 one step above the
+  other thirteen, which gives 0.133 LSB; merged, all fifteen lie on the same side. Power at
+  ss_m40 read 5.7707 mW in both runs.
+
+**What stays.** The three converter benches now take 98 of the 144.5 CPU-minutes. Their steps are
+bound by the converter's edges. Over the first 60 ns of the ramp at tt, with a 200 ps cap,
+ngspice accepted 1202 points and rejected 346 by its truncation-error test, with 4.7 Newton
+iterations a point, and 80% of its time went into evaluating the roughly 1,200 transistors of the fifteen slices, the
+encoder and the clock block. Three attempts at that run did not shorten it without moving a
+figure: a coarser step cap (50 to 400 ps, 56 to 62 s against 57 s), a higher Newton iteration
+limit a point (``itl4`` 20 and 40, the same 7254 iterations), and ngspice's device bypass, which
+ran the piece in 55 s against 68 s but moved VIN by up to 0.18 mV and the mean VDDA current by
+0.2%, so it is not used. What CI ran on commit e3fbc80 therefore takes 144.5 CPU-minutes, against
+the 110 that were aimed at.
 
 Open items
 ----------

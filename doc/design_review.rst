@@ -221,6 +221,53 @@ drawn. The README's table gives the figures of the last whole CI run.
      - ``slow_decisions`` (own row, every corner): VIN 0.05, 0.3 and 1 mV above taps 4 and 8 for 16
        cycles each. On the schematic every code was one of the two adjacent codes at ss_m40 and tt.
 
+Review of the drawn slice and of CI time
+----------------------------------------
+
+The drawn slice and the CI run were reviewed again (R18 to R28). The findings below are answered
+here; R18 and R21 to R27 come with the slice's next revision and are not answered yet. Figures
+are from the CI run of 2026-12-25 on commit a9898f8 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R19
+     - serious
+     - CI took 310 CPU-minutes (51 minutes on 8 cores). On a machine with two cores, stopped at 120
+       minutes, it would not finish.
+     - The extracted slice's parallel fingers merged (133 transistors become 50), the kickback
+       bench's step coarse before its measuring window, the idle, overrange and sine_taps
+       benches' steps relaxed where their figures held, and the offset search in two passes. No
+       row was weakened.
+     - README's CPU table from that run: 144.5 CPU-minutes and 26.9 minutes on 8 cores, about 75
+       minutes on two cores by estimate. The aim of 110 CPU-minutes is not met; the three
+       converter benches take 98 of them (design notes, CI time).
+   * - R20
+     - serious
+     - In a fresh clone ``make ramp`` and every slice bench target stopped at once, because only
+       ``.ci/run`` drew the slice.
+     - ``make slice`` draws, extracts and merges the slice on every call, and every target that
+       simulates the slice or the converter depends on it (design notes, note 29).
+     - A fresh clone with an empty HOME (2026-12-25): ``make ramp`` printed its rows at tt in 19.4
+       CPU-minutes on one core, and ``make test`` passed (226 tests).
+   * - R28
+     - serious
+     - The plan's CI estimate used stale rates; the model's runs, a longer 90 MHz record and the
+       model fault's reruns would take CI far past two cores in 120 minutes.
+     - The merged fingers and leaner steps above. The lock now takes the model's agreement from
+       the ramp bench (ramp.model_error_lsb), so that the converter's ramp runs once a corner; the
+       row stays pending until the model is built.
+     - The 60 ns piece of the ramp (``make ramp-piece``), one offset run and one kickback run,
+       timed before and after each change (design notes, CI time): 110.7 to 54.3 s, 53.7 to
+       14.7 s and 107.7 to 26.9 s of CPU. At 144.5 CPU-minutes now, the model, the flow and the
+       slice's revision (about 60 CPU-minutes by the plan) would take the whole run past 170.
+
 Headroom
 --------
 
