@@ -142,6 +142,9 @@ closed). The whole `.ci/run` took 144.5 CPU-minutes (user and system time of the
 and 26.9 minutes of wall time on 8 cores, against 310 CPU-minutes and 51 minutes before, which
 meets the specification's aim of 30 minutes. On two cores it would take about 75 minutes, half
 the CPU time plus the longest run's tail; that is an estimate, not a run.
+A second whole run on commit 3c3351e, which changed only documents, a comment and the pending
+list's reasons, printed the same figures in 158.8 CPU-minutes and 29.6 minutes, so the CPU time of
+a whole run varies by about a tenth from one run to the next on this machine.
 
 The budget for these benches is 110 CPU-minutes (aim 90), so that the whole run stays within 170
 CPU-minutes once the model, the encoder's flow and the slice's next revision are in, and it is not
