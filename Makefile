@@ -12,7 +12,7 @@ CONVERTER_BENCHES := ramp slow_decisions sine_taps
 ENCODER_DIR := build/encoder
 ENCODER_SPICE := $(ENCODER_DIR)/habcom_encoder.spice
 
-.PHONY: all encoder venv tables sizing crossings offset-study $(SLICE_BENCHES) $(CONVERTER_BENCHES) ramp-piece ablation plots test signoff clean
+.PHONY: all encoder venv tables sizing crossings offset-study $(SLICE_BENCHES) $(CONVERTER_BENCHES) model logic flow ramp-piece ablation plots test signoff clean
 
 all: encoder
 
@@ -62,6 +62,19 @@ offset-study: encoder slice
 # whole converter, fifteen extracted slices and the synthesised encoder
 $(CONVERTER_BENCHES): encoder slice
 	$(SIM) $@ --corner $(CORNER)
+
+# converter model: block runs on the extracted slice under two mismatch samples, the fit, and a
+# 4096-sample record of a 90 MHz sine (make model CORNER=ss_m40)
+model: slice
+	$(SIM) model --corner $(CORNER)
+
+# encoder: self-checking bench around the model and reset test in Icarus, then the stock OpenROAD flow
+logic: venv
+	$(SIM) logic --corner tt
+	$(SIM) flow --corner tt
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # the first 60 ns of the ramp, to time a converter run
 ramp-piece: encoder slice

@@ -1,4 +1,4 @@
-Habcom sine_taps: ladder tap movement with a full-scale 88.9 MHz sine on the whole converter
+Habcom sine_taps: ladder tap movement and codes with a full-scale 88.9 MHz sine on the whole converter
 .include ../netlist/habcom_adc.spice
 .include ../netlist/habcom_slice.spice
 .include ../netlist/habcom_comparator.spice
@@ -20,10 +20,10 @@ Rsrc src vin 200
 * 45 ns to settle, then the 45 ns window
 .control
 set num_threads=1
-save v(src) v(vin) v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8) v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15)
+save v(src) v(vin) v(xadc.clk) v(d0) v(d1) v(d2) v(d3) v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8) v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15)
 tran 50p 91n
 set wr_singlescale
 set wr_vecnames
-wrdata sine_taps.dat v(src) v(vin) v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8) v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15)
+wrdata sine_taps.dat v(src) v(vin) v(xadc.clk) v(d0) v(d1) v(d2) v(d3) v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8) v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15)
 .endc
 .end

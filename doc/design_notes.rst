@@ -56,6 +56,23 @@ Changes from the 0.18 um original
      - Six nfet_01v8_lvt 18/5.4 MOS capacitors (about 4.4 pF) on the slice's tap
      - The tap is a DC node, so a capacitor there divides the kick that the comparator sends into
        the ladder (note 10) and holds the tap still against a 90 MHz input (note 16).
+   * - Input pair M1/M2 and M13/M14
+     - nfet_01v8 24/0.25 each, in place of the paper's 0.18 um sizes
+     - Offset sets the area (about 6 um2 for a pair sigma near 2.5 mV), and a short, wide device
+       runs near weak inversion, where it gives the most gain for the a1/a2 swing that the top of
+       the input range allows (note 14).
+   * - Output stage
+     - A clocked SR latch after the comparator (habcom_srlatch), which takes a decision only while
+       clk is high and holds it through reset
+     - The paper reads the latch directly. Here the encoder registers on the next edge, and a latch
+       that followed the comparator during tracking would flip with a fast input (design review,
+       R1).
+   * - Clock
+     - Six phases from one clock block: clk and clkb for the latch, conn and connb for the
+       switches, equalise and equaliseb for the equaliser
+     - The order of the phases is what keeps the sample (conn falls before the latch is powered)
+       and the kick low (the switches reconnect an equalised latch), so each is decoded and
+       checked at every corner (clock rows).
 
 The source-coupled pair M13/M14 under the input pair and the clock-independent loads are kept as
 the paper has them. The input pair and M13/M14 are nfet_01v8 24/0.25: short and wide, so that the
@@ -99,6 +116,81 @@ The sweep was run on the first circuit, with M1 at 10/0.5. When the input pair b
 (note 14), M17/M18 followed it at the full width and the sweep was not repeated. On the second
 drawn slice they went down to three quarters of M1's width, 18/0.25, to bring the input
 capacitance down (note 25).
+
+Converter model
+---------------
+
+The model (model/habcom_adc_model.sv) is a real-number SystemVerilog module with the converter's
+pins. It steps every 10 ps and follows the signal through the same parts as the transistors:
+
+- VIN reaches the gates through the source resistance and the input capacitance of fifteen
+  slices plus the wire, so its pole is R (15 Cslice + Cwire).
+- Each tap k moves by its own shift from the ladder, (Ct + Cc) d(shift)/dt = (shift[k-1] -
+  2 shift[k] + shift[k+1]) / Ru + Cc dVIN/dt, with both ends held by VREFN and VREFP.
+- Each preamplifier is one pole driven through a tanh limit,
+  tau dy/dt = A tanh(g (VIN - trip - shift) / A) - y, with tau_track while the switches are
+  closed and tau_open while they are open. When the switches close, y drops to ``share`` of
+  itself as the equalised latch joins it.
+- The latch nodes follow y with tau_latch while the switches are closed and start from zero,
+  because the latch has just been equalised. When conn falls the latch keeps its own difference
+  x, and it resolves in t0 + tau_r ln(1 mV / |x / g|). A decision that would not resolve while
+  clk is high leaves the old bit, as the SR latch does.
+- The thermometer lines feed the encoder's own RTL (rtl/habcom_encoder.sv), clocked by CLK
+  delayed by the clock chain, so D follows one cycle after the sampling edge.
+
+Every parameter comes from two block runs on the extracted slice at the run's corner, through
+signoff's models and netlist (benches/model_blocks.py):
+
+- A trip-point deck puts fifteen slices on the ladder, as in the converter, each with its own
+  input on a staircase. A pass of 6 mV steps brackets every trip point and a pass of 1 mV steps
+  reads it, so ``trip`` holds the ladder's error and the slice's offset together, under the
+  run's mismatch sample.
+- A dynamics deck drives slices at taps 4, 8 and 12 with a full-scale 88.9 MHz sine through
+  1 kOhm, fifteen thirds of the converter's 200 Ohm, so that VIN's pole is the converter's. Each
+  tap hangs from its own source through 800 Ohm with the unit's far end one LSB below. The tap's
+  mean gives Ru, and its tone against VIN's gives Ct and Cc. The current through the 1 kOhm gives
+  the input capacitance. a2 - a1 and the latch nodes give g, A, the poles, ``share`` and
+  tau_latch by least squares over nine clock cycles, weighted towards the zero crossings, where
+  decisions are taken. A fourth slice steps through overdrives from 40 to 1.2 mV, alternating in
+  sign, for t0 and tau_r, and the phases give the delays from the CLK pin to conn and to clk.
+
+The fitted values of slices 4, 8 and 12 are interpolated in the tap index for the other slices.
+Every run prints each parameter (``parameter NAME = VALUE`` in its log) and nothing is written
+to a cache. The model bench (benches/model.py) fits under each mismatch sample and runs 4096
+samples of a 90.19 MHz sine (1847 periods, a prime, so every sample has its own phase), read by a
+sine fit at the known frequency. The ramp bench (benches/ramp.py) fits from nominal block runs
+and runs the model over the transistor ramp's own staircase, and sine_taps (benches/sine_taps.py)
+runs it over the same 15 samples of the 88.9 MHz sine as the transistors. The model runs in
+Verilator, which takes about 11 s to build it and 2 s for the 4096 samples. Icarus needed 5 minutes
+for the same record, so Icarus runs only the encoder's bench and reset test around the model.
+
+Trial runs on 2026-12-25 (``signoff sim`` at one corner each, two mismatch samples):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_m40
+     - ff_125
+   * - Model ENOB at 90.19 MHz, mismatch (bits)
+     - not rerun
+     - 3.66 and 3.74
+     - 3.70 and 3.76
+   * - Ideal 4-bit quantiser on the same samples (bits)
+     - 3.96
+     - 3.96
+     - 3.96
+   * - Model ENOB with the bias fault (bits)
+     - 3.42, and one run stopped (note 35)
+     - 3.29 and 3.24
+     - both runs stopped (note 35)
+
+With the latch stage in (note 33), the transistor ramp at tt (2026-12-25) and the model
+fitted from nominal block runs agreed on every transition within 0.033 LSB, and over the 15
+samples of the 88.9 MHz sine the model's codes differed from the transistors' by one code at 4
+samples and never by more. The CI run's figures are in the datasheet.
 
 Design failures and their fixes
 -------------------------------
@@ -292,6 +384,58 @@ Design failures and their fixes
     (2026-12-25, empty HOME) ``make ramp`` drew, extracted and merged the slice and printed its
     rows at tt in 19.4 CPU-minutes on one core. It exits with an error while the power row is
     missed and the model's agreement row has no figure. ``make test`` passed.
+
+30. **Icarus was too slow for the model's record.** The first model ran the 4096-sample record in
+    Icarus in 5 minutes 20 s, about 150 us of CPU for each 10 ps step of fifteen comparators and
+    the ladder. Verilator runs the same record in 2 s after an 11 s build, and its codes matched
+    Icarus's on 256 samples. Verilator 5 drops the delay of a continuous assignment and waits on
+    an intra-assignment delay as if it were a blocking one, so the model keeps no delays of that
+    kind: the decision times and the slice clock are events that its own step loop fires.
+31. **The delay slice did not flip under mismatch.** The first dynamics deck fitted the latch's
+    delay from overdrives of 5, 1 and 0.2 mV about the tap, and under a mismatch sample at tt
+    the slice kept its decision at -1 mV. The overdrives now run from 40 down to 1.2 mV, cycles
+    whose decision repeats are skipped, and the overdrive of each cycle is the slice's own
+    preamplifier output at the sampling instant over its gain, which includes its offset.
+32. **The record was two samples late.** The record bench released reset in the same initial
+    block as its sampling loop, so the loop began two edges late. The ramp would have read
+    every transition 5 mV high. sine_taps found it: the model's codes matched the transistors'
+    shifted by two samples. The reset now has its own initial block.
+33. **The model lagged the transistors by about 0.2 ns.** With the preamplifier alone sampled
+    when conn falls, the model's codes over the 88.9 MHz sine matched an ideal quantiser of
+    0.9 of the input delayed by 1.35 to 1.4 ns behind the slice clock, against 1.55 ns for the
+    transistors, and 7 of 15 samples read one code off. The latch nodes follow a2 - a1 through
+    the switches with a time constant of 0.42 to 0.63 ns from zero after equalising, and that is
+    what the latch keeps. With the latch stage the model's codes matched at 11 of 15 samples and
+    its delay read 1.6 to 1.65 ns.
+34. **The trip search's range.** The trip-point deck first searched -16 to +16 mV, as the offset
+    bench does, and failed on a planted bias fault that cut the tails' current to a fifth (one slice outside the range, note 35). It would
+    also fail on a sample beyond 4.5 sigma. The deck now searches -24 to +24 mV in 6 mV steps. Its
+    second pass runs at a 100 ps step, because the model only needs the trip points within a small
+    part of an LSB: at tt the 100 ps pass read all fifteen within 2 uV of the 50 ps one and took 67
+    s against 92 s. The offset bench keeps 50 ps, because its 30-sample sigma is a row.
+35. **A planted bias fault that broke the comparator.** The first circuit fault copied the tail's
+    width into the bias diode, so every tail ran at 10 uA. The comparators then decided against
+    their input (the trip search read falling decisions on a rising input), so the model could
+    not be fitted and the row failed without a figure. The fault is now the diode at twice its
+    width, 25 uA a tail. In signoff's fault run of 2026-12-25 the model's ENOB fell to 3.29 and
+    3.24 bits at ss_m40 and 3.42 bits at tt (sample 1). The other three runs stopped: with half
+    the tail current several comparators toggle from one cycle to the next over a few millivolts
+    about their trip points, which the trip search refuses rather than fit.
+36. **The flow's setup slack with the pin's clock.** With the thermometer lines' input delay of
+    half a period, the clock chain and the SR latch (3.783 ns) counted against the encoder's own
+    clock, the flow read -0.41 ns of setup slack. The encoder's clk is the clock chain's output,
+    so it lags the CLK pin by the same chain. The SDC now times the lines from a virtual clock at
+    the pin and gives the encoder's clock the chain as source latency, and setup reads +0.27 ns.
+    Without input port buffers the slack had already risen by 0.22 ns; the flow's other repairs
+    (footprint matching off, a sparser floorplan) gained nothing.
+37. **Yosys's write_spice does not give the encoder's subcircuit.** We tried it after the same
+    synthesis, on the same mapped netlist, against scripts/encoder_spice.py's output. The cells,
+    their order and the nets matched one for one, but write_spice writes no subcircuit wrapper
+    with ``-top`` (and Verilog port order without the supplies otherwise), gives the kit cells no
+    power pins, because cells read from Liberty have none, and orders their pins as Liberty does
+    (dfrtp as CLK D Q RESET_B against the kit's CLK D RESET_B VGND VNB VPB VPWR Q). Reading the
+    kit's Verilog models with power pins instead leaves those pins unconnected. The hand-written
+    converter therefore stays.
 
 Attempts on the extracted slice's kickback
 ------------------------------------------

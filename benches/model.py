@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Converter model: fitted from block runs on the extracted slice, then a long 90 MHz sine record."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+from habcom_meas.spectrum import enob, ideal_codes  # noqa: E402
+from habcom_meas.wave import MeasurementError  # noqa: E402
+from model_blocks import environment, fit_model  # noqa: E402
+from model_run import build, run_record  # noqa: E402
+
+# 1847 periods in 4096 samples at 200 MS/s: 90.19 MHz, coherent, and 1847 is prime so every
+# sample falls on its own phase.
+SAMPLES = 4096
+CYCLES = 1847
+RATE = 200e6
+WARMUP = 40
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        vrefn = float(environment("SIGNOFF_VREFN"))
+        vrefp = float(environment("SIGNOFF_VREFP"))
+        parameters, figures = fit_model(folder, vdd, vrefn, vrefp)
+        executable = build(folder)
+
+        middle, amplitude = (vrefp + vrefn) / 2, (vrefp - vrefn) / 2
+        frequency = CYCLES / SAMPLES * RATE
+        parameters["vin_start"] = middle
+        record = ("sine", {"samples": SAMPLES, "warmup": WARMUP, "middle": middle, "amplitude": amplitude,
+                           "frequency": frequency, "phase": 0.0})
+        index, codes = run_record(executable, folder, "sine", parameters, record)
+
+        # the source at each CLK pin edge, 1 ns + n periods
+        times = 1e-9 + parameters["pin_delay_ps"] * 1e-12 + index / RATE
+        ideal = ideal_codes(middle + amplitude * np.sin(2 * np.pi * frequency * times), vrefn, vrefp)
+        model_enob = enob(codes, CYCLES)
+        ideal_enob = enob(ideal, CYCLES)
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in parameters.items():
+        print(f"parameter {name} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"sine_mhz = {frequency / 1e6:.6g}")
+    print(f"ideal_enob_bits = {ideal_enob:.4f}")
+    print(f"enob_bits = {model_enob:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

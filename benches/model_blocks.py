@@ -1,0 +1,343 @@
+"""Block runs on the extracted slice that the converter model is fitted from."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from habcom_meas.fit import (agreeing_decisions, input_capacitance, ladder_coupling, latch_track_fit,
+                             preamp_fit, resolve_fit, switch_timing)
+from habcom_meas.reader import read_wrdata, spice_number
+from habcom_meas.transfer import sample_record, trip_point
+from habcom_meas.wave import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+SLICES = 15
+SINE_TAPS = (4, 8, 12)
+DELAY_TAP = 8
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
+
+# Phase loads of the clock block in the converter, a slice at a time: gate area and the wiring that
+# extraction of the drawn slice gives (the slice fixture's loads for fourteen slices, over 14).
+PHASE_LOAD_FF = {"clk": 592 / 14, "clkb": 1021 / 14, "conn": 649 / 14, "connb": 700 / 14,
+                 "equalise": 468 / 14, "equaliseb": 556 / 14}
+PHASES = "clk clkb conn connb equalise equaliseb"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def standard_cells():
+    return Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def includes():
+    return "\n".join([
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {ROOT}/netlist/habcom_ladder_unit.spice",
+        f".include {ROOT}/netlist/habcom_bias.spice",
+        f".include {ROOT}/netlist/habcom_clock.spice",
+        f".include {standard_cells()}",
+        f".include {ROOT}/benches/clock_drive.inc",
+    ])
+
+
+def fixture(other_slices):
+    """Supplies, bias and clock block, with the phase and vbn loads of the slices not in the deck."""
+    lines = [
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vddd}",
+        "Iibias vdda ibias 10u",
+        "Xbias ibias vbn 0 habcom_bias",
+        f"Xclock clk_pin {PHASES} vddd 0 habcom_clock",
+        "* 6 fF of metal 2 a slice pitch on every net along the slices",
+    ]
+    for phase in PHASES.split() + ["vbn"]:
+        lines.append(f"Cw_{phase} {phase} 0 90f")
+    if other_slices:
+        lines.append(f"* gates and wiring of the {other_slices} slices left out")
+        for phase, load in PHASE_LOAD_FF.items():
+            lines.append(f"Cl_{phase} {phase} 0 {load * other_slices:.4g}f")
+        lines.append(f"XTL vdda vbn 0 0 sky130_fd_pr__nfet_01v8 w={20 * other_slices} l=1 "
+                     f"ad={5.8 * other_slices:.4g} as={5.8 * other_slices:.4g} "
+                     f"pd={40.58 * other_slices:.4g} ps={40.58 * other_slices:.4g}")
+    return "\n".join(lines)
+
+
+def output_load(name, gate=True):
+    """A thermometer line's load: one encoder gate and its 10 fF of wire.
+
+    Where only the decision is read, the gate's 2.5 fF of input capacitance stands in for it,
+    which keeps fifteen kit cells out of the trip-point deck.
+    """
+    if gate:
+        load = f"Xload_{name} vddd {name} 0 0 0 vddd vddd load_{name} sky130_fd_sc_hd__maj3_1"
+    else:
+        load = f"Cgate_{name} {name} 0 2.5f"
+    return f"{load}\nCw_{name} {name} 0 10f"
+
+
+def trips_deck():
+    """Fifteen slices on the ladder, each input on its own staircase through 200 Ohm.
+
+    A first pass of 6 mV steps from -24 to +24 mV brackets each trip point, and a second pass of
+    1 mV steps from 1 mV below each bracket to 1 mV above it is written out. The sample at the
+    edge near 11.5 + 5k ns reads start + k step.
+    """
+    lines = [
+        "Habcom model trip points: fifteen slices on the ladder, each input on its own staircase",
+        includes(),
+        fixture(0),
+        "Vrefp vrefp 0 {vrefp}",
+        "Vrefn vrefn 0 {vrefn}",
+        ".param lsb = {(vrefp - vrefn) / 16}",
+        ".param sweep_step = 6m",
+        ".param sweep_t0 = 11.5n",
+        "Xtop tap15 vrefp 0 habcom_ladder_unit",
+    ]
+    for k in range(1, SLICES + 1):
+        low = "vrefn" if k == 1 else f"tap{k - 1}"
+        level = f"vrefn + {k} * lsb + start{k}"
+        lines += [
+            f".param start{k} = -24m",
+            f"Vsrc{k} src{k} 0 PWL(0 {{{level} - sweep_step / 5n * sweep_t0}} "
+            f"190n {{{level} + sweep_step / 5n * (190n - sweep_t0)}})",
+            f"Rsrc{k} src{k} vin{k} 200",
+            f"Cw_vin{k} vin{k} 0 6f",
+            f"Xslice{k} vin{k} {low} tap{k} {PHASES} vbn q{k} vdda 0 habcom_slice",
+            output_load(f"q{k}", gate=False),
+        ]
+
+    outputs = " ".join(f"v(q{k})" for k in range(1, SLICES + 1))
+    sources = " ".join(f"v(src{k})" for k in range(1, SLICES + 1))
+    control = [
+        ".control",
+        "set num_threads=1",
+        f"save v(clk) v(vdda) {outputs} {sources}",
+        "tran 100p 57n",
+        f"linearize v(vdda) {outputs}",
+        "let failed = 0",
+    ]
+    for k in range(1, SLICES + 1):
+        control += [
+            "let first_high = -1",
+            "let j = 0",
+            "while j < 9",
+            "  let read_index = (16n + 5n * j) / (time[1] - time[0])",
+            f"  if v(q{k})[read_index] > v(vdda)[read_index] / 2",
+            "    if first_high < 0",
+            "      let first_high = j",
+            "    end",
+            "  end",
+            "  let j = j + 1",
+            "end",
+            "if first_high > 0",
+            "  let fine_start = -24m + 6m * (first_high - 1) - 1m",
+            f"  alterparam start{k} = $&fine_start",
+            "else",
+            f"  echo \"trip: slice {k} lies outside -24 to +24 mV (first high decision $&first_high)\"",
+            "  let failed = 1",
+            "end",
+        ]
+    control += [
+        "if failed eq 0",
+        "  alterparam sweep_step = 1m",
+        "  reset",
+        "  tran 100p 58n",
+        "  set wr_singlescale",
+        "  set wr_vecnames",
+        f"  wrdata trips.dat v(clk) v(vdda) {sources} {outputs}",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + control) + "\n"
+
+
+def dynamics_deck():
+    """Slices at taps 4, 8 and 12 under a full-scale sine, and one slice deciding small overdrives.
+
+    The sine comes through 1 kOhm, fifteen thirds of the converter's 200 Ohm, so that VIN's pole
+    is the converter's. Each tap hangs from its own source through 800 Ohm, the ladder's
+    resistance at its middle, with the unit's far end held one LSB below, so that the unit, the
+    tap capacitance and the coupling from VIN can all be read off the tap. The delay slice's
+    input steps 0.5 ns after each sampling edge through +40, -40, +12, -12, +4, -4, +1.2 and
+    -1.2 mV about its tap. Under mismatch the smaller ones may not flip the slice, so the latch is
+    fitted against its own preamplifier's output at the sampling instant.
+    """
+    lines = [
+        "Habcom model dynamics: slices at taps 4, 8 and 12 under an 89 MHz sine, one at small overdrives",
+        includes(),
+        fixture(SLICES - len(SINE_TAPS) - 1),
+        ".param lsb = {(vrefp - vrefn) / 16}",
+        ".param fin = {200meg * 4 / 9}",
+        "Vsine sine 0 SIN({(vrefp + vrefn) / 2} {(vrefp - vrefn) / 2} {fin} 0 0 0)",
+        "Rsine sine vin 1k",
+        f"Cw_vin vin 0 {6 * len(SINE_TAPS)}f",
+    ]
+    for k in SINE_TAPS:
+        lines += [
+            f"Vtapl{k} tapl{k} 0 {{vrefn + {k - 1} * lsb}}",
+            f"Vtaph{k} taph{k} 0 {{vrefn + {k} * lsb}}",
+            f"Rtaph{k} taph{k} tap{k} 800",
+            f"Xs{k} vin tapl{k} tap{k} {PHASES} vbn q{k} vdda 0 habcom_slice",
+            output_load(f"q{k}"),
+        ]
+
+    pattern = (40e-3, -40e-3, 12e-3, -12e-3, 4e-3, -4e-3, 1.2e-3, -1.2e-3)
+    points = [f"0 {{vtap_d + {pattern[0]}}}"]
+    for cycle in range(1, 13):
+        change = 2e-9 + 5e-9 * (cycle - 1)
+        before, after = pattern[(cycle - 1) % len(pattern)], pattern[cycle % len(pattern)]
+        points.append(f"{change * 1e9:.4g}n {{vtap_d + {before}}} {(change + 0.1e-9) * 1e9:.4g}n {{vtap_d + {after}}}")
+    lines += [
+        f".param vtap_d = {{vrefn + {DELAY_TAP} * lsb}}",
+        "Vod od_src 0 PWL(" + " ".join(points) + ")",
+        "Rod od_src od 200",
+        "Vodtap odtap_src 0 {vtap_d}",
+        "Rodtap odtap_src odtap 800",
+        f"Xd od odtap_open odtap {PHASES} vbn qd vdda 0 habcom_slice",
+        output_load("qd"),
+    ]
+
+    vectors = ["v(sine)", "v(vin)", "v(clk_pin)", "v(clk)", "v(conn)", "v(vdda)", "v(qd)", "v(xd.xcomp_a1)",
+               "v(xd.xcomp_a2)"]
+    for k in SINE_TAPS:
+        vectors += [f"v(tap{k})", f"v(q{k})", f"v(xs{k}.xcomp_a1)", f"v(xs{k}.xcomp_a2)",
+                    f"v(xs{k}.outp)", f"v(xs{k}.outn)"]
+    control = [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(vectors),
+        "tran 20p 61n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata dynamics.dat " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + control) + "\n"
+
+
+def run_deck(text, name, folder):
+    """Run one deck in the folder; the data file it writes must then exist."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    data = folder / f"{name}.dat"
+    deck.write_text(text)
+    data.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or ERROR_LINE.search(log):
+        raise MeasurementError(f"{name}: ngspice failed (exit {result.returncode}), see {name}.log")
+    if not data.is_file():
+        tail = "\n".join(log.splitlines()[-5:])
+        raise MeasurementError(f"{name}: ngspice wrote no {data.name}:\n{tail}")
+    return data
+
+
+def netlist_capacitance(name):
+    """A wire load of the converter's top level, in farad."""
+    text = (ROOT / "netlist" / "habcom_adc.spice").read_text()
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise MeasurementError(f"the converter netlist has no {name}")
+    return spice_number(match.group(1))
+
+
+def interpolate(taps, values):
+    """A parameter at every slice, linear in the tap index between the fitted slices."""
+    return list(np.interp(np.arange(1, SLICES + 1), taps, values))
+
+
+def fit_model(folder, vdd, vrefn, vrefp):
+    """Run the block decks in folder and fit every parameter of the converter model.
+
+    Returns the parameters as plusarg names and values, and the fit's own figures.
+    """
+    folder = Path(folder)
+    lsb = (vrefp - vrefn) / 16
+    frequency = 200e6 * 4 / 9
+    start, stop = 15e-9, 60e-9
+
+    record = read_wrdata(run_deck(trips_deck(), "trips", folder))
+    trips = []
+    for k in range(1, SLICES + 1):
+        levels, times = sample_record(record.column("time"), record.column("v(clk)"), record.column(f"v(src{k})"),
+                                      vdd, 10e-9, 53e-9, 5e-9, 0, 4.5e-9)
+        decisions = (np.interp(times, record.column("time"), record.column(f"v(q{k})")) > vdd / 2).astype(int)
+        trips.append(trip_point(levels, decisions))
+
+    record = read_wrdata(run_deck(dynamics_deck(), "dynamics", folder))
+    t = record.column("time")
+    column = record.column
+    timing = switch_timing(t, column("v(clk_pin)"), column("v(clk)"), column("v(conn)"), vdd, start, stop)
+    slice_farad = (input_capacitance(t, column("v(sine)"), column("v(vin)"), 1e3, frequency, start, stop)
+                   - 6e-15 * len(SINE_TAPS)) / len(SINE_TAPS)
+    couplings, preamps, latches, agreement = [], [], [], [0, 0]
+    for k in SINE_TAPS:
+        couplings.append(ladder_coupling(t, column("v(vin)"), column(f"v(tap{k})"), vrefn + k * lsb,
+                                         vrefn + (k - 1) * lsb, 800, frequency, start, stop))
+        output = column(f"v(xs{k}.xcomp_a2)") - column(f"v(xs{k}.xcomp_a1)")
+        preamps.append(preamp_fit(t, column("v(vin)") - column(f"v(tap{k})"), output, column("v(conn)"),
+                                  vdd, start, stop))
+        latch = column(f"v(xs{k}.outp)") - column(f"v(xs{k}.outn)")
+        latches.append(latch_track_fit(t, output, latch, column("v(conn)"), vdd, start, stop))
+        agree, cycles = agreeing_decisions(t, latch, column(f"v(q{k})"), column("v(clk_pin)"), vdd,
+                                           timing.aperture, start, stop)
+        agreement[0] += agree
+        agreement[1] += cycles
+    middle_gain = preamps[SINE_TAPS.index(DELAY_TAP)].gain
+    resolve = resolve_fit(t, column("v(clk)"), column("v(qd)"),
+                          (column("v(xd.xcomp_a2)") - column("v(xd.xcomp_a1)")) / middle_gain,
+                          vdd, 11e-9, 61e-9, timing.aperture - timing.chain)
+
+    parameters = {
+        "source_ohm": 200.0,
+        "input_farad": SLICES * slice_farad + netlist_capacitance("Cw_vin"),
+        "unit_ohm": float(np.mean([c.unit_ohm for c in couplings])),
+        "tap_farad": float(np.mean([c.tap_farad for c in couplings])),
+        "coupling_farad": float(np.mean([c.coupling_farad for c in couplings])),
+        "aperture_ps": timing.aperture * 1e12,
+        "reconnect_ps": timing.reconnect * 1e12,
+        "chain_ps": timing.chain * 1e12,
+        "pin_delay_ps": timing.pin * 1e12,
+        "resolve_t0_ps": resolve.t0 * 1e12,
+        "resolve_tau_ps": resolve.tau * 1e12,
+    }
+    fields = {
+        "gain": [p.gain for p in preamps],
+        "swing": [p.swing for p in preamps],
+        "tau_track{}_ps": [p.tau_track * 1e12 for p in preamps],
+        "tau_open{}_ps": [p.tau_open * 1e12 for p in preamps],
+        "share": [p.share for p in preamps],
+        "tau_latch{}_ps": [latch.tau * 1e12 for latch in latches],
+    }
+    for name, values in fields.items():
+        for k, value in enumerate(interpolate(SINE_TAPS, values), start=1):
+            parameters[name.format(k) if "{}" in name else f"{name}{k}"] = float(value)
+    for k, level in enumerate(trips, start=1):
+        parameters[f"trip{k}"] = level
+
+    figures = {
+        "slice_input_ff": slice_farad * 1e15,
+        "decisions_agreeing": agreement[0],
+        "decisions_fitted": agreement[1],
+        "resolve_cycles": resolve.points,
+        "worst_trip_offset_mv": max(abs(level - (vrefn + k * lsb)) for k, level in enumerate(trips, start=1)) * 1e3,
+    }
+    for k, preamp in zip(SINE_TAPS, preamps):
+        figures[f"preamp{k}_rms_error_mv"] = preamp.rms_error * 1e3
+        figures[f"preamp{k}_offset_mv"] = preamp.offset * 1e3
+    for k, latch in zip(SINE_TAPS, latches):
+        figures[f"latch{k}_rms_error_mv"] = latch.rms_error * 1e3
+    return parameters, figures

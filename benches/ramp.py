@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""Converter ramp on transistors, and the model fitted from nominal block runs over the same ramp."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from habcom_meas.transfer import ramp_analysis  # noqa: E402
+from habcom_meas.wave import MeasurementError  # noqa: E402
+from model_blocks import environment, fit_model, run_deck, standard_cells  # noqa: E402
+from model_run import build, run_record  # noqa: E402
+
+DECK = ROOT / "benches" / "ramp.sp"
+SLICE_FILES = {"habcom_slice.spice", "habcom_comparator.spice", "habcom_srlatch.spice"}
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+# the transistor ramp's own settings (ramp.sp): 2.5 mV a cycle, 0.87875 V at 21.5 ns
+RAMP_START = 0.87875
+RAMP_STEP = 2.5e-3
+RAMP_EDGE = 21.5e-9
+CYCLES = 256
+FIRST_EDGE = 4
+PERIOD = 5e-9
+
+POST = [
+    "ramp", "ramp.dat", "--start", "20n", "--stop", "1298n", "--clock", "v(xadc.clk)", "--period", "5n",
+    "--latency", "1", "--offset", "2.5n", "--input", "v(src)", "--bits", "v(d0)", "v(d1)", "v(d2)", "v(d3)",
+    "--cycles", str(CYCLES), "--supply", "v(vdda):-i(vdda)", "--supply", "v(vddd):-i(vddd)",
+    "--supply", "1.8:-i(vrefp)", "--level-name", "level_{k}_v", "--lsb-name", "lsb_v", "--dnl-name", "dnl_lsb",
+    "--missing-name", "missing_codes", "--power-name", "power_mw", "--model-levels", "model_levels.txt",
+    "--agreement-name", "model_error_lsb",
+]
+
+
+def converter_deck(deck=DECK):
+    """A converter deck with signoff's models and extracted slice in place of the schematic files."""
+    lines = [deck.read_text().splitlines()[0],
+             f".include {environment('SIGNOFF_HEADER')}",
+             f".include {environment('SIGNOFF_NETLIST')}",
+             f".include {standard_cells()}"]
+    for line in deck.read_text().splitlines()[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            path = (deck.parent / match.group(1)).resolve()
+            if path.name in SLICE_FILES:
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        vrefn = float(environment("SIGNOFF_VREFN"))
+        vrefp = float(environment("SIGNOFF_VREFP"))
+
+        # transistors
+        run_deck(converter_deck(), "ramp", folder)
+
+        # model, fitted from nominal block runs at this corner
+        parameters, figures = fit_model(folder, vdd, vrefn, vrefp)
+        executable = build(folder)
+        parameters["vin_start"] = RAMP_START - RAMP_STEP * RAMP_EDGE / PERIOD
+        record = ("ramp", {"samples": CYCLES, "warmup": FIRST_EDGE, "ramp_start": RAMP_START,
+                           "ramp_step": RAMP_STEP, "ramp_edge": RAMP_EDGE * 1e12})
+        _, codes = run_record(executable, folder, "ramp_model", parameters, record)
+        first_sample = 1e-9 + FIRST_EDGE * PERIOD + (parameters["pin_delay_ps"] + parameters["chain_ps"]) * 1e-12
+        model = ramp_analysis(RAMP_START + RAMP_STEP * (first_sample - RAMP_EDGE) / PERIOD, RAMP_STEP, codes)
+        (folder / "model_levels.txt").write_text(
+            "".join(f"model_level_{k}_v = {level:.9g}\n" for k, level in enumerate(model.levels, start=1)))
+    except MeasurementError as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
+
+    post = subprocess.run([sys.executable, "-m", "habcom_meas", *POST, "--vdd", str(vdd)], cwd=folder,
+                          capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    (folder / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        print(f"ramp: the ramp measurement failed:\n{post.stderr}", file=sys.stderr)
+        return 1
+
+    for name, value in parameters.items():
+        print(f"parameter {name} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"model_{name} = {value:.6g}")
+    for k, level in enumerate(model.levels, start=1):
+        print(f"model_level_{k}_v = {level:.6g}")
+    print(f"model_dnl_lsb = {model.dnl_figure:.6g}")
+    print(post.stdout, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

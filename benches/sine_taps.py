@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Converter on transistors with a full-scale 89 MHz sine: tap movement, and the model on the same samples."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from habcom_meas.reader import read_wrdata  # noqa: E402
+from habcom_meas.transfer import codes_from_bits, sample_record  # noqa: E402
+from habcom_meas.wave import MeasurementError  # noqa: E402
+from model_blocks import environment, fit_model, run_deck  # noqa: E402
+from model_run import build, run_record  # noqa: E402
+from ramp import converter_deck  # noqa: E402
+
+DECK = ROOT / "benches" / "sine_taps.sp"
+FREQUENCY = 200e6 * 4 / 9
+PERIOD = 5e-9
+FIRST_SAMPLE = 2
+SAMPLES = 15
+
+POST = [
+    "taps", "sine_taps.dat", "--start", "45n", "--stop", "90n", "--input", "v(src)", "--frequency", "88.88888889meg",
+    "--tap", "v(xadc.tap{k})", "--count", "15", "--lsb", "37.5m", "--tap-name", "tap_{k}_mv", "--name", "tap_move_mv",
+    "--lsb-name", "tap_move_lsb", "--worst-name", "worst_tap", "--lead-name", "lead_deg", "--peak-name", "tap_peak_mv",
+]
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        vrefn = float(environment("SIGNOFF_VREFN"))
+        vrefp = float(environment("SIGNOFF_VREFP"))
+
+        # transistors
+        record = read_wrdata(run_deck(converter_deck(DECK), "sine_taps", folder))
+        t = record.column("time")
+        bits = [record.column(f"v(d{k})") for k in range(4)]
+
+        # model, fitted from nominal block runs at this corner, over the same sine
+        parameters, figures = fit_model(folder, vdd, vrefn, vrefp)
+        middle, amplitude = (vrefp + vrefn) / 2, (vrefp - vrefn) / 2
+        parameters["vin_start"] = middle
+        sine = ("sine", {"samples": SAMPLES, "warmup": FIRST_SAMPLE, "middle": middle, "amplitude": amplitude,
+                         "frequency": FREQUENCY, "phase": 0.0})
+        index, model_codes = run_record(build(folder), folder, "sine_model", parameters, sine)
+
+        # transistor codes of the same samples, at the slice clock's edges
+        first = 1e-9 + (parameters["pin_delay_ps"] + parameters["chain_ps"]) * 1e-12
+        edge_start = first + FIRST_SAMPLE * PERIOD - PERIOD / 4
+        _, times = sample_record(t, record.column("v(xadc.clk)"), record.column("v(src)"), vdd,
+                                 edge_start, edge_start + SAMPLES * PERIOD - PERIOD / 2, PERIOD, 1, 2.5e-9)
+        codes = codes_from_bits(t, bits, times, vdd)
+        if codes.size != SAMPLES:
+            raise MeasurementError(f"the transistor record gives {codes.size} samples, not {SAMPLES}")
+        difference = np.abs(codes - model_codes)
+    except MeasurementError as error:
+        print(f"sine_taps: {error}", file=sys.stderr)
+        return 1
+
+    post = subprocess.run([sys.executable, "-m", "habcom_meas", *POST], cwd=folder, capture_output=True,
+                          text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    (folder / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        print(f"sine_taps: the tap measurement failed:\n{post.stderr}", file=sys.stderr)
+        return 1
+
+    for name, value in parameters.items():
+        print(f"parameter {name} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"model_{name} = {value:.6g}")
+    print("transistor codes " + " ".join(map(str, codes)))
+    print("model codes      " + " ".join(map(str, model_codes)))
+    print(f"samples_compared = {SAMPLES}")
+    print(f"model_code_mismatches = {int(np.count_nonzero(difference))}")
+    print(f"model_code_error = {int(difference.max())}")
+    print(post.stdout, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -72,8 +72,9 @@ reasons.
 
 ## Set-up and use
 
-The project needs ngspice, Yosys, Icarus Verilog, Python 3 with NumPy, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command installed on the design machines. Two commands
+The project needs ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, Python 3 with NumPy, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on the design machines. Two commands
 do everything on a fresh machine:
 
 ```
@@ -103,14 +104,17 @@ signoff/habcom_slice.toml for the drawn slice's DRC, LVS and extraction.
 | `make slice` | draws the slice, extracts it with the LVS match and merges its parallel fingers |
 | `make kickback CORNER=ss_m40` | peak disturbance at the input gate and at the ladder tap, one slice, all four points |
 | `make delay`, `make offset`, `make hold`, `make switch`, `make input_cap`, `make idle`, `make overrange`, `make stability`, `make clock` | the other slice and clock benches, at `CORNER` (default tt) |
-| `make ramp CORNER=tt` | the whole converter: transition levels, DNL, missing codes and power |
-| `make slow_decisions`, `make sine_taps` | the converter with VIN just above taps 4 and 8, and with a full-scale 89 MHz sine |
+| `make ramp CORNER=tt` | the whole converter: transition levels, DNL, missing codes and power, and the model fitted from nominal block runs over the same ramp (agreement) |
+| `make slow_decisions`, `make sine_taps` | the converter with VIN just above taps 4 and 8, and with a full-scale 89 MHz sine (tap movement, and the model's codes against the transistors' on the same samples) |
+| `make model CORNER=ss_m40` | the converter model: block runs on the extracted slice under two mismatch samples, the fit, and 4096 samples of a 90.19 MHz sine (ENOB) |
+| `make logic` | the encoder's self-checking bench around the model and its reset test in Icarus, then the stock OpenROAD flow (setup and hold slack, routing violations) |
+| `make flow` | the OpenROAD flow alone, outside signoff (flow/run_flow.py, outputs under build/flow) |
 | `make ramp-piece` | the first 60 ns of the ramp, to time a converter run |
 | `make layout` | `make slice`, then kickback, delay and offset on the extracted slice at `CORNER` |
 | `make crossings` | each block's shortest benches at the five crossings of the ranges (benches/studies.toml), outside CI |
 | `make offset-study` | 200 mismatch samples with the staircase up and down at ff_125 and at ss, 1.71 V, 125 C: offset sigma, mean and RMS, and hysteresis, outside CI |
 | `make ablation` | kickback of the conventional baseline against the full circuit, the simultaneous reconnection variant and the M17/M18 width sweep |
-| `make test` | measurement, sizing, probe, hold, finger-merge and encoder tests |
+| `make test` | measurement, fit, sizing, probe, hold, finger-merge, encoder, logic bench and flow report tests |
 
 ## CPU time of each bench
 
@@ -161,8 +165,10 @@ sample, corner, point, cycle or measuring window was cut, and no tolerance was l
 | netlist/ | one SPICE subcircuit a block |
 | layout/ | the gdstk script that draws the slice |
 | rtl/ | the encoder in SystemVerilog |
-| benches/ | ngspice decks for `signoff` |
-| habcom_meas/ | the waveform measurements that the benches' post commands run |
+| model/ | the converter's real-number model, its record bench, and the encoder's logic bench and reset test |
+| flow/ | the encoder's OpenROAD configuration, constraints and the script that runs the flow |
+| benches/ | ngspice decks and command benches for `signoff`, and the model's block runs |
+| habcom_meas/ | the waveform measurements and the model's fits that the benches run |
 | scripts/ | encoder synthesis, the extracted slice's finger merge, tables and sizing, ablation, datasheet plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet with its plots, design notes and the design review table |
