@@ -12,9 +12,9 @@ CONVERTER_BENCHES := ramp slow_decisions sine_taps
 ENCODER_DIR := build/encoder
 ENCODER_SPICE := $(ENCODER_DIR)/habcom_encoder.spice
 
-.PHONY: all encoder venv tables sizing crossings offset-study $(SLICE_BENCHES) $(CONVERTER_BENCHES) model logic flow ramp-piece ablation plots test signoff clean
+.PHONY: all encoder model-binary venv tables sizing crossings offset-study $(SLICE_BENCHES) $(CONVERTER_BENCHES) model logic flow ramp-piece ablation plots test signoff clean
 
-all: encoder
+all: encoder model-binary
 
 # encoder, synthesised to kit cells and typed out as a SPICE subcircuit
 encoder: $(ENCODER_SPICE)
@@ -23,6 +23,20 @@ $(ENCODER_SPICE): rtl/habcom_encoder.sv scripts/synth_encoder.tcl scripts/encode
 	mkdir -p $(ENCODER_DIR)
 	TMPDIR=/tmp yosys -q -l $(ENCODER_DIR)/synth.log -c scripts/synth_encoder.tcl
 	$(PYTHON) scripts/encoder_spice.py --netlist $(ENCODER_DIR)/habcom_encoder.v --output $@
+
+# converter model's record bench, verilated once; every run passes its own fitted parameters
+MODEL_BINARY := build/model/Vhabcom_model_tb
+MODEL_SOURCES := model/habcom_model_tb.sv model/habcom_adc_model.sv rtl/habcom_encoder.sv
+
+model-binary: $(MODEL_BINARY)
+
+$(MODEL_BINARY): $(MODEL_SOURCES)
+	rm -rf build/model
+	mkdir -p build
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY --top-module habcom_model_tb \
+		-Mdir build/model -j 1 -CFLAGS -O1 $(MODEL_SOURCES) > build/verilator.log 2>&1 \
+		|| { tail -n 20 build/verilator.log; exit 1; }
+	sha256sum $(MODEL_SOURCES) > build/model/sources.sha256
 
 # gm/ID tables and the sizing script's proposals
 tables:
@@ -41,7 +55,7 @@ CROSSINGS := ss_125 ff_m40 ff_125_low tt_passives_high tt_passives_low
 CROSSING_BENCHES := stability kickback delay overrange clock sine_taps
 
 # The crossings run side by side, one run folder each; the benches of one crossing run in turn.
-crossings: encoder slice
+crossings: encoder model-binary slice
 	mkdir -p build/crossings
 	rm -f build/crossings/failures
 	for corner in $(CROSSINGS); do ( for bench in $(CROSSING_BENCHES); do \
@@ -60,12 +74,12 @@ offset-study: encoder slice
 	cat build/offset_study/summary.txt
 
 # whole converter, fifteen extracted slices and the synthesised encoder
-$(CONVERTER_BENCHES): encoder slice
+$(CONVERTER_BENCHES): encoder slice model-binary
 	$(SIM) $@ --corner $(CORNER)
 
 # converter model: block runs on the extracted slice under two mismatch samples, the fit, and a
 # 4096-sample record of a 90 MHz sine (make model CORNER=ss_m40)
-model: slice
+model: slice model-binary
 	$(SIM) model --corner $(CORNER)
 
 # encoder: self-checking bench around the model and reset test in Icarus, then the stock OpenROAD flow
@@ -98,7 +112,7 @@ $(VENV)/bin/pytest:
 test: encoder venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: encoder slice
+signoff: encoder model-binary slice
 	signoff run $(CONFIG)
 
 clean:

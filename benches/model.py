@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 from habcom_meas.spectrum import enob, ideal_codes  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
 from model_blocks import environment, fit_model  # noqa: E402
-from model_run import build, run_record  # noqa: E402
+from model_run import executable, run_record  # noqa: E402
 
 # 1847 periods in 4096 samples at 200 MS/s: 90.19 MHz, coherent, and 1847 is prime so every
 # sample falls on its own phase.
@@ -30,14 +30,14 @@ def main():
         vrefn = float(environment("SIGNOFF_VREFN"))
         vrefp = float(environment("SIGNOFF_VREFP"))
         parameters, figures = fit_model(folder, vdd, vrefn, vrefp)
-        executable = build(folder)
+        binary = executable()
 
         middle, amplitude = (vrefp + vrefn) / 2, (vrefp - vrefn) / 2
         frequency = CYCLES / SAMPLES * RATE
         parameters["vin_start"] = middle
         record = ("sine", {"samples": SAMPLES, "warmup": WARMUP, "middle": middle, "amplitude": amplitude,
                            "frequency": frequency, "phase": 0.0})
-        index, codes = run_record(executable, folder, "sine", parameters, record)
+        index, codes = run_record(binary, folder, "sine", parameters, record)
 
         # the source at each CLK pin edge, 1 ns + n periods
         times = 1e-9 + parameters["pin_delay_ps"] * 1e-12 + index / RATE

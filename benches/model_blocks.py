@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from habcom_meas.fit import (agreeing_decisions, input_capacitance, ladder_coupling, latch_track_fit,
-                             preamp_fit, resolve_fit, switch_timing)
+                             preamp_fit, resolve_fit, switch_timing, trip_level)
 from habcom_meas.reader import read_wrdata, spice_number
-from habcom_meas.transfer import sample_record, trip_point
+from habcom_meas.transfer import sample_record
 from habcom_meas.wave import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -85,12 +85,16 @@ def output_load(name, gate=True):
     return f"{load}\nCw_{name} {name} 0 10f"
 
 
-def trips_deck():
+TRIP_EDGE = 6.5e-9
+
+
+def trips_deck(first_edge=TRIP_EDGE):
     """Fifteen slices on the ladder, each input on its own staircase through 200 Ohm.
 
     A first pass of 6 mV steps from -24 to +24 mV brackets each trip point, and a second pass of
     1 mV steps from 1 mV below each bracket to 1 mV above it is written out. The sample at the
-    edge near 11.5 + 5k ns reads start + k step.
+    edge near first_edge + 5k reads start + k step. Each slice must decide low at -24 mV and high
+    at +24 mV in the first pass, which checks its polarity.
     """
     lines = [
         "Habcom model trip points: fifteen slices on the ladder, each input on its own staircase",
@@ -100,7 +104,7 @@ def trips_deck():
         "Vrefn vrefn 0 {vrefn}",
         ".param lsb = {(vrefp - vrefn) / 16}",
         ".param sweep_step = 6m",
-        ".param sweep_t0 = 11.5n",
+        f".param sweep_t0 = {first_edge * 1e9:.4g}n",
         "Xtop tap15 vrefp 0 habcom_ladder_unit",
     ]
     for k in range(1, SLICES + 1):
@@ -122,16 +126,16 @@ def trips_deck():
         ".control",
         "set num_threads=1",
         f"save v(clk) v(vdda) {outputs} {sources}",
-        "tran 100p 57n",
+        f"tran 100p {(first_edge + 45.5e-9) * 1e9:.4g}n",
         f"linearize v(vdda) {outputs}",
-        "let failed = 0",
+        "set failed = 0",
     ]
     for k in range(1, SLICES + 1):
         control += [
             "let first_high = -1",
             "let j = 0",
             "while j < 9",
-            "  let read_index = (16n + 5n * j) / (time[1] - time[0])",
+            f"  let read_index = ({(first_edge + 4.5e-9) * 1e9:.4g}n + 5n * j) / (time[1] - time[0])",
             f"  if v(q{k})[read_index] > v(vdda)[read_index] / 2",
             "    if first_high < 0",
             "      let first_high = j",
@@ -139,19 +143,70 @@ def trips_deck():
             "  end",
             "  let j = j + 1",
             "end",
+            "let last_index = (" + f"{(first_edge + 4.5e-9) * 1e9:.4g}" + "n + 40n) / (time[1] - time[0])",
+            f"if v(q{k})[last_index] < v(vdda)[last_index] / 2",
+            "  let first_high = -2",
+            "end",
             "if first_high > 0",
             "  let fine_start = -24m + 6m * (first_high - 1) - 1m",
+            f"  set start{k}_now = $&fine_start",
             f"  alterparam start{k} = $&fine_start",
             "else",
-            f"  echo \"trip: slice {k} lies outside -24 to +24 mV (first high decision $&first_high)\"",
-            "  let failed = 1",
+            f"  echo \"trip: slice {k} is not low at -24 mV and high at +24 mV (first high decision $&first_high)\"",
+            "  set failed = 1",
             "end",
         ]
     control += [
-        "if failed eq 0",
+        "if $failed eq 0",
         "  alterparam sweep_step = 1m",
         "  reset",
-        "  tran 100p 58n",
+        f"  tran 100p {(first_edge + 46.5e-9) * 1e9:.4g}n",
+        "end",
+    ]
+
+    # The comparator's hysteresis depends on the step it comes from, so a 1 mV staircase can trip
+    # outside the bracket that 6 mV steps found. A slice whose nine decisions are all alike has
+    # its window moved by 6 mV, once.
+    control += [
+        "set retry = 0",
+        "if $failed eq 0",
+        "  set fine_plot = $curplot",
+        f"  linearize v(vdda) {outputs}",
+        "end",
+    ]
+    for k in range(1, SLICES + 1):
+        control += [
+            "if $failed eq 0",
+            "  let highs = 0",
+            "  let j = 0",
+            "  while j < 9",
+            f"    let read_index = ({(first_edge + 4.5e-9) * 1e9:.4g}n + 5n * j) / (time[1] - time[0])",
+            f"    if v(q{k})[read_index] > v(vdda)[read_index] / 2",
+            "      let highs = highs + 1",
+            "    end",
+            "    let j = j + 1",
+            "  end",
+            "  if highs eq 9",
+            f"    let moved = $start{k}_now - 6m",
+            f"    alterparam start{k} = $&moved",
+            "    set retry = 1",
+            "  end",
+            "  if highs eq 0",
+            f"    let moved = $start{k}_now + 6m",
+            f"    alterparam start{k} = $&moved",
+            "    set retry = 1",
+            "  end",
+            "end",
+        ]
+    control += [
+        "if $retry eq 1",
+        "  echo \"trip: a 1 mV staircase missed its bracket, so it runs again\"",
+        "  reset",
+        f"  tran 100p {(first_edge + 46.5e-9) * 1e9:.4g}n",
+        "else",
+        "  setplot $fine_plot",
+        "end",
+        "if $failed eq 0",
         "  set wr_singlescale",
         "  set wr_vecnames",
         f"  wrdata trips.dat v(clk) v(vdda) {sources} {outputs}",
@@ -273,9 +328,9 @@ def fit_model(folder, vdd, vrefn, vrefp):
     trips = []
     for k in range(1, SLICES + 1):
         levels, times = sample_record(record.column("time"), record.column("v(clk)"), record.column(f"v(src{k})"),
-                                      vdd, 10e-9, 53e-9, 5e-9, 0, 4.5e-9)
+                                      vdd, TRIP_EDGE - 1.5e-9, TRIP_EDGE + 41.5e-9, 5e-9, 0, 4.5e-9)
         decisions = (np.interp(times, record.column("time"), record.column(f"v(q{k})")) > vdd / 2).astype(int)
-        trips.append(trip_point(levels, decisions))
+        trips.append(trip_level(levels, decisions))
 
     record = read_wrdata(run_deck(dynamics_deck(), "dynamics", folder))
     t = record.column("time")

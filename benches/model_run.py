@@ -1,7 +1,6 @@
-"""Build and run the converter model's record bench."""
+"""Run the converter model's record bench, verilated by make model-binary."""
 
-import os
-import shutil
+import hashlib
 import subprocess
 from pathlib import Path
 
@@ -14,28 +13,24 @@ SOURCES = [ROOT / "model" / "habcom_model_tb.sv", ROOT / "model" / "habcom_adc_m
            ROOT / "rtl" / "habcom_encoder.sv"]
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise MeasurementError(f"{name} is not on PATH")
-    return path
+BINARY = ROOT / "build" / "model" / "Vhabcom_model_tb"
+DIGESTS = ROOT / "build" / "model" / "sources.sha256"
 
 
-def build(folder):
-    """Verilate the record bench into folder/model and return the executable."""
-    folder = Path(folder)
-    objects = folder / "model"
-    shutil.rmtree(objects, ignore_errors=True)
-    command = [tool("verilator"), "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "-Wno-ZERODLY", "--top-module", "habcom_model_tb", "-Mdir", str(objects), "-j", "1",
-               "-CFLAGS", "-O1", *map(str, SOURCES)]
-    environment = dict(os.environ, MAKEFLAGS="-j1")
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
-    (folder / "verilator.log").write_text(result.stdout + result.stderr)
-    executable = objects / "Vhabcom_model_tb"
-    if result.returncode != 0 or not executable.is_file():
-        raise MeasurementError(f"Verilator failed (exit {result.returncode}), see verilator.log")
-    return executable
+def executable():
+    """The verilated record bench, which must have been built from the sources as they are now."""
+    if not BINARY.is_file() or not DIGESTS.is_file():
+        raise MeasurementError(f"{BINARY.relative_to(ROOT)} is missing, run make model-binary first")
+    built = {}
+    for line in DIGESTS.read_text().splitlines():
+        digest, _, name = line.partition("  ")
+        built[name] = digest
+    for source in SOURCES:
+        name = str(source.relative_to(ROOT))
+        if built.get(name) != hashlib.sha256(source.read_bytes()).hexdigest():
+            raise MeasurementError(f"{BINARY.relative_to(ROOT)} was not built from the present {name}, "
+                                   "run make model-binary again")
+    return BINARY
 
 
 def plusargs(parameters):

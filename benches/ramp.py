@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from habcom_meas.transfer import ramp_analysis  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
 from model_blocks import environment, fit_model, run_deck, standard_cells  # noqa: E402
-from model_run import build, run_record  # noqa: E402
+from model_run import executable, run_record  # noqa: E402
 
 DECK = ROOT / "benches" / "ramp.sp"
 SLICE_FILES = {"habcom_slice.spice", "habcom_comparator.spice", "habcom_srlatch.spice"}
@@ -67,11 +67,11 @@ def main():
 
         # model, fitted from nominal block runs at this corner
         parameters, figures = fit_model(folder, vdd, vrefn, vrefp)
-        executable = build(folder)
+        binary = executable()
         parameters["vin_start"] = RAMP_START - RAMP_STEP * RAMP_EDGE / PERIOD
         record = ("ramp", {"samples": CYCLES, "warmup": FIRST_EDGE, "ramp_start": RAMP_START,
                            "ramp_step": RAMP_STEP, "ramp_edge": RAMP_EDGE * 1e12})
-        _, codes = run_record(executable, folder, "ramp_model", parameters, record)
+        _, codes = run_record(binary, folder, "ramp_model", parameters, record)
         first_sample = 1e-9 + FIRST_EDGE * PERIOD + (parameters["pin_delay_ps"] + parameters["chain_ps"]) * 1e-12
         model = ramp_analysis(RAMP_START + RAMP_STEP * (first_sample - RAMP_EDGE) / PERIOD, RAMP_STEP, codes)
         (folder / "model_levels.txt").write_text(

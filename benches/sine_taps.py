@@ -16,7 +16,7 @@ from habcom_meas.reader import read_wrdata  # noqa: E402
 from habcom_meas.transfer import codes_from_bits, sample_record  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
 from model_blocks import environment, fit_model, run_deck  # noqa: E402
-from model_run import build, run_record  # noqa: E402
+from model_run import executable, run_record  # noqa: E402
 from ramp import converter_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "sine_taps.sp"
@@ -50,7 +50,7 @@ def main():
         parameters["vin_start"] = middle
         sine = ("sine", {"samples": SAMPLES, "warmup": FIRST_SAMPLE, "middle": middle, "amplitude": amplitude,
                          "frequency": FREQUENCY, "phase": 0.0})
-        index, model_codes = run_record(build(folder), folder, "sine_model", parameters, sine)
+        index, model_codes = run_record(executable(), folder, "sine_model", parameters, sine)
 
         # transistor codes of the same samples, at the slice clock's edges
         first = 1e-9 + (parameters["pin_delay_ps"] + parameters["chain_ps"]) * 1e-12

@@ -143,8 +143,8 @@ signoff's models and netlist (benches/model_blocks.py):
 
 - A trip-point deck puts fifteen slices on the ladder, as in the converter, each with its own
   input on a staircase. A pass of 6 mV steps brackets every trip point and a pass of 1 mV steps
-  reads it, so ``trip`` holds the ladder's error and the slice's offset together, under the
-  run's mismatch sample.
+  reads it by code density (note 34), so ``trip`` holds the ladder's error and the slice's offset
+  together, under the run's mismatch sample.
 - A dynamics deck drives slices at taps 4, 8 and 12 with a full-scale 88.9 MHz sine through
   1 kOhm, fifteen thirds of the converter's 200 Ohm, so that VIN's pole is the converter's. Each
   tap hangs from its own source through 800 Ohm with the unit's far end one LSB below. The tap's
@@ -175,7 +175,7 @@ Trial runs on 2026-12-25 (``signoff sim`` at one corner each, two mismatch sampl
      - ss_m40
      - ff_125
    * - Model ENOB at 90.19 MHz, mismatch (bits)
-     - not rerun
+     - 3.66 and 3.70
      - 3.66 and 3.74
      - 3.70 and 3.76
    * - Ideal 4-bit quantiser on the same samples (bits)
@@ -407,12 +407,20 @@ Design failures and their fixes
     the switches with a time constant of 0.42 to 0.63 ns from zero after equalising, and that is
     what the latch keeps. With the latch stage the model's codes matched at 11 of 15 samples and
     its delay read 1.6 to 1.65 ns.
-34. **The trip search's range.** The trip-point deck first searched -16 to +16 mV, as the offset
-    bench does, and failed on a planted bias fault that cut the tails' current to a fifth (one slice outside the range, note 35). It would
-    also fail on a sample beyond 4.5 sigma. The deck now searches -24 to +24 mV in 6 mV steps. Its
-    second pass runs at a 100 ps step, because the model only needs the trip points within a small
-    part of an LSB: at tt the 100 ps pass read all fifteen within 2 uV of the 50 ps one and took 67
-    s against 92 s. The offset bench keeps 50 ps, because its 30-sample sigma is a row.
+34. **The trip search.** The trip-point deck first searched -16 to +16 mV, as the offset bench
+    does, and failed on a planted bias fault that cut the tails' current to a fifth (one slice
+    outside the range, note 35). It would also fail on a sample beyond 4.5 sigma, so it now
+    searches -24 to +24 mV in 6 mV steps, and each slice must decide low at -24 mV and high at
+    +24 mV, which checks its polarity. The comparator's hysteresis depends on the step that it
+    comes from: on one mismatch sample at ss_m40 a slice read low at +6 mV on the 6 mV staircase
+    and high at +5.1 mV on the 1 mV one, so its second pass never switched. A slice whose second
+    pass does not switch now has its window moved by 6 mV, and the second pass runs once more.
+    The second pass runs at a 100 ps step, because the model only needs the trip points within a
+    small part of an LSB (at tt all fifteen read within 2 uV of a 50 ps pass, in 67 s against
+    92 s). Both passes read their first decision at the second clock edge, 6.5 ns, rather than
+    the third. On a mismatch sample at ss_m40 every level and decision of the fifteen slices was
+    the same, and the deck ran in 81 s against 89 s. The offset bench keeps its own search,
+    because its 30-sample sigma is a row.
 35. **A planted bias fault that broke the comparator.** The first circuit fault copied the tail's
     width into the bias diode, so every tail ran at 10 uA. The comparators then decided against
     their input (the trip search read falling decisions on a rising input), so the model could

@@ -33,8 +33,11 @@ Findings
      - A slow decision at ss_m40 reaches the encoder's register late and can load a wrong code.
      - T moves only while clk is high (R1). The encoder's T to D path is budgeted at 1.8 ns at the
        slow Liberty corner.
-     - Comes with the flow bench. The converter at ss_m40 with VIN just above taps 4 and 8 is not
-       run yet. Both are listed in signoff/pending.
+     - Locked row flow_setup: the encoder through the stock OpenROAD flow with the thermometer
+       lines arriving half a period, the clock chain and the SR latch (3.783 ns) after the CLK
+       pin, at the slow and fast Liberty corners with a 5% derate: setup slack @flow_setup@ ns,
+       hold slack @flow_hold@ ns (@run@). The converter with VIN just above taps 4 and 8 is the
+       own row slow_decisions (below).
    * - R3
      - serious
      - Small input devices and a diode-loaded preamplifier give an offset sigma of 6 to 11 mV.
@@ -121,7 +124,11 @@ Second reading of the plan
      - The model must take its ladder coupling and its delay against input slope from block runs
        with a 90 MHz input, and it must be compared with a short 90 MHz record of the converter on
        transistors.
-     - Comes with the model, which is not built yet (signoff/pending).
+     - The model's dynamics deck drives three slices with a full-scale 88.9 MHz sine, and its taps'
+       coupling, the preamplifier's pole and limit and the latch nodes' lag are fitted from it.
+       Own row model_codes: over the same 15 samples of that sine, the model's codes and the
+       converter's on transistors differ by at most @model_codes@ code at every corner
+       (@run@); locked rows model_enob and model_agreement (datasheet).
    * - C2
      - serious
      - The latch's equalised level cannot match a1/a2 at both ss_m40 and ff_125, so each

@@ -23,6 +23,27 @@ def first_after(edges, events, limit):
     return np.array(result)
 
 
+def trip_level(levels, decisions):
+    """Input level at which a comparator decides 1 as often as 0, by code density.
+
+    Unlike the offset bench's trip point this accepts a comparator that toggles from one cycle to
+    the next about its trip point, as a slow one does. Its polarity must be checked elsewhere.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape:
+        raise MeasurementError(f"{levels.size} levels for {decisions.size} decisions")
+    if not np.all(np.isfinite(levels)):
+        raise MeasurementError("a level is not finite")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasurementError("a decision is neither 0 nor 1")
+    low = int(np.count_nonzero(decisions == 0))
+    if low in (0, levels.size):
+        raise MeasurementError(f"the decisions never switch (all {decisions.flat[0]} over {levels.size} cycles)")
+    ordered = np.sort(levels)
+    return float(0.5 * (ordered[low - 1] + ordered[low]))
+
+
 @dataclass
 class SwitchTiming:
     aperture: float
@@ -126,6 +147,17 @@ PREAMP_START = np.array([3.0, 0.3, 0.6e-9, 0.4e-9, 0.85, 0.0])
 PREAMP_SCALE = np.array([1.0, 0.1, 0.2e-9, 0.2e-9, 0.1, 2e-3])
 
 
+def first_order(gains, inputs, first, chunk=256):
+    """y[i] = gains[i] y[i-1] + inputs[i] from y[-1] = first, in closed form a chunk at a time."""
+    output = np.empty_like(inputs)
+    value = first
+    for begin in range(0, inputs.size, chunk):
+        gain = np.cumprod(gains[begin:begin + chunk])
+        output[begin:begin + chunk] = gain * (value + np.cumsum(inputs[begin:begin + chunk] / gain))
+        value = output[begin + gain.size - 1]
+    return output
+
+
 def preamp_response(parameters, drive, closed, first, step=GRID_STEP):
     """Output of tau dy/dt = A tanh(g (drive - offset) / A) - y on a uniform grid.
 
@@ -134,18 +166,10 @@ def preamp_response(parameters, drive, closed, first, step=GRID_STEP):
     """
     gain, swing, tau_track, tau_open, share, offset = parameters
     target = swing * np.tanh(gain * (drive - offset) / swing)
-    alpha_track = 1.0 - np.exp(-step / tau_track)
-    alpha_open = 1.0 - np.exp(-step / tau_open)
-    output = np.empty_like(drive)
-    y = first
-    previous = closed[0]
-    for index in range(drive.size):
-        if closed[index] and not previous:
-            y *= share
-        previous = closed[index]
-        y += (target[index] - y) * (alpha_track if closed[index] else alpha_open)
-        output[index] = y
-    return output
+    alpha = np.where(closed, 1.0 - np.exp(-step / tau_track), 1.0 - np.exp(-step / tau_open))
+    closing = np.zeros(drive.size, dtype=bool)
+    closing[1:] = closed[1:] & ~closed[:-1]
+    return first_order((1.0 - alpha) * np.where(closing, share, 1.0), alpha * target, first)
 
 
 def nelder_mead(cost, start, scale, iterations=600, tolerance=1e-10):
@@ -208,7 +232,7 @@ def preamp_fit(t, drive, output, conn, vdd, start, stop, step=GRID_STEP):
 
     def cost(parameters):
         gain, swing, tau_track, tau_open, share, _ = parameters
-        if gain <= 0 or swing <= 0 or tau_track <= 0 or tau_open <= 0 or not 0 < share <= 1:
+        if gain <= 0 or swing <= 0 or tau_track < 2 * step or tau_open < 2 * step or not 0 < share <= 1:
             return 1e6
         error = preamp_response(parameters, drive, closed, output[0], step) - output
         return float(np.sum(weight * error ** 2))
@@ -241,24 +265,22 @@ def latch_track_fit(t, preamp, latch, conn, vdd, start, stop, step=GRID_STEP):
     closing = np.flatnonzero(closed[1:] & ~closed[:-1]) + 1
     if closing.size == 0:
         raise MeasurementError("the switches never close in the window")
-    inside = closed.copy()
-    inside[:closing[0]] = False
 
-    best = None
-    for tau in np.arange(10e-12, 1000.5e-12, 10e-12):
-        alpha = 1.0 - np.exp(-step / tau)
-        model = np.zeros(grid.size)
-        value = 0.0
-        for index in range(closing[0], grid.size):
-            if closed[index] and not closed[index - 1]:
-                value = 0.0
-            if closed[index]:
-                value += (preamp[index] - value) * alpha
-            model[index] = value
-        error = float(np.sqrt(np.mean((model[inside] - latch[inside]) ** 2)))
-        if best is None or error < best.rms_error:
-            best = LatchTrack(float(tau), error)
-    return best
+    taus = np.arange(10e-12, 1000.5e-12, 10e-12)
+    alphas = 1.0 - np.exp(-step / taus)
+    squares = np.zeros(taus.size)
+    count = 0
+    ends = np.flatnonzero(closed[:-1] & ~closed[1:]) + 1
+    for begin in closing:
+        later = ends[ends > begin]
+        end = int(later[0]) if later.size else grid.size
+        # from zero at the closing: z[n] = sum of alpha (1 - alpha)^(n - j) y[j]
+        powers = (1.0 - alphas)[:, None] ** np.arange(1, end - begin + 1)[None, :]
+        model = powers * np.cumsum(alphas[:, None] * preamp[None, begin:end] / powers, axis=1)
+        squares += np.sum((model - latch[None, begin:end]) ** 2, axis=1)
+        count += end - begin
+    best = int(np.argmin(squares))
+    return LatchTrack(float(taus[best]), float(np.sqrt(squares[best] / count)))
 
 
 @dataclass

@@ -5,7 +5,7 @@ import pytest
 
 from habcom_meas import MeasurementError
 from habcom_meas.fit import (input_capacitance, ladder_coupling, nelder_mead, preamp_fit, preamp_response,
-                             resolve_fit, switch_timing)
+                             resolve_fit, switch_timing, trip_level)
 from habcom_meas.spectrum import enob, ideal_codes, sine_fit
 
 FREQUENCY = 200e6 * 4 / 9
@@ -183,3 +183,20 @@ def test_sine_fit_reads_amplitude_and_refuses_bad_records():
         sine_fit(np.where(np.arange(samples) == 3, np.nan, values), cycles)
     with pytest.raises(MeasurementError, match="exactly"):
         enob(values, cycles)
+
+
+# Trip level for the model
+
+def test_trip_level_takes_a_toggling_comparator():
+    levels = np.arange(-7, 2) * 1e-3
+    # a slow comparator flips every cycle about its trip point
+    assert trip_level(levels, [1, 0, 1, 0, 1, 0, 1, 0, 1]) == pytest.approx(-3.5e-3)
+    assert trip_level(levels, [0, 0, 0, 0, 0, 1, 1, 1, 1]) == pytest.approx(-2.5e-3)
+
+
+def test_trip_level_needs_both_decisions():
+    levels = np.arange(-7, 2) * 1e-3
+    with pytest.raises(MeasurementError, match="never switch"):
+        trip_level(levels, [1] * 9)
+    with pytest.raises(MeasurementError, match="neither"):
+        trip_level(levels, [0, 0, 0, 2, 1, 1, 1, 1, 1])
