@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 from habcom_meas.spectrum import enob, ideal_codes  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
-from model_blocks import environment, fit_model  # noqa: E402
+from model_blocks import environment, fit_model, print_fit  # noqa: E402
 from model_run import executable, run_record  # noqa: E402
 
 # 1847 periods in 4096 samples at 200 MS/s: 90.19 MHz, coherent, and 1847 is prime so every
@@ -48,10 +48,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in parameters.items():
-        print(f"parameter {name} = {value:.6g}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_fit(parameters, figures)
     print(f"sine_mhz = {frequency / 1e6:.6g}")
     print(f"ideal_enob_bits = {ideal_enob:.4f}")
     print(f"enob_bits = {model_enob:.4f}")

@@ -3,14 +3,15 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from habcom_meas.fit import (agreeing_decisions, input_capacitance, ladder_coupling, latch_track_fit,
-                             preamp_fit, resolve_fit, switch_timing, trip_level)
+                             preamp_fit, resolve_fit, switch_timing)
 from habcom_meas.reader import read_wrdata, spice_number
-from habcom_meas.transfer import sample_record
+from habcom_meas.transfer import sample_record, trip_point
 from habcom_meas.wave import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -300,6 +301,24 @@ def run_deck(text, name, folder):
     return data
 
 
+def print_fit(parameters, figures, prefix=""):
+    """Every fitted parameter, as a line that signoff does not take for a figure, then the fit's figures."""
+    for name, value in parameters.items():
+        print(f"parameter {name} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}")
+
+
+def measure(folder, arguments, what):
+    """Run one of the project's waveform measurements in folder and return what it printed."""
+    result = subprocess.run([sys.executable, "-m", "habcom_meas", *arguments], cwd=folder, capture_output=True,
+                            text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    (Path(folder) / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"the {what} measurement failed:\n{result.stderr}")
+    return result.stdout
+
+
 def netlist_capacitance(name):
     """A wire load of the converter's top level, in farad."""
     text = (ROOT / "netlist" / "habcom_adc.spice").read_text()
@@ -330,7 +349,7 @@ def fit_model(folder, vdd, vrefn, vrefp):
         levels, times = sample_record(record.column("time"), record.column("v(clk)"), record.column(f"v(src{k})"),
                                       vdd, TRIP_EDGE - 1.5e-9, TRIP_EDGE + 41.5e-9, 5e-9, 0, 4.5e-9)
         decisions = (np.interp(times, record.column("time"), record.column(f"v(q{k})")) > vdd / 2).astype(int)
-        trips.append(trip_level(levels, decisions))
+        trips.append(trip_point(levels, decisions, polarity=False))
 
     record = read_wrdata(run_deck(dynamics_deck(), "dynamics", folder))
     t = record.column("time")

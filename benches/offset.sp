@@ -9,13 +9,13 @@ Habcom offset: trip point of one slice under mismatch, by a coarse and then a fi
 .include slice_fixture.inc
 
 * input ramp through 200 Ohm, the tap through 800 Ohm
-* The sample at the edge near 6.5 + 5k ns reads sweep_start + k sweep_step. A first pass of 4 mV
+* The sample at the edge near 11.5 + 5k ns reads sweep_start + k sweep_step. A first pass of 4 mV
 * steps from -16 to +16 mV brackets the trip point. A second pass of 1 mV steps then runs from
 * 1 mV below the bracket to 1 mV above it, and only its record is measured.
 .param sweep_start = -16m
 .param sweep_step = 4m
 .param sweep_slope = {sweep_step / 5n}
-.param sweep_t0 = 6.5n
+.param sweep_t0 = 11.5n
 Vsrc src 0 PWL(0 {vtap + sweep_start - sweep_slope * sweep_t0} 190n {vtap + sweep_start + sweep_slope * (190n - sweep_t0)})
 Rsrc src vin 200
 Vtapsrc tapsrc 0 {vtap}
@@ -26,12 +26,12 @@ Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom
 set num_threads=1
 
 * bracket: the first of nine decisions that is high, each read 4.5 ns after its edge
-tran 100p 52n
+tran 100p 57n
 linearize v(q) v(vdda)
 let first_high = -1
 let k = 0
 while k < 9
-  let read_index = (11n + 5n * k) / (time[1] - time[0])
+  let read_index = (16n + 5n * k) / (time[1] - time[0])
   if v(q)[read_index] > v(vdda)[read_index] / 2
     if first_high < 0
       let first_high = k
@@ -46,7 +46,7 @@ if first_high > 0
   alterparam sweep_start = $&fine_start
   alterparam sweep_step = 1m
   reset
-  tran 50p 43n
+  tran 50p 48n
   set wr_singlescale
   set wr_vecnames
   wrdata offset.dat v(src) v(tapsrc) v(clk) v(q)

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Converter ramp on transistors, and the model fitted from nominal block runs over the same ramp."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from habcom_meas.transfer import ramp_analysis  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
-from model_blocks import environment, fit_model, run_deck, standard_cells  # noqa: E402
+from model_blocks import environment, fit_model, measure, print_fit, run_deck, standard_cells  # noqa: E402
 from model_run import executable, run_record  # noqa: E402
 
 DECK = ROOT / "benches" / "ramp.sp"
@@ -76,25 +74,16 @@ def main():
         model = ramp_analysis(RAMP_START + RAMP_STEP * (first_sample - RAMP_EDGE) / PERIOD, RAMP_STEP, codes)
         (folder / "model_levels.txt").write_text(
             "".join(f"model_level_{k}_v = {level:.9g}\n" for k, level in enumerate(model.levels, start=1)))
+        printed = measure(folder, [*POST, "--vdd", str(vdd)], "ramp")
     except MeasurementError as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
 
-    post = subprocess.run([sys.executable, "-m", "habcom_meas", *POST, "--vdd", str(vdd)], cwd=folder,
-                          capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
-    (folder / "post.log").write_text(post.stdout + post.stderr)
-    if post.returncode != 0:
-        print(f"ramp: the ramp measurement failed:\n{post.stderr}", file=sys.stderr)
-        return 1
-
-    for name, value in parameters.items():
-        print(f"parameter {name} = {value:.6g}")
-    for name, value in figures.items():
-        print(f"model_{name} = {value:.6g}")
+    print_fit(parameters, figures, "model_")
     for k, level in enumerate(model.levels, start=1):
         print(f"model_level_{k}_v = {level:.6g}")
     print(f"model_dnl_lsb = {model.dnl_figure:.6g}")
-    print(post.stdout, end="")
+    print(printed, end="")
     return 0
 
 

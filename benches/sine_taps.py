@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Converter on transistors with a full-scale 89 MHz sine: tap movement, and the model on the same samples."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from habcom_meas.reader import read_wrdata  # noqa: E402
 from habcom_meas.transfer import codes_from_bits, sample_record  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
-from model_blocks import environment, fit_model, run_deck  # noqa: E402
+from model_blocks import environment, fit_model, measure, print_fit, run_deck  # noqa: E402
 from model_run import executable, run_record  # noqa: E402
 from ramp import converter_deck  # noqa: E402
 
@@ -61,27 +59,18 @@ def main():
         if codes.size != SAMPLES:
             raise MeasurementError(f"the transistor record gives {codes.size} samples, not {SAMPLES}")
         difference = np.abs(codes - model_codes)
+        printed = measure(folder, POST, "tap")
     except MeasurementError as error:
         print(f"sine_taps: {error}", file=sys.stderr)
         return 1
 
-    post = subprocess.run([sys.executable, "-m", "habcom_meas", *POST], cwd=folder, capture_output=True,
-                          text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
-    (folder / "post.log").write_text(post.stdout + post.stderr)
-    if post.returncode != 0:
-        print(f"sine_taps: the tap measurement failed:\n{post.stderr}", file=sys.stderr)
-        return 1
-
-    for name, value in parameters.items():
-        print(f"parameter {name} = {value:.6g}")
-    for name, value in figures.items():
-        print(f"model_{name} = {value:.6g}")
+    print_fit(parameters, figures, "model_")
     print("transistor codes " + " ".join(map(str, codes)))
     print("model codes      " + " ".join(map(str, model_codes)))
     print(f"samples_compared = {SAMPLES}")
     print(f"model_code_mismatches = {int(np.count_nonzero(difference))}")
     print(f"model_code_error = {int(difference.max())}")
-    print(post.stdout, end="")
+    print(printed, end="")
     return 0
 
 

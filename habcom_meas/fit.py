@@ -23,27 +23,6 @@ def first_after(edges, events, limit):
     return np.array(result)
 
 
-def trip_level(levels, decisions):
-    """Input level at which a comparator decides 1 as often as 0, by code density.
-
-    Unlike the offset bench's trip point this accepts a comparator that toggles from one cycle to
-    the next about its trip point, as a slow one does. Its polarity must be checked elsewhere.
-    """
-    levels = np.asarray(levels, dtype=float)
-    decisions = np.asarray(decisions)
-    if levels.ndim != 1 or levels.shape != decisions.shape:
-        raise MeasurementError(f"{levels.size} levels for {decisions.size} decisions")
-    if not np.all(np.isfinite(levels)):
-        raise MeasurementError("a level is not finite")
-    if not np.all((decisions == 0) | (decisions == 1)):
-        raise MeasurementError("a decision is neither 0 nor 1")
-    low = int(np.count_nonzero(decisions == 0))
-    if low in (0, levels.size):
-        raise MeasurementError(f"the decisions never switch (all {decisions.flat[0]} over {levels.size} cycles)")
-    ordered = np.sort(levels)
-    return float(0.5 * (ordered[low - 1] + ordered[low]))
-
-
 @dataclass
 class SwitchTiming:
     aperture: float

@@ -48,12 +48,14 @@ def codes_from_bits(t, bits, sample_times, vdd):
     return codes
 
 
-def trip_point(levels, decisions):
+def trip_point(levels, decisions, polarity=True):
     """Input level at which a comparator's decisions switch, by code density.
 
     The level lies halfway between the two sorted input levels that split the record
     into as many levels as there are 0 decisions and the rest, which for a monotonic
-    record is the midpoint of the bracketing pair.
+    record is the midpoint of the bracketing pair. With polarity False the record may
+    toggle from cycle to cycle, as a slow comparator does about its trip point, and its
+    polarity must be checked elsewhere.
     """
     levels = np.asarray(levels, dtype=float)
     decisions = np.asarray(decisions)
@@ -66,7 +68,7 @@ def trip_point(levels, decisions):
     low = int(np.count_nonzero(decisions == 0))
     if low in (0, levels.size):
         raise MeasurementError(f"the decisions never switch (all {decisions.flat[0]} over {levels.size} cycles)")
-    if levels[decisions == 1].mean() <= levels[decisions == 0].mean():
+    if polarity and levels[decisions == 1].mean() <= levels[decisions == 0].mean():
         raise MeasurementError("the decisions fall as the input rises, so the output polarity is reversed")
     ordered = np.sort(levels)
     return float(0.5 * (ordered[low - 1] + ordered[low]))

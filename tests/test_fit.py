@@ -5,8 +5,9 @@ import pytest
 
 from habcom_meas import MeasurementError
 from habcom_meas.fit import (input_capacitance, ladder_coupling, nelder_mead, preamp_fit, preamp_response,
-                             resolve_fit, switch_timing, trip_level)
+                             resolve_fit, switch_timing)
 from habcom_meas.spectrum import enob, ideal_codes, sine_fit
+from habcom_meas.transfer import trip_point
 
 FREQUENCY = 200e6 * 4 / 9
 VDD = 1.8
@@ -185,18 +186,20 @@ def test_sine_fit_reads_amplitude_and_refuses_bad_records():
         enob(values, cycles)
 
 
-# Trip level for the model
+# Trip point for the model, which may toggle
 
-def test_trip_level_takes_a_toggling_comparator():
+def test_trip_point_without_polarity_takes_a_toggling_comparator():
     levels = np.arange(-7, 2) * 1e-3
     # a slow comparator flips every cycle about its trip point
-    assert trip_level(levels, [1, 0, 1, 0, 1, 0, 1, 0, 1]) == pytest.approx(-3.5e-3)
-    assert trip_level(levels, [0, 0, 0, 0, 0, 1, 1, 1, 1]) == pytest.approx(-2.5e-3)
+    assert trip_point(levels, [1, 0, 1, 0, 1, 0, 1, 0, 1], polarity=False) == pytest.approx(-3.5e-3)
+    assert trip_point(levels, [0, 0, 0, 0, 0, 1, 1, 1, 1], polarity=False) == pytest.approx(-2.5e-3)
+    with pytest.raises(MeasurementError, match="polarity"):
+        trip_point(levels, [1, 0, 1, 0, 1, 0, 1, 0, 0])
 
 
-def test_trip_level_needs_both_decisions():
+def test_trip_point_without_polarity_needs_both_decisions():
     levels = np.arange(-7, 2) * 1e-3
     with pytest.raises(MeasurementError, match="never switch"):
-        trip_level(levels, [1] * 9)
+        trip_point(levels, [1] * 9, polarity=False)
     with pytest.raises(MeasurementError, match="neither"):
-        trip_level(levels, [0, 0, 0, 2, 1, 1, 1, 1, 1])
+        trip_point(levels, [0, 0, 0, 2, 1, 1, 1, 1, 1], polarity=False)
