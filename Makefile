@@ -97,8 +97,8 @@ ramp-piece: encoder slice
 ablation: venv
 	$(PYTHON) scripts/ablation.py
 
-# datasheet plots from the last sign-off run (needs matplotlib)
-LABEL ?= schematic
+# datasheet plots from the last sign-off run (needs matplotlib), LABEL="CI run of DATE on commit X"
+LABEL ?= last sign-off run
 plots:
 	$(PYTHON) scripts/plots.py --run build/signoff/habcom/spec --label "$(LABEL)" --out doc
 

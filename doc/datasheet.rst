@@ -6,7 +6,7 @@ low-kickback Class-AB latched comparators compare VIN with the taps of a 16-unit
 between VREFN and VREFP, and a registered encoder gives offset binary one cycle after the sampling
 edge. The comparator slice is drawn, and every slice and converter figure below is simulated on
 its extracted netlist. The model's figures come from the real-number model fitted to block runs on
-that netlist at each corner. Every figure is from the CI run of @run@ (``.ci/run`` on a clean
+that netlist at each corner. Every figure is from the CI run of 2026-12-25 on commit 05f08df (``.ci/run`` on a clean
 clone, with an empty HOME) unless another run is named, and each is labelled extracted or model.
 
 Pins
@@ -22,7 +22,7 @@ Pins
    * - VIN
      - analog in
      - 0.9 to 1.5 V
-     - @input_cap@ fF per slice while tracking (extracted, 10 MHz), about 1.5 pF in all with the
+     - 103.3 to 111.9 fF per slice while tracking (extracted, 10 MHz), about 1.5 pF in all with the
        wire; the benches drive it through 200 Ohm
    * - VREFP, VREFN
      - analog in
@@ -75,10 +75,10 @@ their table. At ss, 1.71 V, 125 C two of four returns from overrange keep the ol
 Timing
 ------
 
-Each slice samples VIN when its switches open, @aperture@ ps after the rising CLK edge (tt,
+Each slice samples VIN when its switches open, 328 ps after the rising CLK edge (tt,
 extracted), and regenerates while clk is high. Its SR latch takes the decision only while clk is
 high and holds it through the low phase. The encoder registers D on the next rising edge of the
-slices' clk, which lags CLK by @chain@ ps at tt, so D shows sample n from one clock chain after
+slices' clk, which lags CLK by 554 ps at tt, so D shows sample n from one clock chain after
 edge n + 1 until one clock chain after edge n + 2.
 
 .. list-table::
@@ -90,14 +90,14 @@ edge n + 1 until one clock chain after edge n + 2.
      - ff_125
      - Source
    * - Slice clk to valid q at 5 mV overdrive (ns, limit 1.6)
-     - @delay.tt@
-     - @delay.ss_m40@
-     - @delay.ff_125@
+     - 0.815
+     - 1.17
+     - 0.680
      - extracted
    * - CLK pin to valid q at 5 mV overdrive (ns)
-     - @pin.tt@
-     - @pin.ss_m40@
-     - @pin.ff_125@
+     - 1.37
+     - 1.90
+     - 1.26
      - extracted
    * - Latency
      - one cycle
@@ -108,8 +108,8 @@ edge n + 1 until one clock chain after edge n + 2.
 The encoder was taken through the kit's stock OpenROAD flow on sky130hd. It was timed at the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate, with the
 thermometer lines arriving half a period plus the clock chain (0.73 ns) and the SR latch (0.553 ns)
-after the CLK pin's edge: setup slack @flow_setup@ ns, hold slack @flow_hold@ ns, and
-@flow_routing@ routing violations (extracted, the routed encoder's parasitics).
+after the CLK pin's edge: setup slack 0.267 ns, hold slack 0.246 ns, and
+0 routing violations (extracted, the routed encoder's parasitics).
 
 Performance
 -----------
@@ -128,7 +128,150 @@ and the encoder as kit cells.
      - ss_m40
      - ff_125
      - Source
-@performance@
+   * - Kickback at the input gate, 8 kOhm source, 300 mV step, four points (mV)
+     - 3 (stretch 1 at tt)
+     - 2.10
+     - 2.82
+     - 2.85
+     - extracted
+   * - Kickback at the ladder tap, same conditions (mV)
+     - 3 (stretch 1 at tt)
+     - 0.068
+     - 0.073
+     - 0.078
+     - extracted
+   * - Clock to valid output at 5 mV overdrive (ns)
+     - 1.6
+     - 0.815
+     - 1.17
+     - 0.680
+     - extracted
+   * - Input offset sigma, untrimmed, 30 samples (mV)
+     - 5
+     - 3.02
+     - 3.13
+     - 3.91
+     - extracted
+   * - Phase margin of the loads' common-mode loop (degrees)
+     - at least 45
+     - 63.1
+     - 59.8
+     - 67.1
+     - extracted
+   * - DNL, with the 1/15 LSB bracket (LSB)
+     - 0.5
+     - 0.067
+     - 0.067
+     - 0.067
+     - extracted
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Power, ladder included (mW)
+     - 4 at tt
+     - 6.65 (missed)
+     - 5.77 (not judged)
+     - 7.92 (not judged)
+     - extracted
+   * - ENOB, 90.19 MHz full-scale sine, 4096 samples, two mismatch samples (bits)
+     - at least 3.6
+     - 3.67
+     - 3.66
+     - 3.71
+     - model
+   * - Transition levels, model against the transistor ramp (LSB)
+     - 0.15
+     - 0.033
+     - 0.100
+     - 0.033
+     - model against extracted
+   * - Encoder bench failures around the model
+     - 0
+     - 0
+     - run once
+     - run once
+     - model
+   * - Unknown output bits after reset, in Icarus
+     - 0
+     - 0
+     - run once
+     - run once
+     - model
+   * - Codes apart, model against transistors, 15 samples of an 88.9 MHz sine (own row)
+     - 1
+     - 1
+     - 1
+     - 1
+     - model against extracted
+   * - Largest tap movement, full-scale 89 MHz sine (mV, own row)
+     - 3.75
+     - 2.82
+     - 2.74
+     - 2.95
+     - extracted
+   * - Input capacitance a slice, tracking, 10 MHz (fF, own row)
+     - 110
+     - 108.5
+     - 111.9 (missed)
+     - 105.8
+     - extracted
+   * - Tap deviation with the clock stopped (mV, own row)
+     - 0.1
+     - 0.026
+     - 0.039
+     - 0.019
+     - extracted
+   * - Switches open before the latch is powered (ps, own row)
+     - at least 20
+     - 228.9
+     - 278.7
+     - 234.9
+     - extracted
+   * - Equaliser on after each decision (ns, own row)
+     - at least 0.2
+     - 0.555
+     - 0.809
+     - 0.408
+     - extracted
+   * - Equaliser fully on after clk falls (ps, own row)
+     - 200
+     - 106.2
+     - 96.1
+     - 71.2
+     - extracted
+   * - Connect switch conductance at the reset level (uS, own row)
+     - at least 30
+     - 125.3
+     - 86.1
+     - 136.0
+     - extracted
+   * - Hold error of q during reset (mV, own row)
+     - 180
+     - 6.17
+     - 6.10
+     - 6.33
+     - extracted
+   * - Reset phases in which q flipped (own row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Wrong decisions after overrange (own row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Codes outside the adjacent pair, VIN just above taps 4 and 8 (own row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
 
 A row marked missed is listed in signoff/pending with its reason. The kickback stretch goal of
 1 mV at tt gates nothing.
@@ -137,8 +280,8 @@ Power
 -----
 
 Power is the mean over the ramp of VDDA I(VDDA) + VDDD I(VDDD) + 1.8 V I(VREFP), with the
-converter on transistors: @power.tt@ mW at tt (missed, the limit is 4 mW), @power.ss_m40@ mW at
-ss_m40 and @power.ff_125@ mW at ff_125. On commit e3fbc80 the tt figure of 6.65 mW split into
+converter on transistors: 6.65 mW at tt (missed, the limit is 4 mW), 5.77 mW
+at ss_m40 and 7.92 mW at ff_125. On commit e3fbc80 the tt figure of 6.65 mW split into
 VDDA 2.06 mW, VDDD 4.20 mW and the ladder 0.34 mW. VDDD is nearly all the six clock phases that
 cross every slice, and the slice's next revision makes the phases inside each slice.
 
@@ -158,7 +301,58 @@ at each corner (first mismatch sample of the model bench):
      - tt
      - ss_m40
      - ff_125
-@parameters@
+   * - Input capacitance, 15 slices and wire (pF)
+     - 1.52
+     - 1.53
+     - 1.52
+   * - Ladder unit (Ohm)
+     - 199.2
+     - 221.0
+     - 178.8
+   * - Tap capacitance (pF)
+     - 6.03
+     - 5.97
+     - 6.10
+   * - VIN to tap coupling (fF)
+     - 38.0
+     - 37.5
+     - 38.9
+   * - CLK pin to switches open (ps)
+     - 327.7
+     - 410.3
+     - 307.4
+   * - CLK pin to the slices' clk (ps)
+     - 553.9
+     - 730.9
+     - 582.7
+   * - Preamplifier gain, tap 8
+     - 2.12
+     - 2.49
+     - 1.73
+   * - Preamplifier limit, tap 8 (mV)
+     - 311.0
+     - 329.8
+     - 300.2
+   * - Preamplifier pole, switches closed, tap 8 (ps)
+     - 948.1
+     - 950.0
+     - 999.4
+   * - Preamplifier pole, switches open, tap 8 (ps)
+     - 851.4
+     - 887.0
+     - 830.0
+   * - Latch nodes' time constant, tap 8 (ps)
+     - 450
+     - 630
+     - 330
+   * - Latch resolution t0 at 1 mV (ps)
+     - 895.5
+     - 933.1
+     - 771.8
+   * - Latch resolution tau (ps)
+     - 87.6
+     - 8.76
+     - 85.3
 
 Curves
 ------
@@ -169,7 +363,10 @@ The plots are made by scripts/plots.py (``make plots``) from the data of the CI 
 
 Every code appears over the 256-cycle ramp at tt (extracted). The lower panel gives each code's
 DNL and the end-point INL. Each transition level is only known to within one ramp step
-(2.5 mV, the dotted lines), which the DNL row adds to its figure.
+(2.5 mV, the dotted lines), which the DNL row adds to its figure. At each of the fifteen
+transitions the code steps back once (k, k - 1, k) before it stays: within about one ramp step
+of its trip point a comparator tends to decide against its previous decision (design notes,
+note 38). The levels count the samples below each code, so the step back does not move them.
 
 .. image:: model_spectrum_ss_m40.png
 

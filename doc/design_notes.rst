@@ -161,10 +161,12 @@ samples of a 90.19 MHz sine (1847 periods, a prime, so every sample has its own 
 sine fit at the known frequency. The ramp bench (benches/ramp.py) fits from nominal block runs
 and runs the model over the transistor ramp's own staircase, and sine_taps (benches/sine_taps.py)
 runs it over the same 15 samples of the 88.9 MHz sine as the transistors. The model runs in
-Verilator, which takes about 11 s to build it and 2 s for the 4096 samples. Icarus needed 5 minutes
-for the same record, so Icarus runs only the encoder's bench and reset test around the model.
+Verilator: ``make model-binary`` builds the record bench once (about 11 s), with the digests of its
+sources, which every run checks before it uses the binary, and the 4096 samples take 2 s. Icarus
+needed 5 minutes for the same record, so Icarus runs only the encoder's bench and reset test
+around the model.
 
-Trial runs on 2026-12-25 (``signoff sim`` at one corner each, two mismatch samples):
+From the CI run of 2026-12-25 on commit 05f08df, two mismatch samples at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -175,22 +177,24 @@ Trial runs on 2026-12-25 (``signoff sim`` at one corner each, two mismatch sampl
      - ss_m40
      - ff_125
    * - Model ENOB at 90.19 MHz, mismatch (bits)
-     - 3.66 and 3.70
-     - 3.66 and 3.74
-     - 3.70 and 3.76
+     - 3.67 and 3.70
+     - 3.66 and 3.68
+     - 3.71 and 3.75
    * - Ideal 4-bit quantiser on the same samples (bits)
      - 3.96
      - 3.96
      - 3.96
    * - Model ENOB with the bias fault (bits)
-     - 3.42, and one run stopped (note 35)
-     - 3.29 and 3.24
-     - both runs stopped (note 35)
+     - 3.42 and 3.39
+     - 3.30 and 3.24
+     - 3.51 and 3.52
 
-With the latch stage in (note 33), the transistor ramp at tt (2026-12-25) and the model
-fitted from nominal block runs agreed on every transition within 0.033 LSB, and over the 15
-samples of the 88.9 MHz sine the model's codes differed from the transistors' by one code at 4
-samples and never by more. The CI run's figures are in the datasheet.
+In the same run the model, fitted from nominal block runs, held every transition level of the
+transistor ramp within 0.033, 0.100 and 0.033 LSB at tt, ss_m40 and ff_125. Over the 15 samples of
+the 88.9 MHz sine its codes differed from the transistors' by one code at 4, 2 and 5 samples and
+never by more. Where they differ, the model reads one code nearer the middle at a sample close to
+either end of the range (0 for 1, 12 for 13), so its limit A is a little low there. The
+datasheet has every figure.
 
 Design failures and their fixes
 -------------------------------
@@ -386,64 +390,76 @@ Design failures and their fixes
     missed and the model's agreement row has no figure. ``make test`` passed.
 
 30. **Icarus was too slow for the model's record.** The first model ran the 4096-sample record in
-    Icarus in 5 minutes 20 s, about 150 us of CPU for each 10 ps step of fifteen comparators and
-    the ladder. Verilator runs the same record in 2 s after an 11 s build, and its codes matched
-    Icarus's on 256 samples. Verilator 5 drops the delay of a continuous assignment and waits on
-    an intra-assignment delay as if it were a blocking one, so the model keeps no delays of that
-    kind: the decision times and the slice clock are events that its own step loop fires.
+    Icarus in 5 minutes 20 s, about 150 us of CPU for each 10 ps step of fifteen comparators and the
+    ladder. Verilator runs the same record in 2 s after an 11 s build, and its codes matched
+    Icarus's on 256 samples. Verilator 5 drops the delay of a continuous assignment and waits on an
+    intra-assignment delay as if it were a blocking one, so the model keeps no delays of that kind:
+    the decision times and the slice clock are events that its own step loop fires.
 31. **The delay slice did not flip under mismatch.** The first dynamics deck fitted the latch's
-    delay from overdrives of 5, 1 and 0.2 mV about the tap, and under a mismatch sample at tt
-    the slice kept its decision at -1 mV. The overdrives now run from 40 down to 1.2 mV, cycles
-    whose decision repeats are skipped, and the overdrive of each cycle is the slice's own
-    preamplifier output at the sampling instant over its gain, which includes its offset.
-32. **The record was two samples late.** The record bench released reset in the same initial
-    block as its sampling loop, so the loop began two edges late. The ramp would have read
-    every transition 5 mV high. sine_taps found it: the model's codes matched the transistors'
-    shifted by two samples. The reset now has its own initial block.
-33. **The model lagged the transistors by about 0.2 ns.** With the preamplifier alone sampled
-    when conn falls, the model's codes over the 88.9 MHz sine matched an ideal quantiser of
-    0.9 of the input delayed by 1.35 to 1.4 ns behind the slice clock, against 1.55 ns for the
-    transistors, and 7 of 15 samples read one code off. The latch nodes follow a2 - a1 through
-    the switches with a time constant of 0.42 to 0.63 ns from zero after equalising, and that is
-    what the latch keeps. With the latch stage the model's codes matched at 11 of 15 samples and
-    its delay read 1.6 to 1.65 ns.
-34. **The trip search.** The trip-point deck first searched -16 to +16 mV, as the offset bench
-    does, and failed on a planted bias fault that cut the tails' current to a fifth (one slice
-    outside the range, note 35). It would also fail on a sample beyond 4.5 sigma, so it now
-    searches -24 to +24 mV in 6 mV steps, and each slice must decide low at -24 mV and high at
-    +24 mV, which checks its polarity. The comparator's hysteresis depends on the step that it
-    comes from: on one mismatch sample at ss_m40 a slice read low at +6 mV on the 6 mV staircase
-    and high at +5.1 mV on the 1 mV one, so its second pass never switched. A slice whose second
-    pass does not switch now has its window moved by 6 mV, and the second pass runs once more.
-    The second pass runs at a 100 ps step, because the model only needs the trip points within a
-    small part of an LSB (at tt all fifteen read within 2 uV of a 50 ps pass, in 67 s against
-    92 s). Both passes read their first decision at the second clock edge, 6.5 ns, rather than
-    the third. On a mismatch sample at ss_m40 every level and decision of the fifteen slices was
-    the same, and the deck ran in 81 s against 89 s. The offset bench keeps its own search,
-    because its 30-sample sigma is a row.
+    delay from overdrives of 5, 1 and 0.2 mV about the tap, and under a mismatch sample at tt the
+    slice kept its decision at -1 mV. The overdrives now run from 40 down to 1.2 mV, cycles whose
+    decision repeats are skipped, and the overdrive of each cycle is the slice's own preamplifier
+    output at the sampling instant over its gain, which includes its offset.
+32. **The record was two samples late.** The record bench released reset in the same initial block
+    as its sampling loop, so the loop began two edges late. The ramp would have read every
+    transition 5 mV high. sine_taps found it: the model's codes matched the transistors' shifted by
+    two samples. The reset now has its own initial block.
+33. **The model lagged the transistors by about 0.2 ns.** With the preamplifier alone sampled when
+    conn falls, the model's codes over the 88.9 MHz sine matched an ideal quantiser of 0.9 of the
+    input delayed by 1.35 to 1.4 ns behind the slice clock, against 1.55 ns for the transistors, and
+    7 of 15 samples read one code off. The latch nodes follow a2 - a1 through the switches with a
+    time constant of 0.42 to 0.63 ns from zero after equalising, and that is what the latch keeps.
+    With the latch stage the model's codes matched at 11 of 15 samples and its delay read 1.6 to
+    1.65 ns.
+34. **The trip search.** The trip-point deck first searched -16 to +16 mV, as the offset bench does,
+    and failed on a planted bias fault that cut the tails' current to a fifth (one slice outside the
+    range, note 35). It would also fail on a sample beyond 4.5 sigma, so it now searches -24 to +24
+    mV in 6 mV steps, and each slice must decide low at -24 mV and high at +24 mV, which checks its
+    polarity. The comparator's hysteresis depends on the step that it comes from: on one mismatch
+    sample at ss_m40 a slice read low at +6 mV on the 6 mV staircase and high at +5.1 mV on the 1 mV
+    one, so its second pass never switched. A slice whose second pass does not switch now has its
+    window moved by 6 mV, and the second pass runs once more. The second pass runs at a 100 ps step,
+    because the model only needs the trip points within a small part of an LSB (at tt all fifteen
+    read within 2 uV of a 50 ps pass, in 67 s against 92 s). Both passes read their first decision
+    at the second clock edge, 6.5 ns, rather than the third. On a mismatch sample at ss_m40 every
+    level and decision of the fifteen slices was the same, and the deck ran in 81 s against 89 s.
+    The offset bench keeps its own search, because its 30-sample sigma is a row.
 35. **A planted bias fault that broke the comparator.** The first circuit fault copied the tail's
     width into the bias diode, so every tail ran at 10 uA. The comparators then decided against
-    their input (the trip search read falling decisions on a rising input), so the model could
-    not be fitted and the row failed without a figure. The fault is now the diode at twice its
-    width, 25 uA a tail. In signoff's fault run of 2026-12-25 the model's ENOB fell to 3.29 and
-    3.24 bits at ss_m40 and 3.42 bits at tt (sample 1). The other three runs stopped: with half
-    the tail current several comparators toggle from one cycle to the next over a few millivolts
-    about their trip points, which the trip search refuses rather than fit.
-36. **The flow's setup slack with the pin's clock.** With the thermometer lines' input delay of
-    half a period, the clock chain and the SR latch (3.783 ns) counted against the encoder's own
-    clock, the flow read -0.41 ns of setup slack. The encoder's clk is the clock chain's output,
-    so it lags the CLK pin by the same chain. The SDC now times the lines from a virtual clock at
-    the pin and gives the encoder's clock the chain as source latency, and setup reads +0.27 ns.
-    Without input port buffers the slack had already risen by 0.22 ns; the flow's other repairs
-    (footprint matching off, a sparser floorplan) gained nothing.
+    their input (the trip search read falling decisions on a rising input), so the model could not
+    be fitted and the row failed without a figure. The fault is now the diode at twice its width, 25
+    uA a tail. With half the tail current several comparators toggle from one cycle to the next over
+    a few millivolts about their trip points. The first trip search refused such a record, so in
+    signoff's fault run of 2026-12-25 on commit ac98ff7 three of the six runs stopped and the fault
+    was not counted as caught (no run went from pass to fail). The search now takes the trip point
+    by code density and checks the polarity at the ends of its first pass (note 34). In the CI run
+    on commit 05f08df every run was measured and the model's ENOB fell to 3.42 and 3.39 bits at tt,
+    3.30 and 3.24 at ss_m40, and 3.51 and 3.52 at ff_125.
+36. **The flow's setup slack with the pin's clock.** With the thermometer lines' input delay of half
+    a period, the clock chain and the SR latch (3.783 ns) counted against the encoder's own clock,
+    the flow read -0.41 ns of setup slack. The encoder's clk is the clock chain's output, so it lags
+    the CLK pin by the same chain. The SDC now times the lines from a virtual clock at the pin and
+    gives the encoder's clock the chain as source latency, and setup reads +0.27 ns. Without input
+    port buffers the slack had already risen by 0.22 ns; the flow's other repairs (footprint
+    matching off, a sparser floorplan) gained nothing.
 37. **Yosys's write_spice does not give the encoder's subcircuit.** We tried it after the same
     synthesis, on the same mapped netlist, against scripts/encoder_spice.py's output. The cells,
-    their order and the nets matched one for one, but write_spice writes no subcircuit wrapper
-    with ``-top`` (and Verilog port order without the supplies otherwise), gives the kit cells no
-    power pins, because cells read from Liberty have none, and orders their pins as Liberty does
-    (dfrtp as CLK D Q RESET_B against the kit's CLK D RESET_B VGND VNB VPB VPWR Q). Reading the
-    kit's Verilog models with power pins instead leaves those pins unconnected. The hand-written
-    converter therefore stays.
+    their order and the nets matched one for one, but write_spice writes no subcircuit wrapper with
+    ``-top`` (and Verilog port order without the supplies otherwise), gives the kit cells no power
+    pins, because cells read from Liberty have none, and orders their pins as Liberty does (dfrtp as
+    CLK D Q RESET_B against the kit's CLK D RESET_B VGND VNB VPB VPWR Q). Reading the kit's Verilog
+    models with power pins instead leaves those pins unconnected. The hand-written converter
+    therefore stays.
+38. **The code steps back once at every transition.** In the ramp of the CI run of 2026-12-25 on
+    commit 05f08df at tt, each of the fifteen transitions reads k, k - 1, k before the code stays at
+    k, and the trip-point deck shows the same memory under mismatch: within a few millivolts of its
+    trip point a slice decides against its previous decision from one cycle to the next (note 35).
+    The transition levels and the DNL count the samples below each code, so they are not moved, and
+    the model, which has no such memory, still agrees with the levels. With a 90 MHz input
+    successive samples lie far apart, so a comparator seldom decides near its trip point twice in a
+    row, but no figure shows yet what the memory costs there. It is a residue of the previous
+    decision in the latch or the preamplifier, which the slice's next revision should look at, and
+    no row catches it yet.
 
 Attempts on the extracted slice's kickback
 ------------------------------------------
@@ -718,7 +734,12 @@ after a run of low decisions one millivolt apart. The new bench finds the same d
 passes. The first steps 4 mV a cycle over the same range (nine cycles, 57 ns at 100 ps) to bracket
 the trip point. After ``alterparam`` and ``reset``, which keep the sample's mismatch, the second
 runs at the old 1 mV a cycle from 1 mV below the bracket to 1 mV above it (seven cycles, 48 ns at
-50 ps), and only its record is measured, exactly as before. A trip point outside -16 to +16 mV
+50 ps), and only its record is measured, exactly as before. Reading both passes from the second
+clock edge instead of the third, as the model's trip search does (note 34), ran 6.2 s against
+7.4 s a run. At ff_125 and the highest tap 28 of 30 trip points read as before and two moved by
+under 1 uV, but in the CI run on commit e9657be the sigma at ss_m40 and the lowest tap read
+3.06 mV against 3.13 mV, because the earlier decisions follow a different history into the
+comparator's hysteresis. That change was therefore taken back. A trip point outside -16 to +16 mV
 leaves no record, so the run fails as the old one did (tried with the source moved 30 mV either
 way). On eight samples at ff_125 and the highest tap the search read every trip point of the old
 bench to within 1 uV with its second pass at 20 ps, and to within 3 uV at 50 ps. At 100 ps one
@@ -837,6 +858,22 @@ limit a point (``itl4`` 20 and 40, the same 7254 iterations), and ngspice's devi
 ran the piece in 55 s against 68 s but moved VIN by up to 0.18 mV and the mean VDDA current by
 0.2%, so it is not used. What CI ran on commit e3fbc80 therefore takes 144.5 CPU-minutes, against
 the 110 that were aimed at.
+
+**The model, the flow and the faults.** The model bench, the flow, the encoder's bench and the two
+new faults came in with this step, and the ramp and sine_taps each gained a nominal fit. In the CI
+run of 2026-12-25 on commit 05f08df they took about 21 CPU-minutes: the model bench 6.9 (six
+runs), its fault's rerun 5.1, the nominal fits inside ramp and sine_taps about 7 (a little over
+a minute each, as a model run takes), the flow 1.4, and the encoder's bench with its fault 0.7. A model run is the trip-point deck (about 60 s), the
+dynamics deck (15 s), the fits and the 4096-sample record (about 4 s together). Four changes
+kept that down: the record bench is verilated once by ``make model-binary`` instead of in every
+run (11.5 s each), the fits solve their first-order responses in closed form (1.5 s a run
+against 10 s, every parameter the same to 5 parts in a million), the trip search reads from the
+second clock edge and runs its second pass at 100 ps (note 34). The whole ``.ci/run`` took 129.7
+CPU-minutes and 23.9 minutes of wall time, with the machine to itself, against the 170 that a
+two-core machine allows and the aim of 140. The two whole runs before it, on commits ac98ff7 and
+e9657be, took 172.1 and 142.2 CPU-minutes while other simulations shared the machine. The ramp
+alone read 64.2, 51.9 and 46.9 CPU-minutes in the three runs, so a whole run's CPU time on this
+machine depends on its load by a third.
 
 Open items
 ----------

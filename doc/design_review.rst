@@ -35,9 +35,9 @@ Findings
        slow Liberty corner.
      - Locked row flow_setup: the encoder through the stock OpenROAD flow with the thermometer
        lines arriving half a period, the clock chain and the SR latch (3.783 ns) after the CLK
-       pin, at the slow and fast Liberty corners with a 5% derate: setup slack @flow_setup@ ns,
-       hold slack @flow_hold@ ns (@run@). The converter with VIN just above taps 4 and 8 is the
-       own row slow_decisions (below).
+       pin, at the slow and fast Liberty corners with a 5% derate: setup slack 0.267 ns,
+       hold slack 0.246 ns (CI run of 2026-12-25 on commit 05f08df). The converter with VIN just
+       above taps 4 and 8 is the own row slow_decisions (below).
    * - R3
      - serious
      - Small input devices and a diode-loaded preamplifier give an offset sigma of 6 to 11 mV.
@@ -70,7 +70,9 @@ Findings
      - A configuration of kind models runs no DRC, LVS or extraction, so a drawn slice could pass
        with a layout fault.
      - The drawn slice gets a configuration of kind analog with its own locked row.
-     - Comes with the layout, which is not drawn yet (signoff/pending).
+     - signoff/habcom_slice.toml: DRC, LVS and extraction pass, its kickback row reads 2.81 mV,
+       and LVS catches the planted layout fault (CI run of 2026-12-25 on commit 05f08df, SIGNOFF
+       PASS).
    * - R7
      - moderate
      - Feeding both ends of the ladder unit makes the tap read kickback low and adds a false DC
@@ -127,8 +129,8 @@ Second reading of the plan
      - The model's dynamics deck drives three slices with a full-scale 88.9 MHz sine, and its taps'
        coupling, the preamplifier's pole and limit and the latch nodes' lag are fitted from it.
        Own row model_codes: over the same 15 samples of that sine, the model's codes and the
-       converter's on transistors differ by at most @model_codes@ code at every corner
-       (@run@); locked rows model_enob and model_agreement (datasheet).
+       converter's on transistors differ by at most 1 code at every corner
+       (CI run of 2026-12-25 on commit 05f08df); locked rows model_enob and model_agreement (datasheet).
    * - C2
      - serious
      - The latch's equalised level cannot match a1/a2 at both ss_m40 and ff_125, so each
@@ -268,12 +270,14 @@ are from the CI run of 2026-12-25 on commit a9898f8 unless another run is named.
      - The plan's CI estimate used stale rates; the model's runs, a longer 90 MHz record and the
        model fault's reruns would take CI far past two cores in 120 minutes.
      - The merged fingers and leaner steps above. The lock now takes the model's agreement from
-       the ramp bench (ramp.model_error_lsb), so that the converter's ramp runs once a corner; the
-       row stays pending until the model is built.
+       the ramp bench (ramp.model_error_lsb), so that the converter's ramp runs once a corner. The
+       model's record bench is verilated once, and its fits are solved in closed form.
      - The 60 ns piece of the ramp (``make ramp-piece``), one offset run and one kickback run,
        timed before and after each change (design notes, CI time): 110.7 to 54.3 s, 53.7 to
-       14.7 s and 107.7 to 26.9 s of CPU. At 144.5 CPU-minutes now, the model, the flow and the
-       slice's revision (about 60 CPU-minutes by the plan) would take the whole run past 170.
+       14.7 s and 107.7 to 26.9 s of CPU. With the model, its fault, the flow and the encoder's
+       bench the whole CI run of 2026-12-25 on commit 05f08df took 129.7 CPU-minutes and 23.9
+       minutes (the model's part about 21), and model_agreement read 0.033, 0.100 and 0.033 LSB.
+       Runs that shared the machine took up to 172.1 CPU-minutes (README, CPU time).
 
 Headroom
 --------

@@ -96,17 +96,19 @@ def spectrum_plot(path, output, label, corner, cycles=1847):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/habcom/spec", help="spec folder of a sign-off run")
-    parser.add_argument("--label", required=True, help="run named in the titles")
+    parser.add_argument("--label", required=True, help="run named in the titles, as 'CI run of DATE on commit X'")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--worst", default="ss_m40", help="corner of the model's spectrum")
     parser.add_argument("--sample", default="1", help="mismatch sample of the model's spectrum")
     args = parser.parse_args()
     run = Path(args.run)
     out = Path(args.out)
-    kickback_plot(run / "kickback" / "tt_vtap_1.4625" / "kickback.dat", out / "kickback_tt.png", args.label)
-    ramp_plot(run / "ramp" / "tt" / "ramp.dat", out / "ramp_tt.png", args.label, 1.8, "tt")
+    kickback_plot(run / "kickback" / "tt_vtap_1.4625" / "kickback.dat", out / "kickback_tt.png",
+                  f"extracted, {args.label}")
+    ramp_plot(run / "ramp" / "tt" / "ramp.dat", out / "ramp_tt.png", f"extracted, {args.label}", 1.8, "tt")
     spectrum_plot(run / "model" / f"{args.worst}_sample_{args.sample}" / "sine.codes",
-                  out / f"model_spectrum_{args.worst}.png", args.label, args.worst)
+                  out / f"model_spectrum_{args.worst}.png", f"model fitted to the extracted slice, {args.label}",
+                  args.worst)
     return 0
 
 

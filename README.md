@@ -36,40 +36,51 @@ extracted netlist, including the fifteen slices inside the converter benches. Th
 Magic's extraction with the parallel fingers of each device merged into one instance (133
 transistors become 50, with all of Magic's wiring capacitance), which signoff checks against the
 schematic. Only the kit's standard cells (the clock block's delay cells, the encoder and the
-benches' loads) are simulated from their SPICE netlists. The figures below come from the CI run of
-2026-12-25 on commit a9898f8 (`.ci/run` on a clean clone, with an empty HOME) and are extracted.
-Slice figures are the worst over the points that each row names.
+benches' loads) are simulated from their SPICE netlists. The converter model
+(model/habcom_adc_model.sv) is fitted at each corner from block runs on the extracted slice and runs
+in Verilator. The figures below come from the CI run of 2026-12-25 on commit 05f08df (`.ci/run` on a
+clean clone, with an empty HOME). Slice figures are the worst over the points that each row names,
+and the model's ENOB is the lower of its two mismatch samples.
 
-| Figure | Limit | tt | ss_m40 | ff_125 |
-|---|---|---|---|---|
-| Kickback at the input gate, four points (mV) | 3 (stretch 1 at tt) | 2.10 | 2.82 | 2.85 |
-| Kickback at the ladder tap (mV) | 3 (stretch 1 at tt) | 0.068 | 0.073 | 0.078 |
-| Comparator clk to valid output at 5 mV (ns) | 1.6 | 0.82 | 1.17 | 0.68 |
-| CLK pin to valid output at 5 mV (ns) | none | 1.37 | 1.90 | 1.26 |
-| Offset sigma, 30 samples (mV) | 5 | 3.02 | 3.13 | 3.91 |
-| Loads' common-mode loop phase margin (deg) | 45 | 63.1 | 59.8 | 67.1 |
-| Overrange recovery, wrong decisions | 0 | 0 | 0 | 0 |
-| Hold error during reset (mV) | 180 | 6.2 | 6.1 | 6.3 |
-| Input capacitance per slice (fF) | 110 | 108.5 | 111.9 (missed) | 105.8 |
-| Largest tap movement, 89 MHz full-scale sine (mV) | 3.75 | 2.82 | 2.74 | 2.95 |
-| Ramp DNL (LSB, with the 1/15 LSB bracket) | 0.5 | 0.067 | 0.067 | 0.067 |
-| Ramp missing codes | 0 | 0 | 0 | 0 |
-| Power, ladder included (mW) | 4 at tt | 6.65 (missed) | 5.77 | 7.92 |
-| Codes outside the adjacent pair, VIN just above taps 4 and 8 | 0 | 0 | 0 | 0 |
+| Figure | Limit | tt | ss_m40 | ff_125 | Source |
+|---|---|---|---|---|---|
+| Kickback at the input gate, four points (mV) | 3 (stretch 1 at tt) | 2.10 | 2.82 | 2.85 | extracted |
+| Kickback at the ladder tap (mV) | 3 (stretch 1 at tt) | 0.068 | 0.073 | 0.078 | extracted |
+| Comparator clk to valid output at 5 mV (ns) | 1.6 | 0.815 | 1.17 | 0.680 | extracted |
+| CLK pin to valid output at 5 mV (ns) | none | 1.37 | 1.90 | 1.26 | extracted |
+| Offset sigma, 30 samples (mV) | 5 | 3.02 | 3.13 | 3.91 | extracted |
+| Loads' common-mode loop phase margin (deg) | 45 | 63.1 | 59.8 | 67.1 | extracted |
+| Overrange recovery, wrong decisions | 0 | 0 | 0 | 0 | extracted |
+| Hold error during reset (mV) | 180 | 6.17 | 6.10 | 6.33 | extracted |
+| Input capacitance per slice (fF) | 110 | 108.5 | 111.9 (missed) | 105.8 | extracted |
+| Largest tap movement, 89 MHz full-scale sine (mV) | 3.75 | 2.82 | 2.74 | 2.95 | extracted |
+| Ramp DNL (LSB, with the 1/15 LSB bracket) | 0.5 | 0.067 | 0.067 | 0.067 | extracted |
+| Ramp missing codes | 0 | 0 | 0 | 0 | extracted |
+| Power, ladder included (mW) | 4 at tt | 6.65 (missed) | 5.77 (not judged) | 7.92 (not judged) | extracted |
+| Codes outside the adjacent pair, VIN just above taps 4 and 8 | 0 | 0 | 0 | 0 | extracted |
+| Model ENOB, 90.19 MHz, 4096 samples, mismatch (bits) | at least 3.6 | 3.67 | 3.66 | 3.71 | model |
+| Model against the transistor ramp, transition levels (LSB) | 0.15 | 0.033 | 0.100 | 0.033 | model, extracted |
+| Model against transistors, codes apart on 15 samples of 88.9 MHz | 1 | 1 | 1 | 1 | model, extracted |
+| Encoder bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | model |
+| Encoder setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.267, 0.246 | | | routed encoder |
+| Encoder routing violations | 0 | 0 | | | routed encoder |
 
 In that run signoff/habcom.toml ended SIGNOFF OPEN: every item that failed is on the pending list
-(power, input capacitance, and the model, encoder bench and flow rows that are not built yet), and
-the planted clock fault was caught by clock_conn_lead (-264 ps at ss_m40).
-signoff/habcom_slice.toml ended SIGNOFF PASS: DRC, LVS, extraction, its kickback row (2.81 mV at
-ff_125 and the highest tap) and the layout fault, which LVS caught. The kickback stretch goal of
-1 mV at tt is missed (2.10 mV). The power row is missed by the six clock phases that cross every
-slice (design notes, note 26), and the input capacitance by 1.9 fF at ss_m40 (note 25). At the
-crossing ss, 1.71 V, 125 C two of four returns from overrange are wrong; the crossings table is in
-the design notes. The design notes (CI time) compare these figures with the run before the fingers
-were merged and the benches' steps changed. Rows that are not met, and the parts of the
-specification that are not built yet, are listed in [signoff/pending](signoff/pending) with their
-reasons.
+(the power row and the input capacitance row, both with three recorded attempts). The three planted
+faults were caught: the clock fault by clock_conn_lead (-264 ps at ss_m40), the bias diode at twice
+its width by model_enob (3.24 to 3.52 bits over its six runs), and the majority gate fed from the
+wrong neighbour by logic_bench (110 failures). signoff/habcom_slice.toml ended SIGNOFF PASS: DRC,
+LVS, extraction, its kickback row and the layout fault, which LVS caught. The kickback stretch goal
+of 1 mV at tt is missed (2.10 mV). The power row is missed by the six clock phases that cross every
+slice (design notes, note 26), and the input capacitance by 1.9 fF at ss_m40 (note 25). The model's
+ENOB meets its row with little margin (3.67, 3.66 and 3.71 bits against 3.6), because the
+preamplifier's pole lags a 90 MHz input. At the crossing ss, 1.71 V, 125 C two of four returns from
+overrange are wrong; the crossings table is in the design notes. signoff's values table
+(spec/values.csv) marks the slice benches' figures "schematic", although each of those runs
+simulates the merged extraction: its cells file begins "habcom_slice, extracted by the project".
+Rows that are not met are listed in [signoff/pending](signoff/pending) with their reasons.
 
+## Set-up and use
 ## Set-up and use
 
 The project needs ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts
@@ -78,13 +89,17 @@ sign-off command installed on the design machines. Two commands
 do everything on a fresh machine:
 
 ```
-make ramp      # synthesises the encoder, draws and extracts the slice, and runs the whole converter over its ramp at tt
+make ramp      # synthesises the encoder, verilates the model, draws and extracts the slice, and runs the whole converter over its ramp at tt
 make test      # sets up the test environment under build/ and runs the tests
 ```
 
-In a fresh clone (2026-12-25, empty HOME) `make ramp` took 19.4 CPU-minutes on one core and
-printed its rows. It exits with an error while a row is missed, as the power row is, or has no
-figure yet, as the model's agreement row has.
+In a fresh clone (2026-12-25, empty HOME, before the model) `make ramp` took 19.4 CPU-minutes on one
+core and printed its rows. It exits with an error while a row is missed, as the power row is.
+In a fresh clone of commit 05f08df (2026-12-25, empty HOME) `make sine_taps` synthesised the
+encoder, verilated the model, drew and extracted the slice, and printed its rows at tt (the tap
+movement and the model's codes against the transistors) in 2.2 CPU-minutes, and `make logic` ran
+the encoder's bench, its reset test and the flow in 1.6 CPU-minutes. `make ramp` was not run
+again in a fresh clone since the model came in.
 
 Every target that simulates the slice or the converter first runs `make slice`. It draws the
 slice (build/layout/habcom_slice.gds), extracts it with Magic through `signoff extract`, which
@@ -94,14 +109,16 @@ simulates. It does all three on every call, so the netlist always follows the cu
 
 `signoff run signoff/habcom.toml` is the sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
-`.ci/run` builds everything, runs `make test`, runs `make slice` and then runs `signoff run` on
-every configuration: signoff/habcom.toml for the converter and every slice row, and
+`.ci/run` builds everything (`make encoder` and `make model-binary`, which verilates the model's
+record bench once), runs `make test`, runs `make slice` and then runs `signoff run` on every
+configuration: signoff/habcom.toml for the converter and every slice row, and
 signoff/habcom_slice.toml for the drawn slice's DRC, LVS and extraction.
 
 | Target | What it does |
 |---|---|
 | `make tables` | gm/ID and delay tables for the four device flavours at tt, ss_m40 and ff_125, then the sizing script's proposals and headroom table |
 | `make slice` | draws the slice, extracts it with the LVS match and merges its parallel fingers |
+| `make model-binary` | verilates the model's record bench into build/model, with the digests of its sources, which every model run checks |
 | `make kickback CORNER=ss_m40` | peak disturbance at the input gate and at the ladder tap, one slice, all four points |
 | `make delay`, `make offset`, `make hold`, `make switch`, `make input_cap`, `make idle`, `make overrange`, `make stability`, `make clock` | the other slice and clock benches, at `CORNER` (default tt) |
 | `make ramp CORNER=tt` | the whole converter: transition levels, DNL, missing codes and power, and the model fitted from nominal block runs over the same ramp (agreement) |
@@ -118,45 +135,40 @@ signoff/habcom_slice.toml for the drawn slice's DRC, LVS and extraction.
 
 ## CPU time of each bench
 
-From the CI run of 2026-12-25 on commit a9898f8, with one ngspice thread a run, eight runs side by
-side on 8 cores, and every slice extracted with its fingers merged. The last column is the CI run
-of 2026-12-24 on commit 494544d, before the fingers were merged and the benches' steps changed; it
-ran the same benches with the same rows, samples, points and corners.
+From the CI run of 2026-12-25 on commit 05f08df, with one ngspice thread a run, eight runs side by
+side on 8 cores, and the machine otherwise idle.
 
-| Bench | Runs | CPU time (min) | Longest run (s) | Before (min) |
-|---|---|---|---|---|
-| ramp | 3 | 60.0 | 1247 | 94.6 |
-| slow_decisions | 3 | 32.9 | 682 | 51.5 |
-| offset | 180 | 24.7 | 11 | 83.3 |
-| kickback, drawn slice's configuration | 12 | 7.3 | 50 | not timed |
-| kickback | 12 | 5.2 | 28 | 25.5 |
-| sine_taps | 3 | 4.9 | 105 | 11.4 |
-| overrange | 6 | 2.5 | 29 | 6.1 |
-| hold | 6 | 1.8 | 19 | 2.2 |
-| switch | 6 | 1.0 | 16 | 1.9 |
-| delay | 6 | 0.9 | 9 | 1.7 |
-| clock | 3 | 0.4 | 9 | 0.3 |
-| idle | 6 | 0.4 | 4 | 7.6 |
-| stability | 6 | 0.2 | 3 | not timed |
-| input_cap | 6 | 0.0 | 1 | 0.1 |
+| Bench | Runs | CPU time (min) | Longest run (s) |
+|---|---|---|---|
+| ramp (with its nominal model fit) | 3 | 46.9 | 969 |
+| slow_decisions | 3 | 22.5 | 468 |
+| offset | 180 | 20.8 | 9 |
+| sine_taps (with its nominal model fit) | 3 | 7.0 | 155 |
+| model | 6 | 6.9 | 74 |
+| model, rerun under the bias fault | 6 | 5.1 | 57 |
+| kickback | 12 | 5.1 | 27 |
+| kickback, drawn slice's configuration | 12 | 5.0 | 26 |
+| overrange | 6 | 2.2 | 24 |
+| hold | 6 | 1.5 | 16 |
+| flow | 1 | 1.4 | 83 |
+| delay | 6 | 0.9 | 10 |
+| switch | 6 | 0.9 | 16 |
+| logic, and its rerun under the majority fault | 2 | 0.7 | 22 |
+| clock, and its rerun under the clock fault | 6 | 0.6 | 7 |
+| idle | 6 | 0.3 | 4 |
+| stability | 6 | 0.2 | 3 |
+| input_cap | 6 | 0.0 | 0 |
 
-Each figure is the time from a run's deck being written to its log being closed, summed over the
-runs (for the stability command bench, from its command line being written to its log being
-closed). The whole `.ci/run` took 144.5 CPU-minutes (user and system time of the whole script)
-and 26.9 minutes of wall time on 8 cores, against 310 CPU-minutes and 51 minutes before, which
-meets the specification's aim of 30 minutes. On two cores it would take about 75 minutes, half
-the CPU time plus the longest run's tail; that is an estimate, not a run.
-A second whole run on commit 3c3351e, which changed only documents, a comment and the pending
-list's reasons, printed the same figures in 158.8 CPU-minutes and 29.6 minutes, so the CPU time of
-a whole run varies by about a tenth from one run to the next on this machine.
-
-The budget for these benches is 110 CPU-minutes (aim 90), so that the whole run stays within 170
-CPU-minutes once the model, the encoder's flow and the slice's next revision are in, and it is not
-met. The three converter benches take 98 of the 144.5 minutes, and their time steps are set by
-the converter's own edges, so a coarser step cap does not shorten them (design notes, CI time).
-What was shortened: the merged fingers, the kickback bench's coarse step before its measuring
-window, the idle, overrange and sine_taps benches' steps, and the offset search in two passes. No
-sample, corner, point, cycle or measuring window was cut, and no tolerance was loosened.
+Each figure is the time from a run's deck (or a command bench's command line) being written to its
+log being closed, summed over the runs. The whole `.ci/run` took 129.7 CPU-minutes (user and system
+time of the whole script) and 23.9 minutes of wall time on 8 cores, within the 170 CPU-minutes that
+a two-core machine allows and the aim of 140. On two cores it would take about 70 minutes, half
+the CPU time plus the longest run's tail; that is an estimate, not a run. The CPU time of a whole
+run depends on the machine's load: the two whole runs before it, on commits ac98ff7 and e9657be,
+took 172.1 and 142.2 CPU-minutes while other simulations shared the machine, and the ramp alone
+read 64.2, 51.9 and 46.9 minutes in the three runs. The model added about 21 CPU-minutes in all
+(design notes, CI time). The converter benches' steps are set by the converter's own edges, so a
+coarser step cap does not shorten them.
 
 ## Layout of the repository
 
