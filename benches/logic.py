@@ -97,7 +97,8 @@ def simulate(folder, name):
     bench, names = BENCHES[name]
     image = folder / f"{name}.vvp"
     image.unlink(missing_ok=True)
-    run([tool("iverilog"), "-g2012", "-Wall", "-o", str(image), str(bench), *map(str, SOURCES)],
+    run([tool("iverilog"), "-g2012", "-Wall", "-I", str(ROOT / "model"), "-o", str(image), str(bench),
+         *map(str, SOURCES)],
         folder, f"{name}_iverilog.log")
     plusargs = [f"+{key}={value:.9g}" for key, value in PARAMETERS.items()]
     log = run([tool("vvp"), "-n", str(image), *plusargs], folder, f"{name}.log")

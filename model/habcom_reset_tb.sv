@@ -49,12 +49,7 @@ module habcom_reset_tb;
       $display("CHECK %0t ps: %s, d=%b", $time, what, d);
   endtask
 
-  function automatic logic [15:1] thermometer(int level);
-    logic [15:1] code = '0;
-    for (int k = 1; k <= level; k++)
-      code[k] = 1'b1;
-    return code;
-  endfunction
+  `include "habcom_encoder_reference.svh"
 
   function automatic logic [15:1] random_lines();
     return 15'($random(seed));

@@ -65,7 +65,8 @@ def run(command, folder):
 
 def icarus(sources, folder, defines=()):
     image = folder / "bench.vvp"
-    run([tool("iverilog"), "-g2012", *defines, "-o", str(image), *map(str, sources)], folder)
+    run([tool("iverilog"), "-g2012", "-I", str(ROOT / "model"), *defines, "-o", str(image), *map(str, sources)],
+        folder)
     log = run([tool("vvp"), "-n", str(image)], folder)
 
     failures = [line for line in log.splitlines() if line.startswith("FAIL")]

@@ -31,27 +31,7 @@ module habcom_encoder_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // Reference model
-  function automatic logic [15:1] thermometer(int level);
-    logic [15:1] code = '0;
-    for (int k = 1; k <= level; k++)
-      code[k] = 1'b1;
-    return code;
-  endfunction
-
-  function automatic logic [15:1] majority(logic [15:1] code);
-    logic [16:0] padded = {1'b0, code, 1'b1};
-    logic [15:1] fixed;
-    for (int k = 1; k <= 15; k++)
-      fixed[k] = (int'(padded[k-1]) + int'(padded[k]) + int'(padded[k+1])) >= 2;
-    return fixed;
-  endfunction
-
-  function automatic int ones(logic [15:1] code);
-    int count = 0;
-    for (int k = 1; k <= 15; k++)
-      count += int'(code[k]);
-    return count;
-  endfunction
+  `include "habcom_encoder_reference.svh"
 
   function automatic logic [3:0] reference(logic [15:1] code);
     logic [15:1] fixed = majority(code);
