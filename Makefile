@@ -12,7 +12,7 @@ CONVERTER_BENCHES := ramp slow_decisions sine_taps
 ENCODER_DIR := build/encoder
 ENCODER_SPICE := $(ENCODER_DIR)/habcom_encoder.spice
 
-.PHONY: all encoder model-binary venv tables sizing crossings offset-study $(SLICE_BENCHES) $(CONVERTER_BENCHES) model logic flow ramp-piece ablation plots test signoff clean
+.PHONY: all encoder model-binary venv tables sizing switched-capacitance crossings offset-study $(SLICE_BENCHES) $(CONVERTER_BENCHES) model logic flow ramp-piece ablation plots test signoff clean
 
 all: encoder model-binary
 
@@ -45,6 +45,10 @@ tables:
 
 sizing:
 	$(PYTHON) scripts/sizing.py --tables build/tables --netlist netlist/habcom_comparator.spice --check
+
+# clock phases' switched capacitance by device, from the drawn slice and the kit's typical models
+switched-capacitance: slice
+	$(PYTHON) scripts/switched_capacitance.py
 
 # slice benches at one corner (make kickback CORNER=ss_m40), on the drawn and extracted slice
 $(SLICE_BENCHES): slice

@@ -65,5 +65,23 @@ echo "release_gap_ps = $&release_gap"
 echo "conn_delay_ns = $&conn_delay"
 echo "track_ns = $&track"
 echo "skew_ps = $&skew"
+
+* edges that move VIN: connb's and equaliseb's falls, and conn's rise, 80% to 20% of the supply
+let high = 0.8 * v(vddd)[0]
+let low = 0.2 * v(vddd)[0]
+meas tran connb_slew trig v(connb) val=$&high fall=1 td=12n targ v(connb) val=$&low fall=1 td=12n
+meas tran equaliseb_slew trig v(equaliseb) val=$&high fall=1 td=12n targ v(equaliseb) val=$&low fall=1 td=12n
+meas tran conn_slew trig v(conn) val=$&low rise=1 td=12n targ v(conn) val=$&high rise=1 td=12n
+let connb_fall = connb_slew * 1e12
+let equaliseb_fall = equaliseb_slew * 1e12
+let conn_rise = conn_slew * 1e12
+echo "connb_fall_ps = $&connb_fall"
+echo "equaliseb_fall_ps = $&equaliseb_fall"
+echo "conn_rise_ps = $&conn_rise"
+
+* the clock block's supply over two cycles, for the power budget
+meas tran vddd_current avg i(vddd) from=11.5n to=21.5n
+let vddd_power = -vddd_current * v(vddd)[0] * 1e3
+echo "vddd_mw = $&vddd_power"
 .endc
 .end
