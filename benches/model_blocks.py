@@ -59,10 +59,10 @@ def fixture(other_slices):
         "Iibias vdda ibias 10u",
         "Xbias ibias vbn 0 habcom_bias",
         f"Xclock clk_pin {PHASES} vddd 0 habcom_clock",
-        "* 6 fF of metal 2 a slice pitch on every net along the slices",
+        "* each net's lead to the first slice, as in the converter",
     ]
     for phase in PHASES.split() + ["vbn"]:
-        lines.append(f"Cw_{phase} {phase} 0 90f")
+        lines.append(f"Cw_{phase} {phase} 0 12f")
     if other_slices:
         lines.append(f"* gates and wiring of the {other_slices} slices left out")
         for phase, load in PHASE_LOAD_FF.items():

@@ -35,6 +35,8 @@ POST = [
     "--agreement-name", "model_error_lsb",
 ]
 
+SUPPLIES = [("v(vdda):-i(vdda)", "vdda_mw"), ("v(vddd):-i(vddd)", "vddd_mw"), ("1.8:-i(vrefp)", "ladder_mw")]
+
 
 def converter_deck(deck=DECK):
     """A converter deck with signoff's models and extracted slice in place of the schematic files."""
@@ -74,7 +76,11 @@ def main():
         model = ramp_analysis(RAMP_START + RAMP_STEP * (first_sample - RAMP_EDGE) / PERIOD, RAMP_STEP, codes)
         (folder / "model_levels.txt").write_text(
             "".join(f"model_level_{k}_v = {level:.9g}\n" for k, level in enumerate(model.levels, start=1)))
-        printed = measure(folder, [*POST, "--vdd", str(vdd)], "ramp")
+        by_supply = "".join(
+            measure(folder, ["power", "ramp.dat", "--start", "20n", "--stop", "1298n", "--supply", supply,
+                             "--name", name], "supply power")
+            for supply, name in SUPPLIES)
+        printed = measure(folder, [*POST, "--vdd", str(vdd)], "ramp") + by_supply
     except MeasurementError as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1

@@ -460,6 +460,59 @@ Design failures and their fixes
     row, but no figure shows yet what the memory costs there. It is a residue of the previous
     decision in the latch or the preamplifier, which the slice's next revision should look at, and
     no row catches it yet.
+39. **The top level counted the slices' wiring twice.** The converter netlist put 90 fF on VIN,
+    vbn and each of the six clock phases for the metal that runs along the stack, an estimate from
+    before the slice was drawn. The drawn slices abut, and each one's port columns run its whole
+    height, so the extracted slices already carry that metal. The top level now adds only each
+    net's lead from its block or pin to the first slice, about 100 um of metal 2 or 12 fF. This
+    takes about 0.47 pF off the clock phases, or 0.30 mW at tt, and 78 fF off VIN. The model's
+    block runs take the same leads.
+40. **Clock phases decoded in each slice, not landed.** We tried the revision in which only the
+    early clock crosses the slices and each slice decodes conn, connb, the header and footer
+    (``latch``, ``latchb``) and both equaliser phases from it, with a reconnect delay of its own
+    (a long NMOS that slowly discharges a node once the header is off). The order holds by
+    construction: conn falls first, connb follows from conn, the header's NAND waits for connb,
+    the footer follows the header, and on the falling edge the equaliser's gates wait for the
+    footer. It runs on a branch of its own with a bench of the whole converter that reads the
+    phases inside the nearest and the farthest slice. All figures below are from ``signoff sim``
+    runs on the extracted slice of 2026-12-25, on that branch (commits afbdf54 and 5c62cb3).
+
+    - Gates placed beside the SR latch, where the layout script puts devices that it has no row
+      for: each local phase carried 24 to 35 fF of wiring. The converter at tt drew 3.68 mW from
+      VDDD and 2.55 mW from VDDA, and with the first gate sizes the switches closed only 30 ps
+      before the next sample.
+    - Gates in two rows of their own above the loads: 18 to 30 fF a phase. With the first sizes
+      the converter drew 3.09 mW from VDDD (5.53 mW in all), but the equaliser started 395 ps
+      after the footer and the latch was powered 465 ps after clk. Sized for that wiring, the
+      equaliser started 206 ps after the footer at ss_m40 (row clock_release, at most 200 ps) and
+      the delay bench read 1.61 ns at ss_m40 (row delay, at most 1.6 ns) with the header and
+      footer at half width. At full width the converter drew 4.06 mW from VDDD and 2.12 mW from
+      VDDA at tt (6.52 mW in all, against 6.57 mW for the same ten cycles of the landed circuit,
+      note 26), and the equaliser still started 215 ps after the footer at ss_m40.
+    - Gates in the middle of the switch rows, between M7's halves: the rows grew to 95 um, the
+      latch nodes' wiring doubled to 54 fF, and the phases still carried 22 to 37 fF. Gates in two
+      rows between the switches and the loads: 17 to 28 fF a phase, and a1/a2 grew to 60 fF.
+      Neither was simulated.
+
+    Each local phase still reaches across the core to both halves of its switch pair and up or
+    down a column to its gate, so the wiring is what six crossing phases had, and the gates that
+    drive it in every slice cost what the one shared driver saved. The plan's budget of 25 fF a
+    slice for the local gates needs them beside the devices that they drive, with a few
+    femtofarads of wiring a phase, which the row-based layout script cannot place. The four
+    decode stages before the latch is powered also cost 0.25 to 0.33 ns of the delay row's margin.
+    So the landed circuit keeps its six crossing phases, and power stays listed (power budget
+    below).
+41. **Standard-threshold PMOS in the clock block.** The block's drivers use pfet_01v8_hvt, whose
+    drive needs wide devices. With pfet_01v8 at 0.7 of each hvt width, and connb's and equaliseb's
+    pull-downs at 0.9 and 0.85 of theirs so that those falls stay no faster at ff_125 (294 and
+    60 ps, against 276 and 56 ps), the clock bench drew 3.84 mW from VDDD at tt instead of
+    4.07 mW. But the other edges and their order moved by a few tens of picoseconds, and the
+    kickback bench read 2.94 mV at ff_125 on the highest tap (2.85 mV before), 2.88 mV at ff_125
+    with the tap at 1.2375 V (2.79 mV) and 2.88 mV at ss_m40 with the tap at 1.1625 V (2.82 mV),
+    while the delay at ss_m40 read 1.18 ns. Slower pre-drivers that kept the phases' order put
+    the equaliser's start 19 ps after the header at ss_m40, near the row's minimum of 0 ps. For
+    0.23 mW of a 2.6 mW shortfall this spends most of the input kick's margin, so it was not
+    kept (``signoff sim`` runs of 2026-12-25, not committed).
 
 Attempts on the extracted slice's kickback
 ------------------------------------------
@@ -874,6 +927,66 @@ two-core machine allows and the aim of 140. The two whole runs before it, on com
 e9657be, took 172.1 and 142.2 CPU-minutes while other simulations shared the machine. The ramp
 alone read 64.2, 51.9 and 46.9 CPU-minutes in the three runs, so a whole run's CPU time on this
 machine depends on its load by a third.
+
+Power budget
+------------
+
+Power is kept by switched capacitance, because every picofarad switched once a cycle costs
+0.648 mW at 1.8 V and 200 MHz. The table gives the clock phases' load in one slice, device by
+device, with the row that holds each device's size. It is printed by ``make switched-capacitance``,
+which takes each device's gate charge for a full swing from ngspice on the kit's typical models
+(the channel's terminals at the gate's off level) and each phase's wiring from the extracted slice.
+
+.. list-table:: Clock phases' switched capacitance, ``make switched-capacitance`` on the slice as drawn, 2026-12-25
+   :header-rows: 1
+
+   * - Item
+     - fF a slice
+     - mW, 15 slices
+     - Row that holds it
+   * - Switches and dummies (M9, M10, M15, M16)
+     - 22.7
+     - 0.221
+     - switch_conductance, kickback
+   * - M7
+     - 5.6
+     - 0.054
+     - overrange_recovery, hold
+   * - Equaliser (ME1, ME2)
+     - 8.8
+     - 0.086
+     - kickback at ff_125 and ss_m40
+   * - SR latch input stage
+     - 4.5
+     - 0.044
+     - delay
+   * - Header and footer (M19, M20)
+     - 27.5
+     - 0.267
+     - delay
+   * - Wiring of the six phases in the slice
+     - 170.5
+     - 1.658
+     - extracted
+   * - Leads to the first slice
+     - 4.8
+     - 0.047
+     - estimate (note 39)
+   * - Total
+     - 244.5
+     - 2.377
+     -
+
+The clock block itself adds the rest of VDDD. With its bench's lumped loads (4.27 pF, 2.77 mW) it
+drew 4.06 mW at tt (``signoff sim`` of the clock bench, 2026-12-25), so its drivers' own
+capacitance and their crossing currents take about 1.3 mW. The encoder takes about 0.14 mW, the
+difference between that and VDDD's 4.20 mW in the ramp of the CI run on commit 05f08df. VDDA's
+2.06 mW is mostly the fifteen tails (1.35 mW), which the plan leaves unchanged.
+
+The devices that rows pin down cost 0.67 mW, about a third of the wiring. The 4 mW row leaves
+VDDD about 1.6 mW beside VDDA and the ladder, so the wiring must come down to a few femtofarads
+a phase, with gates that drive it from beside their loads, and the shared drivers must go. The
+attempt of note 40 removed the drivers but kept the wiring, and gained nothing.
 
 Open items
 ----------

@@ -234,8 +234,9 @@ Review of the drawn slice and of CI time
 ----------------------------------------
 
 The drawn slice and the CI run were reviewed again (R18 to R28). The findings below are answered
-here; R18 and R21 to R27 come with the slice's next revision and are not answered yet. Figures
-are from the CI run of 2026-12-25 on commit a9898f8 unless another run is named.
+here; R21 to R23 and R27 come with the slice's next revision and are not answered yet, and R18,
+R24 to R26 are answered only in part. Figures are from the CI run of 2026-12-25 on commit a9898f8
+unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -246,6 +247,16 @@ are from the CI run of 2026-12-25 on commit a9898f8 unless another run is named.
      - Failing case
      - Fix
      - Test or run, and result
+   * - R18
+     - serious
+     - Power 6.65 mW at tt against 4 mW. VDDD is nearly all six clock phases crossing every
+       slice, about 285 fF a slice and cycle, driven from one block.
+     - A budget of switched capacitance by device (design notes, power budget). The top level no
+       longer counts the slices' own wiring a second time (design notes, note 39). The phases
+       decoded in each slice were tried and not landed (note 40).
+     - ``make switched-capacitance``: 69 fF of gates and 171 fF of wiring a slice, 2.38 mW in
+       all; the clock block's drivers add about 1.3 mW (clock bench, ``vddd_mw`` 4.06 mW at tt).
+       Power @POWER@ mW at tt in the @RUN@; the row stays listed.
    * - R19
      - serious
      - CI took 310 CPU-minutes (51 minutes on 8 cores). On a machine with two cores, stopped at 120
@@ -265,6 +276,32 @@ are from the CI run of 2026-12-25 on commit a9898f8 unless another run is named.
        simulates the slice or the converter depends on it (design notes, note 29).
      - A fresh clone with an empty HOME (2026-12-25): ``make ramp`` printed its rows at tt in 19.4
        CPU-minutes on one core, and ``make test`` passed (226 tests).
+   * - R24
+     - serious
+     - With only clk crossing, M19's gate is the crossing line, and a conn made in the slice from
+       clk falls a gate later: the lead is negative in every slice.
+     - The decode of note 40 (design notes) orders the phases by construction: conn, then connb,
+       then the header's NAND, then the footer, and on the falling edge the equaliser after the
+       footer. Not landed, because it saved no power with the wiring that the layout script gives.
+     - On its branch, the whole converter's clock bench read leads of 105 and 107 ps in the
+       nearest and farthest slice at tt. The landed circuit keeps six crossing phases, whose clock
+       rows hold (clock_conn_lead @LEAD@ ps at the worst corner in the @RUN@).
+   * - R25
+     - serious
+     - The input kick at ff_125 rests on a slow connb fall: 3.6 mV with every edge fast.
+     - The clock bench prints connb's and equaliseb's falls and conn's rise (80% to 20%), so that
+       any revision of the gates that make them is held to today's edges.
+     - Clock bench at ff_125: connb falls in 276 ps, equaliseb in 56 ps and conn rises in 120 ps
+       (288, 60 and 159 ps at ss_m40). clock_release gains its minimum of 0 ps.
+   * - R26
+     - serious
+     - The plan's VDDD budget is below what the clocked gates alone cost once their wiring is
+       counted.
+     - The design notes keep the switched capacitance device by device, with the row that pins
+       each device. The rows pin 0.67 mW of gates; the phases' wiring costs 1.66 mW and must come
+       down to a few femtofarads a phase, with gates beside their loads.
+     - ``make switched-capacitance`` (design notes, power budget); power listed in
+       signoff/pending with its attempts.
    * - R28
      - serious
      - The plan's CI estimate used stale rates; the model's runs, a longer 90 MHz record and the

@@ -26,15 +26,16 @@ Xslice14 vin tap13 tap14 clk clkb conn connb equalise equaliseb vbn t14 vdda vss
 Xslice15 vin tap14 tap15 clk clkb conn connb equalise equaliseb vbn t15 vdda vss habcom_slice
 
 * wire loads
-* 6 fF for each 50 um slice pitch of metal 2, lumped per net, on every net that runs along the slices
-Cw_vin vin vss 90f
-Cw_clk clk vss 90f
-Cw_clkb clkb vss 90f
-Cw_conn conn vss 90f
-Cw_connb connb vss 90f
-Cw_equalise equalise vss 90f
-Cw_equaliseb equaliseb vss 90f
-Cw_vbn vbn vss 90f
+* The drawn slices abut and carry every net that runs along them in their own extracted wiring, so
+* only each net's lead from its block or pin to the first slice is added: about 100 um of metal 2.
+Cw_vin vin vss 12f
+Cw_clk clk vss 12f
+Cw_clkb clkb vss 12f
+Cw_conn conn vss 12f
+Cw_connb connb vss 12f
+Cw_equalise equalise vss 12f
+Cw_equaliseb equaliseb vss 12f
+Cw_vbn vbn vss 12f
 * 10 fF on each thermometer line to the encoder
 Cw_t1 t1 vss 10f
 Cw_t2 t2 vss 10f

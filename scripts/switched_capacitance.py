@@ -15,7 +15,7 @@ SLICE_NETLISTS = ["netlist/habcom_slice.spice", "netlist/habcom_comparator.spice
 EXTRACTED = "build/extracted/habcom_slice_merged.spice"
 PHASES = ["clk", "clkb", "conn", "connb", "equalise", "equaliseb"]
 SLICES = 15
-TOP_WIRE_FF = 90.0
+CONVERTER = "netlist/habcom_adc.spice"
 VDD = 1.8
 FREQUENCY = 200e6
 
@@ -119,6 +119,17 @@ print q
     return float(match.group(1))
 
 
+def top_wiring(text, nets):
+    """The converter's own wire load on each named net (F), from its Cw_NET lines."""
+    loads = {}
+    for net in nets:
+        match = re.search(rf"^Cw_{net}\s+{net}\s+\S+\s+(\S+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise ValueError(f"the converter has no wire load on {net}")
+        loads[net] = number(match.group(1))
+    return loads
+
+
 def budget(devices, wires, charge, vdd=VDD):
     """Rows of (group, fF a slice, row) for the phase gates, the wiring and what is left over."""
     rows, used = [], set()
@@ -162,8 +173,9 @@ def main():
     for group, femto, row in rows:
         total += femto
         print(f"{group:32} {femto:10.1f} {femto * SLICES * 1e-3 * per_pf:14.3f}  {row}")
-    print(f"{'top-level wiring, six phases':32} {6 * TOP_WIRE_FF / SLICES:10.1f} {6 * TOP_WIRE_FF * 1e-3 * per_pf:14.3f}  estimate")
-    total += 6 * TOP_WIRE_FF / SLICES
+    lead = sum(top_wiring((ROOT / CONVERTER).read_text(), PHASES).values()) * 1e15
+    print(f"{'leads to the first slice':32} {lead / SLICES:10.1f} {lead * 1e-3 * per_pf:14.3f}  estimate")
+    total += lead / SLICES
     print(f"{'total':32} {total:10.1f} {total * SLICES * 1e-3 * per_pf:14.3f}")
     return 0
 

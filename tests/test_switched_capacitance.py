@@ -64,3 +64,12 @@ def test_garbled_width_fails():
     netlist = NETLIST.replace("w=2 l=0.15", "w=two l=0.15")
     with pytest.raises(ValueError, match="not a number"):
         budget.transistors(budget.read_subckts([netlist]), "habcom_slice")
+
+
+def test_top_wiring_reads_each_phase():
+    text = "\n".join(f"Cw_{net} {net} vss {k + 1}f" for k, net in enumerate(budget.PHASES))
+    loads = budget.top_wiring(text, budget.PHASES)
+    assert loads["clk"] == pytest.approx(1e-15)
+    assert loads["equaliseb"] == pytest.approx(6e-15)
+    with pytest.raises(ValueError, match="connb"):
+        budget.top_wiring(text.replace("Cw_connb", "Cx_connb"), budget.PHASES)

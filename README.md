@@ -127,11 +127,12 @@ signoff/habcom_slice.toml for the drawn slice's DRC, LVS and extraction.
 | `make logic` | the encoder's self-checking bench around the model and its reset test in Icarus, then the stock OpenROAD flow (setup and hold slack, routing violations) |
 | `make flow` | the OpenROAD flow alone, outside signoff (flow/run_flow.py, outputs under build/flow) |
 | `make ramp-piece` | the first 60 ns of the ramp, to time a converter run |
+| `make switched-capacitance` | the clock phases' switched capacitance in one slice, device by device, with the row that holds each size (design notes, power budget) |
 | `make layout` | `make slice`, then kickback, delay and offset on the extracted slice at `CORNER` |
 | `make crossings` | each block's shortest benches at the five crossings of the ranges (benches/studies.toml), outside CI |
 | `make offset-study` | 200 mismatch samples with the staircase up and down at ff_125 and at ss, 1.71 V, 125 C: offset sigma, mean and RMS, and hysteresis, outside CI |
 | `make ablation` | kickback of the conventional baseline against the full circuit, the simultaneous reconnection variant and the M17/M18 width sweep |
-| `make test` | measurement, fit, sizing, probe, hold, finger-merge, encoder, logic bench and flow report tests |
+| `make test` | measurement, fit, sizing, probe, hold, finger-merge, switched-capacitance, encoder, logic bench and flow report tests |
 
 ## CPU time of each bench
 
