@@ -6,7 +6,7 @@ low-kickback Class-AB latched comparators compare VIN with the taps of a 16-unit
 between VREFN and VREFP, and a registered encoder gives offset binary one cycle after the sampling
 edge. The comparator slice is drawn, and every slice and converter figure below is simulated on
 its extracted netlist. The model's figures come from the real-number model fitted to block runs on
-that netlist at each corner. Every figure is from the CI run of 2026-12-25 on commit 05f08df (``.ci/run`` on a clean
+that netlist at each corner. Every figure is from the CI run of 2026-12-25 on commit 01edbc8 (``.ci/run`` on a clean
 clone, with an empty HOME) unless another run is named, and each is labelled extracted or model.
 
 Pins
@@ -75,10 +75,10 @@ their table. At ss, 1.71 V, 125 C two of four returns from overrange keep the ol
 Timing
 ------
 
-Each slice samples VIN when its switches open, 328 ps after the rising CLK edge (tt,
+Each slice samples VIN when its switches open, 321 ps after the rising CLK edge (tt,
 extracted), and regenerates while clk is high. Its SR latch takes the decision only while clk is
 high and holds it through the low phase. The encoder registers D on the next rising edge of the
-slices' clk, which lags CLK by 554 ps at tt, so D shows sample n from one clock chain after
+slices' clk, which lags CLK by 547 ps at tt, so D shows sample n from one clock chain after
 edge n + 1 until one clock chain after edge n + 2.
 
 .. list-table::
@@ -172,15 +172,15 @@ and the encoder as kit cells.
      - extracted
    * - Power, ladder included (mW)
      - 4 at tt
-     - 6.65 (missed)
-     - 5.77 (not judged)
-     - 7.92 (not judged)
+     - 6.34 (missed)
+     - 5.49 (not judged)
+     - 7.60 (not judged)
      - extracted
    * - ENOB, 90.19 MHz full-scale sine, 4096 samples, two mismatch samples (bits)
      - at least 3.6
+     - 3.68
      - 3.67
-     - 3.66
-     - 3.71
+     - 3.72
      - model
    * - Transition levels, model against the transistor ramp (LSB)
      - 0.15
@@ -280,10 +280,10 @@ Power
 -----
 
 Power is the mean over the ramp of VDDA I(VDDA) + VDDD I(VDDD) + 1.8 V I(VREFP), with the
-converter on transistors: 6.65 mW at tt (missed, the limit is 4 mW), 5.77 mW
-at ss_m40 and 7.92 mW at ff_125. On commit e3fbc80 the tt figure of 6.65 mW split into
-VDDA 2.06 mW, VDDD 4.20 mW and the ladder 0.34 mW. VDDD is nearly all the six clock phases that
-cross every slice, and the slice's next revision makes the phases inside each slice.
+converter on transistors: 6.34 mW at tt (missed, the limit is 4 mW), 5.49 mW at ss_m40 and
+7.60 mW at ff_125. At tt that is VDDA 2.10 mW, VDDD 3.89 mW and the ladder 0.34 mW. VDDD is nearly
+all the six clock phases: their gates and their wiring in every slice, and the drivers that cross
+the slices with them (design notes, power budget).
 
 Model
 -----
@@ -302,9 +302,9 @@ at each corner (first mismatch sample of the model bench):
      - ss_m40
      - ff_125
    * - Input capacitance, 15 slices and wire (pF)
-     - 1.52
-     - 1.53
-     - 1.52
+     - 1.44
+     - 1.46
+     - 1.44
    * - Ladder unit (Ohm)
      - 199.2
      - 221.0
@@ -318,41 +318,41 @@ at each corner (first mismatch sample of the model bench):
      - 37.5
      - 38.9
    * - CLK pin to switches open (ps)
-     - 327.7
-     - 410.3
-     - 307.4
+     - 320.5
+     - 402.3
+     - 300.1
    * - CLK pin to the slices' clk (ps)
-     - 553.9
-     - 730.9
-     - 582.7
+     - 546.9
+     - 721.4
+     - 576.7
    * - Preamplifier gain, tap 8
      - 2.12
      - 2.49
      - 1.73
    * - Preamplifier limit, tap 8 (mV)
-     - 311.0
-     - 329.8
-     - 300.2
+     - 312.0
+     - 330.3
+     - 300.9
    * - Preamplifier pole, switches closed, tap 8 (ps)
-     - 948.1
-     - 950.0
-     - 999.4
+     - 957.2
+     - 956.3
+     - 1005.3
    * - Preamplifier pole, switches open, tap 8 (ps)
-     - 851.4
-     - 887.0
-     - 830.0
+     - 851.9
+     - 887.9
+     - 830.1
    * - Latch nodes' time constant, tap 8 (ps)
-     - 450
-     - 630
-     - 330
+     - 430
+     - 580
+     - 310
    * - Latch resolution t0 at 1 mV (ps)
-     - 895.5
-     - 933.1
-     - 771.8
+     - 896.0
+     - 928.6
+     - 773.8
    * - Latch resolution tau (ps)
-     - 87.6
-     - 8.76
-     - 85.3
+     - 88.5
+     - 7.64
+     - 85.7
 
 Curves
 ------

@@ -133,7 +133,7 @@ pins. It steps every 10 ps and follows the signal through the same parts as the 
   itself as the equalised latch joins it.
 - The latch nodes follow y with tau_latch while the switches are closed and start from zero,
   because the latch has just been equalised. When conn falls the latch keeps its own difference
-  x, and it resolves in t0 + tau_r ln(1 mV / |x / g|). A decision that would not resolve while
+  x, and it resolves in t0 + tau_r ln(1 mV / abs(x / g)). A decision that would not resolve while
   clk is high leaves the old bit, as the SR latch does.
 - The thermometer lines feed the encoder's own RTL (rtl/habcom_encoder.sv), clocked by CLK
   delayed by the clock chain, so D follows one cycle after the sampling edge.
@@ -166,7 +166,7 @@ sources, which every run checks before it uses the binary, and the 4096 samples 
 needed 5 minutes for the same record, so Icarus runs only the encoder's bench and reset test
 around the model.
 
-From the CI run of 2026-12-25 on commit 05f08df, two mismatch samples at each corner:
+From the CI run of 2026-12-25 on commit 01edbc8, two mismatch samples at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -177,21 +177,21 @@ From the CI run of 2026-12-25 on commit 05f08df, two mismatch samples at each co
      - ss_m40
      - ff_125
    * - Model ENOB at 90.19 MHz, mismatch (bits)
-     - 3.67 and 3.70
-     - 3.66 and 3.68
-     - 3.71 and 3.75
+     - 3.68 and 3.72
+     - 3.67 and 3.69
+     - 3.72 and 3.76
    * - Ideal 4-bit quantiser on the same samples (bits)
      - 3.96
      - 3.96
      - 3.96
    * - Model ENOB with the bias fault (bits)
-     - 3.42 and 3.39
-     - 3.30 and 3.24
-     - 3.51 and 3.52
+     - 3.42 and 3.40
+     - 3.28 and 3.24
+     - 3.51 and 3.51
 
 In the same run the model, fitted from nominal block runs, held every transition level of the
 transistor ramp within 0.033, 0.100 and 0.033 LSB at tt, ss_m40 and ff_125. Over the 15 samples of
-the 88.9 MHz sine its codes differed from the transistors' by one code at 4, 2 and 5 samples and
+the 88.9 MHz sine its codes differed from the transistors' by one code at 5, 1 and 5 samples and
 never by more. Where they differ, the model reads one code nearer the middle at a sample close to
 either end of the range (0 for 1, 12 for 13), so its limit A is a little low there. The
 datasheet has every figure.
@@ -465,17 +465,20 @@ Design failures and their fixes
     before the slice was drawn. The drawn slices abut, and each one's port columns run its whole
     height, so the extracted slices already carry that metal. The top level now adds only each
     net's lead from its block or pin to the first slice, about 100 um of metal 2 or 12 fF. This
-    takes about 0.47 pF off the clock phases, or 0.30 mW at tt, and 78 fF off VIN. The model's
-    block runs take the same leads.
+    takes about 0.47 pF off the clock phases and 78 fF off VIN. The model's block runs take the
+    same leads. In the CI runs on commits 05f08df and 01edbc8 the ramp's power at tt fell from
+    6.65 to 6.34 mW, the model's input capacitance from 1.52 to 1.44 pF, and its ENOB rose by 0.01
+    to 0.02 bits; every other row read the same to three digits.
 40. **Clock phases decoded in each slice, not landed.** We tried the revision in which only the
     early clock crosses the slices and each slice decodes conn, connb, the header and footer
     (``latch``, ``latchb``) and both equaliser phases from it, with a reconnect delay of its own
     (a long NMOS that slowly discharges a node once the header is off). The order holds by
     construction: conn falls first, connb follows from conn, the header's NAND waits for connb,
     the footer follows the header, and on the falling edge the equaliser's gates wait for the
-    footer. It runs on a branch of its own with a bench of the whole converter that reads the
-    phases inside the nearest and the farthest slice. All figures below are from ``signoff sim``
-    runs on the extracted slice of 2026-12-25, on that branch (commits afbdf54 and 5c62cb3).
+    footer. It was built on a trial branch of this repository, which is not landed (commits
+    afbdf54 and 5c62cb3), with a bench of the whole converter that reads the phases inside the
+    nearest and the farthest slice. All figures below are from ``signoff sim`` runs of 2026-12-25
+    on the extracted slice of that branch.
 
     - Gates placed beside the SR latch, where the layout script puts devices that it has no row
       for: each local phase carried 24 to 35 fF of wiring. The converter at tt drew 3.68 mW from
@@ -916,7 +919,9 @@ the 110 that were aimed at.
 new faults came in with this step, and the ramp and sine_taps each gained a nominal fit. In the CI
 run of 2026-12-25 on commit 05f08df they took about 21 CPU-minutes: the model bench 6.9 (six
 runs), its fault's rerun 5.1, the nominal fits inside ramp and sine_taps about 7 (a little over
-a minute each, as a model run takes), the flow 1.4, and the encoder's bench with its fault 0.7. A model run is the trip-point deck (about 60 s), the
+a minute each, as a model run takes), the flow 1.4, and the encoder's bench with its fault 0.7.
+In the CI run on commit 01edbc8, on a machine that ran the unchanged slice benches 1.4 times as
+long, the model bench took 11.4 and its fault's rerun 10.4 (README, CPU time). A model run is the trip-point deck (about 60 s), the
 dynamics deck (15 s), the fits and the 4096-sample record (about 4 s together). Four changes
 kept that down: the record bench is verilated once by ``make model-binary`` instead of in every
 run (11.5 s each), the fits solve their first-order responses in closed form (1.5 s a run
@@ -979,9 +984,10 @@ which takes each device's gate charge for a full swing from ngspice on the kit's
 
 The clock block itself adds the rest of VDDD. With its bench's lumped loads (4.27 pF, 2.77 mW) it
 drew 4.06 mW at tt (``signoff sim`` of the clock bench, 2026-12-25), so its drivers' own
-capacitance and their crossing currents take about 1.3 mW. The encoder takes about 0.14 mW, the
-difference between that and VDDD's 4.20 mW in the ramp of the CI run on commit 05f08df. VDDA's
-2.06 mW is mostly the fifteen tails (1.35 mW), which the plan leaves unchanged.
+capacitance and their crossing currents take about 1.3 mW. Over the ramp of the CI run on commit
+01edbc8 the converter drew 3.89 mW from VDDD at tt, the encoder's share included, 2.10 mW from
+VDDA and 0.34 mW for the ladder, 6.34 mW in all. VDDA is mostly the fifteen tails (1.35 mW), which
+the plan leaves unchanged.
 
 The devices that rows pin down cost 0.67 mW, about a third of the wiring. The 4 mW row leaves
 VDDD about 1.6 mW beside VDDA and the ladder, so the wiring must come down to a few femtofarads

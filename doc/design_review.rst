@@ -36,7 +36,7 @@ Findings
      - Locked row flow_setup: the encoder through the stock OpenROAD flow with the thermometer
        lines arriving half a period, the clock chain and the SR latch (3.783 ns) after the CLK
        pin, at the slow and fast Liberty corners with a 5% derate: setup slack 0.267 ns,
-       hold slack 0.246 ns (CI run of 2026-12-25 on commit 05f08df). The converter with VIN just
+       hold slack 0.246 ns (CI run of 2026-12-25 on commit 01edbc8). The converter with VIN just
        above taps 4 and 8 is the own row slow_decisions (below).
    * - R3
      - serious
@@ -71,7 +71,7 @@ Findings
        with a layout fault.
      - The drawn slice gets a configuration of kind analog with its own locked row.
      - signoff/habcom_slice.toml: DRC, LVS and extraction pass, its kickback row reads 2.81 mV,
-       and LVS catches the planted layout fault (CI run of 2026-12-25 on commit 05f08df, SIGNOFF
+       and LVS catches the planted layout fault (CI run of 2026-12-25 on commit 01edbc8, SIGNOFF
        PASS).
    * - R7
      - moderate
@@ -130,7 +130,7 @@ Second reading of the plan
        coupling, the preamplifier's pole and limit and the latch nodes' lag are fitted from it.
        Own row model_codes: over the same 15 samples of that sine, the model's codes and the
        converter's on transistors differ by at most 1 code at every corner
-       (CI run of 2026-12-25 on commit 05f08df); locked rows model_enob and model_agreement (datasheet).
+       (CI run of 2026-12-25 on commit 01edbc8); locked rows model_enob and model_agreement (datasheet).
    * - C2
      - serious
      - The latch's equalised level cannot match a1/a2 at both ss_m40 and ff_125, so each
@@ -256,7 +256,7 @@ unless another run is named.
        decoded in each slice were tried and not landed (note 40).
      - ``make switched-capacitance``: 69 fF of gates and 171 fF of wiring a slice, 2.38 mW in
        all; the clock block's drivers add about 1.3 mW (clock bench, ``vddd_mw`` 4.06 mW at tt).
-       Power @POWER@ mW at tt in the @RUN@; the row stays listed.
+       Power 6.34 mW at tt in the CI run of 2026-12-25 on commit 01edbc8; the row stays listed.
    * - R19
      - serious
      - CI took 310 CPU-minutes (51 minutes on 8 cores). On a machine with two cores, stopped at 120
@@ -283,9 +283,10 @@ unless another run is named.
      - The decode of note 40 (design notes) orders the phases by construction: conn, then connb,
        then the header's NAND, then the footer, and on the falling edge the equaliser after the
        footer. Not landed, because it saved no power with the wiring that the layout script gives.
-     - On its branch, the whole converter's clock bench read leads of 105 and 107 ps in the
-       nearest and farthest slice at tt. The landed circuit keeps six crossing phases, whose clock
-       rows hold (clock_conn_lead @LEAD@ ps at the worst corner in the @RUN@).
+     - On the trial branch of note 40, the whole converter's clock bench read leads of 105 and
+       107 ps in the nearest and farthest slice at tt. The landed circuit keeps six crossing
+       phases, whose clock rows hold (clock_conn_lead 228.9 ps at the worst corner in the CI run
+       of 2026-12-25 on commit 01edbc8).
    * - R25
      - serious
      - The input kick at ff_125 rests on a slow connb fall: 3.6 mV with every edge fast.
@@ -314,7 +315,9 @@ unless another run is named.
        14.7 s and 107.7 to 26.9 s of CPU. With the model, its fault, the flow and the encoder's
        bench the whole CI run of 2026-12-25 on commit 05f08df took 129.7 CPU-minutes and 23.9
        minutes (the model's part about 21), and model_agreement read 0.033, 0.100 and 0.033 LSB.
-       Runs that shared the machine took up to 172.1 CPU-minutes (README, CPU time).
+       Runs that shared the machine took up to 172.1 CPU-minutes. The CI run on commit 01edbc8
+       took 209.0 CPU-minutes and 39.6 minutes, on a day when the machine ran the unchanged slice
+       benches 1.4 times as long (README, CPU time).
 
 Headroom
 --------

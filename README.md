@@ -38,7 +38,7 @@ transistors become 50, with all of Magic's wiring capacitance), which signoff ch
 schematic. Only the kit's standard cells (the clock block's delay cells, the encoder and the
 benches' loads) are simulated from their SPICE netlists. The converter model
 (model/habcom_adc_model.sv) is fitted at each corner from block runs on the extracted slice and runs
-in Verilator. The figures below come from the CI run of 2026-12-25 on commit 05f08df (`.ci/run` on a
+in Verilator. The figures below come from the CI run of 2026-12-25 on commit 01edbc8 (`.ci/run` on a
 clean clone, with an empty HOME). Slice figures are the worst over the points that each row names,
 and the model's ENOB is the lower of its two mismatch samples.
 
@@ -56,9 +56,9 @@ and the model's ENOB is the lower of its two mismatch samples.
 | Largest tap movement, 89 MHz full-scale sine (mV) | 3.75 | 2.82 | 2.74 | 2.95 | extracted |
 | Ramp DNL (LSB, with the 1/15 LSB bracket) | 0.5 | 0.067 | 0.067 | 0.067 | extracted |
 | Ramp missing codes | 0 | 0 | 0 | 0 | extracted |
-| Power, ladder included (mW) | 4 at tt | 6.65 (missed) | 5.77 (not judged) | 7.92 (not judged) | extracted |
+| Power, ladder included (mW) | 4 at tt | 6.34 (missed) | 5.49 (not judged) | 7.60 (not judged) | extracted |
 | Codes outside the adjacent pair, VIN just above taps 4 and 8 | 0 | 0 | 0 | 0 | extracted |
-| Model ENOB, 90.19 MHz, 4096 samples, mismatch (bits) | at least 3.6 | 3.67 | 3.66 | 3.71 | model |
+| Model ENOB, 90.19 MHz, 4096 samples, mismatch (bits) | at least 3.6 | 3.68 | 3.67 | 3.72 | model |
 | Model against the transistor ramp, transition levels (LSB) | 0.15 | 0.033 | 0.100 | 0.033 | model, extracted |
 | Model against transistors, codes apart on 15 samples of 88.9 MHz | 1 | 1 | 1 | 1 | model, extracted |
 | Encoder bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | model |
@@ -66,14 +66,15 @@ and the model's ENOB is the lower of its two mismatch samples.
 | Encoder routing violations | 0 | 0 | | | routed encoder |
 
 In that run signoff/habcom.toml ended SIGNOFF OPEN: every item that failed is on the pending list
-(the power row and the input capacitance row, both with three recorded attempts). The three planted
+(the power row and the input capacitance row, both with their recorded attempts). The three planted
 faults were caught: the clock fault by clock_conn_lead (-264 ps at ss_m40), the bias diode at twice
-its width by model_enob (3.24 to 3.52 bits over its six runs), and the majority gate fed from the
+its width by model_enob (3.24 to 3.51 bits over its six runs), and the majority gate fed from the
 wrong neighbour by logic_bench (110 failures). signoff/habcom_slice.toml ended SIGNOFF PASS: DRC,
 LVS, extraction, its kickback row and the layout fault, which LVS caught. The kickback stretch goal
-of 1 mV at tt is missed (2.10 mV). The power row is missed by the six clock phases that cross every
-slice (design notes, note 26), and the input capacitance by 1.9 fF at ss_m40 (note 25). The model's
-ENOB meets its row with little margin (3.67, 3.66 and 3.71 bits against 3.6), because the
+of 1 mV at tt is missed (2.10 mV). The power row is missed by the wiring of the six clock phases in
+every slice and their drivers (design notes, power budget and notes 26, 40 and 41), and the input
+capacitance by 1.9 fF at ss_m40 (note 25). The model's
+ENOB meets its row with little margin (3.68, 3.67 and 3.72 bits against 3.6), because the
 preamplifier's pole lags a 90 MHz input. At the crossing ss, 1.71 V, 125 C two of four returns from
 overrange are wrong; the crossings table is in the design notes. signoff's values table
 (spec/values.csv) marks the slice benches' figures "schematic", although each of those runs
@@ -136,40 +137,44 @@ signoff/habcom_slice.toml for the drawn slice's DRC, LVS and extraction.
 
 ## CPU time of each bench
 
-From the CI run of 2026-12-25 on commit 05f08df, with one ngspice thread a run, eight runs side by
-side on 8 cores, and the machine otherwise idle.
+From the CI run of 2026-12-25 on commit 01edbc8, with one ngspice thread a run, eight runs side by
+side on 8 cores, and nothing else of ours on the machine.
 
 | Bench | Runs | CPU time (min) | Longest run (s) |
 |---|---|---|---|
-| ramp (with its nominal model fit) | 3 | 46.9 | 969 |
-| slow_decisions | 3 | 22.5 | 468 |
-| offset | 180 | 20.8 | 9 |
-| sine_taps (with its nominal model fit) | 3 | 7.0 | 155 |
-| model | 6 | 6.9 | 74 |
-| model, rerun under the bias fault | 6 | 5.1 | 57 |
-| kickback | 12 | 5.1 | 27 |
-| kickback, drawn slice's configuration | 12 | 5.0 | 26 |
-| overrange | 6 | 2.2 | 24 |
-| hold | 6 | 1.5 | 16 |
-| flow | 1 | 1.4 | 83 |
-| delay | 6 | 0.9 | 10 |
-| switch | 6 | 0.9 | 16 |
-| logic, and its rerun under the majority fault | 2 | 0.7 | 22 |
-| clock, and its rerun under the clock fault | 6 | 0.6 | 7 |
-| idle | 6 | 0.3 | 4 |
-| stability | 6 | 0.2 | 3 |
-| input_cap | 6 | 0.0 | 0 |
+| ramp (with its nominal model fit) | 3 | 77.7 | 1611 |
+| slow_decisions | 3 | 38.6 | 823 |
+| offset | 180 | 29.4 | 12 |
+| sine_taps (with its nominal model fit) | 3 | 11.4 | 240 |
+| model | 6 | 11.4 | 123 |
+| model, rerun under the bias fault | 6 | 10.4 | 128 |
+| kickback | 12 | 7.1 | 40 |
+| kickback, drawn slice's configuration | 12 | 7.6 | 49 |
+| overrange | 6 | 3.4 | 36 |
+| hold | 6 | 2.1 | 26 |
+| flow | 1 | 2.0 | 117 |
+| delay | 6 | 1.2 | 13 |
+| switch | 6 | 1.2 | 23 |
+| logic, and its rerun under the majority fault | 2 | 1.0 | 31 |
+| clock, and its rerun under the clock fault | 6 | 1.0 | 10 |
+| idle | 6 | 0.4 | 5 |
+| stability | 6 | 0.3 | 3 |
+| input_cap | 6 | 0.1 | 1 |
 
 Each figure is the time from a run's deck (or a command bench's command line) being written to its
-log being closed, summed over the runs. The whole `.ci/run` took 129.7 CPU-minutes (user and system
-time of the whole script) and 23.9 minutes of wall time on 8 cores, within the 170 CPU-minutes that
-a two-core machine allows and the aim of 140. On two cores it would take about 70 minutes, half
-the CPU time plus the longest run's tail; that is an estimate, not a run. The CPU time of a whole
-run depends on the machine's load: the two whole runs before it, on commits ac98ff7 and e9657be,
-took 172.1 and 142.2 CPU-minutes while other simulations shared the machine, and the ramp alone
-read 64.2, 51.9 and 46.9 minutes in the three runs. The model added about 21 CPU-minutes in all
-(design notes, CI time). The converter benches' steps are set by the converter's own edges, so a
-coarser step cap does not shorten them.
+log being closed, summed over the runs. The whole `.ci/run` took 209.0 CPU-minutes (user and system
+time of the whole script) and 39.6 minutes of wall time on 8 cores. That is over the 170
+CPU-minutes that a two-core machine allows, and the machine was slower than on earlier days: the
+offset and kickback benches, whose circuit did not change, took 29.4 and 7.1 CPU-minutes against
+20.8 and 5.1 in the CI run on commit 05f08df (129.7 CPU-minutes in all), about 1.4 times as long.
+A kickback run at tt with the tap at 1.4625 V took 31 s of CPU after the CI run, against 25 to 27 s a run in the CI run on commit 05f08df. The
+converter's one change in this commit, the top level's shorter wire leads, made it faster, not
+slower: the first 60 ns of the ramp (``make ramp-piece`` at tt) took 69.6 s of CPU with it and
+85.2 s without it, run one after the other after the CI run. Scaled by the slice benches' 1.4,
+this run would take about 150 CPU-minutes on the machine of earlier days, over the aim of 140. On
+two cores it would take about half its CPU time plus the longest run's tail; that is an estimate,
+not a run. The model bench and its rerun under the bias fault took 21.8 CPU-minutes of this run (design notes, CI time). The converter
+benches' steps are set by the converter's own edges, so a coarser step cap does not shorten them.
 
 ## Layout of the repository
 
