@@ -28,53 +28,15 @@ GROUPS = [
     ("header and footer", r"^comp\.M(19|20)$", "delay"),
 ]
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+sys.path.insert(0, str(ROOT / "layout"))
+from habcom_slice import flatten, read_subckts, spice_number as number  # noqa: E402
 
 
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
-def read_subckts(texts):
-    subckts, current = {}, None
-    for text in texts:
-        for raw in text.splitlines():
-            line = raw.split("$")[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            tokens = line.split()
-            head = tokens[0].lower()
-            if head == ".subckt":
-                current = subckts[tokens[1]] = {"ports": tokens[2:], "items": []}
-            elif head == ".ends":
-                current = None
-            elif current is not None and head.startswith("x"):
-                current["items"].append(tokens)
-    return subckts
-
-
-def transistors(subckts, top):
+def transistors(paths, top):
     """Flattened transistors of top: (name, model, gate net, w, l in um), nets named as in the top cell."""
-    found = []
-
-    def walk(name, prefix, mapping):
-        for tokens in subckts[name]["items"]:
-            params = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
-            positional = [token for token in tokens[1:] if "=" not in token]
-            reference = positional[-1]
-            nets = [mapping.get(net, prefix + net) for net in positional[:-1]]
-            instance = tokens[0][1:]
-            if reference in subckts:
-                walk(reference, prefix + instance + ".",
-                     dict(zip(subckts[reference]["ports"], nets)))
-            elif "fet" in reference:
-                found.append((prefix + instance, reference, nets[1], number(params["w"]), number(params["l"])))
-
-    walk(top, "", {port: port for port in subckts[top]["ports"]})
-    return found
+    elements, _ = flatten(read_subckts(paths), top)
+    return [(element.name, element.model, element.nets[1], element.w, element.l)
+            for element in elements.values() if "fet" in element.model]
 
 
 def wiring(text, nets):
@@ -155,8 +117,7 @@ def main():
 
     library = args.library or str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
                                   / "sky130A/libs.tech/combined/sky130.lib.spice")
-    subckts = read_subckts((ROOT / path).read_text() for path in SLICE_NETLISTS)
-    devices = transistors(subckts, "habcom_slice")
+    devices = transistors([ROOT / path for path in SLICE_NETLISTS], "habcom_slice")
     wires = wiring(Path(args.extracted).read_text(), PHASES)
     cache = {}
 

@@ -39,8 +39,14 @@ def charge(model, length):
     return 1e-15 * 1.8
 
 
-def test_groups_and_wiring():
-    devices = budget.transistors(budget.read_subckts([NETLIST]), "habcom_slice")
+def slice_devices(folder, netlist):
+    path = folder / "slice.spice"
+    path.write_text(netlist)
+    return budget.transistors([path], "habcom_slice")
+
+
+def test_groups_and_wiring(tmp_path):
+    devices = slice_devices(tmp_path, NETLIST)
     wires = budget.wiring(EXTRACTED, budget.PHASES)
     rows = {name: value for name, value, _ in budget.budget(devices, wires, charge)}
     assert rows["switches and dummies"] == pytest.approx(3.0)
@@ -53,17 +59,15 @@ def test_groups_and_wiring():
     assert rows["clkb wiring in the slice"] == 0.0
 
 
-def test_phase_gate_in_no_group_fails():
-    netlist = NETLIST.replace("XM1 a1 inp s1", "XM1 a1 conn s1")
-    devices = budget.transistors(budget.read_subckts([netlist]), "habcom_slice")
+def test_phase_gate_in_no_group_fails(tmp_path):
+    devices = slice_devices(tmp_path, NETLIST.replace("XM1 a1 inp s1", "XM1 a1 conn s1"))
     with pytest.raises(ValueError, match="comp.M1"):
         budget.budget(devices, budget.wiring(EXTRACTED, budget.PHASES), charge)
 
 
-def test_garbled_width_fails():
-    netlist = NETLIST.replace("w=2 l=0.15", "w=two l=0.15")
+def test_garbled_width_fails(tmp_path):
     with pytest.raises(ValueError, match="not a number"):
-        budget.transistors(budget.read_subckts([netlist]), "habcom_slice")
+        slice_devices(tmp_path, NETLIST.replace("w=2 l=0.15", "w=two l=0.15"))
 
 
 def test_top_wiring_reads_each_phase():
