@@ -171,7 +171,10 @@ A kickback run at tt with the tap at 1.4625 V took 31 s of CPU after the CI run,
 converter's one change in this commit, the top level's shorter wire leads, made it faster, not
 slower: the first 60 ns of the ramp (``make ramp-piece`` at tt) took 69.6 s of CPU with it and
 85.2 s without it, run one after the other after the CI run. Scaled by the slice benches' 1.4,
-this run would take about 150 CPU-minutes on the machine of earlier days, over the aim of 140. On
+this run would take about 150 CPU-minutes on the machine of earlier days, over the aim of 140.
+A second whole run on commit 5a1fa25, whose changes after 01edbc8 are the documents and the
+switched-capacitance script's parser, read every figure the same and took 196.4 CPU-minutes and
+37.2 minutes, with the offset bench again at 30.8 CPU-minutes. On
 two cores it would take about half its CPU time plus the longest run's tail; that is an estimate,
 not a run. The model bench and its rerun under the bias fault took 21.8 CPU-minutes of this run (design notes, CI time). The converter
 benches' steps are set by the converter's own edges, so a coarser step cap does not shorten them.
