@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SLICES = 15
 SINE_TAPS = (4, 8, 12)
 DELAY_TAP = 8
+# the ladder's resistance at its middle tap, eight units of 800 Ohm on either side
+LADDER_MIDDLE_OHM = 3200
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
 
@@ -222,8 +224,8 @@ def dynamics_deck():
     """Slices at taps 4, 8 and 12 under a full-scale sine, and one slice deciding small overdrives.
 
     The sine comes through 1 kOhm, fifteen thirds of the converter's 200 Ohm, so that VIN's pole
-    is the converter's. Each tap hangs from its own source through 800 Ohm, the ladder's
-    resistance at its middle, with the unit's far end held one LSB below, so that the unit, the
+    is the converter's. Each tap hangs from its own source through the ladder's resistance at
+    its middle, with the unit's far end held one LSB below, so that the unit, the
     tap capacitance and the coupling from VIN can all be read off the tap. The delay slice's
     input steps 0.5 ns after each sampling edge through +40, -40, +12, -12, +4, -4, +1.2 and
     -1.2 mV about its tap. Under mismatch the smaller ones may not flip the slice, so the latch is
@@ -243,7 +245,7 @@ def dynamics_deck():
         lines += [
             f"Vtapl{k} tapl{k} 0 {{vrefn + {k - 1} * lsb}}",
             f"Vtaph{k} taph{k} 0 {{vrefn + {k} * lsb}}",
-            f"Rtaph{k} taph{k} tap{k} 800",
+            f"Rtaph{k} taph{k} tap{k} {LADDER_MIDDLE_OHM}",
             f"Xs{k} vin tapl{k} tap{k} {PHASES} vbn q{k} vdda 0 habcom_slice",
             output_load(f"q{k}"),
         ]
@@ -259,7 +261,7 @@ def dynamics_deck():
         "Vod od_src 0 PWL(" + " ".join(points) + ")",
         "Rod od_src od 200",
         "Vodtap odtap_src 0 {vtap_d}",
-        "Rodtap odtap_src odtap 800",
+        f"Rodtap odtap_src odtap {LADDER_MIDDLE_OHM}",
         f"Xd od odtap_open odtap {PHASES} vbn qd vdda 0 habcom_slice",
         output_load("qd"),
     ]
@@ -360,7 +362,7 @@ def fit_model(folder, vdd, vrefn, vrefp):
     couplings, preamps, latches, agreement = [], [], [], [0, 0]
     for k in SINE_TAPS:
         couplings.append(ladder_coupling(t, column("v(vin)"), column(f"v(tap{k})"), vrefn + k * lsb,
-                                         vrefn + (k - 1) * lsb, 800, frequency, start, stop))
+                                         vrefn + (k - 1) * lsb, LADDER_MIDDLE_OHM, frequency, start, stop))
         output = column(f"v(xs{k}.xcomp_a2)") - column(f"v(xs{k}.xcomp_a1)")
         preamps.append(preamp_fit(t, column("v(vin)") - column(f"v(tap{k})"), output, column("v(conn)"),
                                   vdd, start, stop))

@@ -22,11 +22,10 @@ XM2 a2 inn s2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 p
 
 * neutralisation
 * MOS capacitors at M1's length, from each input to the opposite source. At M1's full width the
-* kickback bench read lowest at tt and at ss_m40 (widths of 0.6 to 1.0 of M1's were swept); at
-* three quarters of it the extracted slice keeps the input kick under 2.9 mV at every corner and the
-* input capacitance drops by about 8 fF, which the drawn VIN track needs.
-XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.25 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* kickback bench read lowest at tt and at ss_m40 (widths of 0.6 to 1.0 of M1's were swept). The
+* slice drawn side by side leaves VIN a short track, so the input capacitance has room for them.
+XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * loads, never switched
 * lvt to keep the common mode of a1/a2 up at ss_m40; 96 um2 each because the loads are the largest offset
@@ -88,6 +87,10 @@ XM5 outp outn platch vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.
 XM6 outn outp platch vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XM3 outp outn nlat vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XM4 outn outp nlat vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XM19 nlat clk vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XM20 platch clkb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* header and footer
+* 4 um each, trimmed to the delay margin: at ss_m40 the delay rose from 1.16 to 1.20 ns when they
+* went from 9 to 4 um. The header is standard-threshold at the shortest length, which drove the latch
+* as well as the lvt 9/0.35 did with less than half its gate area.
+XM19 nlat clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM20 platch clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends habcom_comparator

@@ -63,7 +63,7 @@ COMPARATOR = [
     ("xm3", NFET, "M3/M4"), ("xm4", NFET, "M3/M4"),
     ("xm5", PLVT, "M5/M6"), ("xm6", PLVT, "M5/M6"),
     ("xm19", NFET, "M19"),
-    ("xm20", PLVT, "M20"),
+    ("xm20", PFET, "M20"),
 ]
 KIND = {name: device for name, device, _ in COMPARATOR}
 GROUPS = {}
@@ -823,9 +823,9 @@ def size_latch(key, sizes, scale):
                 break
     if best is None:
         raise SizingError("no latch up to 20 um meets its offset term")
-    sizes = best[1]
-    sizes = with_group(sizes, "M19", 2.0 * sizes["xm3"][0], SHORTEST[NFET])
-    return with_group(sizes, "M20", round_up(2.0 * sizes["xm5"][0], 0.01), SHORTEST[PLVT])
+    # the header and footer keep the netlist's widths, trimmed on the extracted slice's delay bench
+    sizes = with_group(best[1], "M19", sizes["xm19"][0], SHORTEST[NFET])
+    return with_group(sizes, "M20", sizes["xm20"][0], SHORTEST[PFET])
 
 
 def size_switches(key, sizes):
@@ -905,8 +905,8 @@ def reasons(key, sizes):
         "M3/M4": f"offset area and speed: fastest length whose narrowest width meets the latch "
                  f"term {offsets['latch'] * 1e3:.2f} mV (tau {tau * 1e12:.0f} ps worst)",
         "M5/M6": "offset area: latch PMOS at the netlist's width ratio to M3 and its length",
-        "M19": "speed: footer twice M3's width at the shortest length",
-        "M20": "speed: header twice M5's width at the shortest length",
+        "M19": "delay: footer at the shortest length, width trimmed to the delay row's margin",
+        "M20": "delay: standard-threshold header at the shortest length, the footer's width",
     }
 
 
