@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Habcom comparator slice (habcom_slice) drawn with gdstk from the slice's netlists."""
+"""Habcom comparator slice (habcom_slice) and its row of fifteen, drawn with gdstk from the netlists."""
 
 import argparse
 import math
@@ -11,33 +11,35 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLISTS = ["netlist/habcom_slice.spice", "netlist/habcom_comparator.spice",
             "netlist/habcom_srlatch.spice", "netlist/habcom_ladder_unit.spice"]
 TOP = "habcom_slice"
+ROW = "habcom_slice_row"
+SLICES = 15
 
 # Placement. Device names are the flattened instance names of the netlists (comp.M1 is Xcomp's XM1),
 # so a resize in the netlists needs no edit here. Each row's finger is the largest finger width
 # in that row, so the slice keeps its height while devices grow in width.
-FINGER = {"caps": 9.0, "tail": 5.0, "input": 4.0, "switch_n": 2.0, "switch_p": 3.2, "loads": 7.5,
-          "latch": 1.68}
-INPUT_ORDER = ["comp.M1", "comp.M2", "comp.M18", "comp.M17", "comp.M13", "comp.M14"]
-# Port bus left of the core, from the core outwards, with vss between every two signals. VIN is
-# outermost, so its track crosses every clock phase once and complementary phases cancel, and the tap
-# column is outermost on the right for the same reason. Without the vss columns, 5 fF from equaliseb
-# to VIN moved it by 70 mV at every edge, 5 fF from equaliseb to vbn doubled the input kick, and
-# 12 to 17 fF between the phases skewed the equaliser against the connect switches.
-PORTS_LEFT = ["vss", "vbn", "vss", "equaliseb", "vss", "equalise", "vss", "connb", "vss", "conn", "vss", "clkb", "vss",
-              "clk", "vss", "vin"]
-PORTS_RIGHT = ["vdd", "vss", "taph", "vss"]
-WIDE_PORTS = {"vss": 1.6, "vdd": 1.6}
+FINGER = {"tail": 5.0, "input": 12.0, "switch_n": 2.0, "switch_p": 3.2, "loads": 15.0, "latch": 1.68}
+INPUT_ORDER = ["comp.M14", "comp.M13", "comp.M17", "comp.M18", "comp.M2", "comp.M1"]
 MIRRORED_NETS = [("comp.a1", "comp.a2"), ("outn", "outp"), ("comp.s1", "comp.s2")]
 SIDE_PORT = "q"
-CLOCK_NETS = {"clk", "clkb", "conn", "connb", "equalise", "equaliseb"}
+PITCH_LIMIT = 45.0
+
+# The slices abut side by side, so every port but q and the ladder's ends runs the whole width of
+# the slice as one track (layer, width). The phases and VIN run on metal 4, which keeps each
+# phase near 2 Ohm a slice and leaves metal 3 free for the columns that cross them.
+PHASES = ["equalise", "clk", "connb", "clkb", "conn", "equaliseb"]
+PORT_TRACKS = {"vss": ("met2", 0.3), "vdd": ("met2", 0.3), "vin": ("met4", 1.2), "vbn": ("met2", 0.6),
+               **{phase: ("met4", 0.5) for phase in PHASES}}
+LADDER_PORTS = ("tapl", "taph")
 
 # layers
 DIFF, TAP, NWELL, POLY = (65, 20), (65, 44), (64, 20), (66, 20)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
+VIA3, MET4 = (70, 44), (71, 20)
 NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
 POLY_RES, RPM, BOUNDARY = (66, 13), (86, 20), (235, 4)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+TRACK_LAYER = {"met2": MET2, "met4": MET4}
 
 GRID = 0.005
 
@@ -60,14 +62,15 @@ STAGGER = 2.6          # R2's body right of R1's, so that R2's pins pass R1's he
 
 # routing (um)
 TRACK = 0.3            # met2 track height
-TRACK_PITCH = 0.5
+TRACK_GAP = 0.2
+METAL4_GAP = 1.0       # between metal 4 tracks, which couple strongly at the minimum spacing
+PHASE_GAP = 0.9        # either side of a phase
 TRACK_OVERHANG = 0.25
 CHANNEL_MARGIN = 0.35
 COLUMN = 0.4           # met3 column width
 COLUMN_PITCH = 0.8
-BUS_GAP = 0.8          # between port columns
-QUIET_GAP = 1.6        # either side of VIN's column
-EDGE_MARGIN = 0.6
+STACK_CLEARANCE = 0.75 # column centre to a via stack's centre
+EDGE_MARGIN = 0.3
 
 
 def snap(value):
@@ -216,8 +219,8 @@ def contact_strap(canvas, x, y0, y1):
 class Chain(Item):
     """One diffusion with fingers of one gate net; strips names the source/drain net of every strip."""
 
-    def __init__(self, name, strips, gate, l, w, kind, lvt):
-        self.name, self.strips, self.gate = name, list(strips), gate
+    def __init__(self, name, strips, gate, l, w, kind, lvt, every_gate=False):
+        self.name, self.strips, self.gate, self.every_gate = name, list(strips), gate, every_gate
         self.l, self.w, self.kind, self.lvt = l, w, kind, lvt
         self.margin = 0.18 if lvt else 0.125
         self.diff_length = len(strips) * SD + (len(strips) - 1) * l
@@ -258,10 +261,12 @@ class Chain(Item):
             li_left, li_right = (first + last) / 2 - 0.2, (first + last) / 2 + 0.2
         canvas.rect(LI, li_left, licon_low, li_right, licon_low + CONTACT)
         canvas.rect(NPC, first - 0.185, licon_low - 0.1, last + 0.185, licon_low + CONTACT + 0.1)
-        x = snap(left + self.gate_x(fingers // 2))
-        canvas.rect(MCON, x - 0.085, licon_low, x + 0.085, licon_low + CONTACT)
-        canvas.rect(MET1, x - STRAP / 2, licon_low - 0.06, x + STRAP / 2, licon_low + CONTACT + 0.06)
-        pins.append(Pin(self.gate, x, licon_low - 0.06, "up"))
+        # a long gate bar on li has kilohms end to end, so a wide capacitor takes a contact at every finger
+        for k in range(fingers) if self.every_gate else [fingers // 2]:
+            x = snap(left + self.gate_x(k))
+            canvas.rect(MCON, x - 0.085, licon_low, x + 0.085, licon_low + CONTACT)
+            canvas.rect(MET1, x - STRAP / 2, licon_low - 0.06, x + STRAP / 2, licon_low + CONTACT + 0.06)
+            pins.append(Pin(self.gate, x, licon_low - 0.06, "up"))
 
         # source/drain strips
         for k, net in enumerate(self.strips):
@@ -382,8 +387,6 @@ class Resistors(Item):
             y += w + self.gap
         return pins
 
-
-# placement
 
 def finger_split(width, limit):
     count = max(1, math.ceil(width / limit - 1e-9))
@@ -510,25 +513,40 @@ def plan(elements):
 
     rows = []
 
-    # R1/R2 side by side in one staggered item, every pin to the channel below: a1 and a2 at its outer
-    # ends and both cm pins inside, so that the pins are mirror images about the item's centre and the
-    # tail row is one resistor long rather than two
-    r1, r2, unit = get("comp.R1"), get("comp.R2"), get("unit.R0")
-    resistors = [Resistors([(r1.w, r1.l, r1.nets[0], r1.nets[1], "down", "down"),
-                            (r2.w, r2.l, r2.nets[1], r2.nets[0], "down", "down")], stagger=STAGGER)]
-    ladder = Resistors([(unit.w, unit.l, unit.nets[0], unit.nets[1], "down", "up")])
+    # tap capacitors as two chains between substrate taps, the ladder unit left of them: its ends and the capacitors' gates
+    # meet in the channel above, where tapl and taph share one track level
+    unit = get("unit.R0")
+    ladder = Resistors([(unit.w, unit.l, unit.nets[0], unit.nets[1], "up", "up")])
+    caps = [get(name) for name, element in elements.items()
+            if "." not in name and element.model.startswith("sky130_fd_pr__nfet")]
+    if len({(cap.model, cap.w, cap.l, tuple(cap.nets)) for cap in caps}) != 1:
+        raise ValueError("the tap capacitors must be equal to share one diffusion")
+    first, half = caps[0], len(caps) // 2
+    core = [ladder, tap_for("n", first.w)]
+    for count in (half, len(caps) - half):
+        core += [Chain("caps", [first.nets[0]] * (count + 1), first.nets[1], first.l, first.w, first.kind, first.lvt,
+                       every_gate=True), tap_for("n", first.w)]
+    rows.append(Row("caps", "n", core))
 
-    # tail, a1/a2 capacitors and R1/R2
-    tails = [mos(get("comp.M8"), FINGER["tail"], parts=2, name="comp.M8a"),
-             mos(get("comp.M8"), FINGER["tail"], parts=2, mirror=True, name="comp.M8b")]
-    mc1, mc2 = mos(get("comp.MC1"), FINGER["tail"]), mos(get("comp.MC2"), FINGER["tail"], mirror=True)
-    height = tails[0].w
-    tail_row = Row("tail", "n", [tap_for("n", height), mc1, tails[0]] + resistors + [tails[1], mc2, tap_for("n", height)])
-    # input group: common centroid, dummies at the ends, guard ring round it
+    # input group: common centroid, dummies at the ends, guard ring round it, the tail's halves outside.
+    # Upside down, so that its gates share the channel above the capacitors with the ladder's ends.
     left = [mos(get(name), FINGER["input"], parts=2, name=name + "a") for name in INPUT_ORDER]
     right = [mos(get(name), FINGER["input"], parts=2, mirror=True, name=name + "b") for name in INPUT_ORDER][::-1]
     end = dummy(get(INPUT_ORDER[0]), left[0].w)
-    rows.append(Row("input", "n", [Ring([end] + left + right + [dummy(get(INPUT_ORDER[0]), left[0].w)])]))
+    tails = [mos(get("comp.M8"), FINGER["tail"], parts=2, name="comp.M8a"),
+             mos(get("comp.M8"), FINGER["tail"], parts=2, mirror=True, name="comp.M8b")]
+    ring = Ring([end] + left + right + [dummy(get(INPUT_ORDER[0]), left[0].w)])
+    rows.append(Row("input", "n", [tails[0], ring, tails[1]], flipped=True, merge_below=True))
+
+    # R1/R2 side by side in one staggered item and the a1/a2 capacitors. Their a1/a2 pins reach the
+    # channel of the input pair's drains below and the switches' sources above.
+    r1, r2 = get("comp.R1"), get("comp.R2")
+    resistors = Resistors([(r1.w, r1.l, r1.nets[0], r1.nets[1], "down", "down"),
+                           (r2.w, r2.l, r2.nets[1], r2.nets[0], "down", "down")], stagger=STAGGER)
+    mc1, mc2 = mos(get("comp.MC1"), FINGER["tail"]), mos(get("comp.MC2"), FINGER["tail"], mirror=True)
+    height = mc1.w
+    rows.append(Row("resistors", "n", [tap_for("n", height), mc1, resistors, mc2, tap_for("n", height)],
+                    merge_below=True))
 
     # switches, equaliser and the latch's NMOS, with the SR latch's NMOS at the side
     def pairs(names, limit):
@@ -555,39 +573,20 @@ def plan(elements):
 
     rows.append(switch_row("n", [("comp.ME2N", "comp.ME1N"), ("comp.M15N", "comp.M16N"), ("comp.M9N", "comp.M10N"),
                                  ("comp.M4", "comp.M3")], "comp.M19", ("comp.M7", "comp.M7N"),
-                           ["MS3", "MS4", "ML7", "ML8", "MB2"], ["MR3", "MR4", "ML3", "ML4"]))
-    # upside down, gates below, so that both switch rows' gates meet in one channel
-    # and the dummies and switches swap places, so that each gate stub meets a stub of its own phase
+                           ["MS3", "MS4", "ML7", "ML8", "MB2"], ["MR3", "MR4", "ML3", "ML4"], merge_below=True))
+    # upside down, gates below, so that both switch rows' gates meet in one channel that the phases
+    # cross, and the dummies and switches swap places, so that each gate stub meets a stub of its own phase
     rows.append(switch_row("p", [("comp.ME2P", "comp.ME1P"), ("comp.M9P", "comp.M10P"), ("comp.M15P", "comp.M16P"),
                                  ("comp.M6", "comp.M5")], "comp.M20", ("comp.M7P",),
                            ["MS2", "MS1", "ML6", "ML5", "MB1"], ["MR2", "MR1", "ML2", "ML1"],
                            flipped=True, merge_below=True))
 
-    # loads
+    # loads, sharing their drains' channel with the PMOS switches
     loads = interdigitated(get("comp.M11"), get("comp.M12"), FINGER["loads"])
     core = [tap_for("p", loads[0].w)]
     for chain in loads:
         core += [chain, tap_for("p", loads[0].w)]
-    rows.append(Row("loads", "p", core))
-
-    # tap capacitors: rows at the bottom, each filled up to the width of the widest other row with its
-    # sides; they carry only taph and vss, so they may reach under the port columns
-    caps = [mos(get(name), FINGER["caps"]) for name, element in elements.items()
-            if "." not in name and element.model.startswith("sky130_fd_pr__nfet")]
-    width = max(2 * (row.extent()[0] + max(row.extent()[1:])) for row in rows + [tail_row])
-    height = max(chain.w for chain in caps)
-    cap_rows = [[]]
-    for cap in caps:
-        trial = [tap_for("n", height)] * (len(cap_rows[-1]) + 2) + cap_rows[-1] + [cap]
-        if cap_rows[-1] and spaced(trial)[1] > width:
-            cap_rows.append([])
-        cap_rows[-1].append(cap)
-    rows.insert(0, tail_row)
-    for k, group in enumerate(reversed(cap_rows)):
-        core = [tap_for("n", height)]
-        for cap in group:
-            core += [cap, tap_for("n", height)]
-        rows.insert(0, Row(f"caps{k}", "n", core, [ladder] if k == len(cap_rows) - 1 else [], under_bus=True))
+    rows.append(Row("loads", "p", core, merge_below=True))
 
     # anything the rows above do not name goes beside the SR latch in the switch row of its kind
     for name in [name for name in elements if name not in used]:
@@ -606,9 +605,8 @@ class Column:
     net: str
     x: float
     width: float
-    low: int            # channel index, -1 for the bottom edge
+    low: int            # channel index
     high: int           # channel index, channels for the top edge
-    edge_label: str = ""
 
 
 def separated(below_high, above_low):
@@ -658,9 +656,7 @@ def build(netlist_paths):
     rows = plan(elements)
 
     # x placement: cores centred on 0, side items right of their own row's core and left items left of it
-    core_edge = snap(ceil_grid(max(half + left for half, left, _ in (row.extent() for row in rows
-                                                                      if not row.under_bus)) + 1.0))
-    right_most, under_left = core_edge, 0.0
+    half = 0.0
     for row in rows:
         positions, total = spaced(row.core)
         start = -snap(total / 2)
@@ -670,265 +666,309 @@ def build(netlist_paths):
         row.placed += [(item, side_start + x) for item, x in zip(row.side, positions)]
         positions, _ = spaced(row.left)
         row.placed += [(item, -side_start - x - item.width) for item, x in zip(row.left, positions)]
-        half, left, side = row.extent()
-        right_most = max(right_most, half + side)
-        if row.under_bus:
-            under_left = max(under_left, half + left)
+        core, left, side = row.extent()
+        half = max(half, core + left, core + side)
+    width = ceil_grid(2 * (half + EDGE_MARGIN), 0.1)
+    if width > PITCH_LIMIT:
+        raise ValueError(f"the slice is {width:.2f} um wide, over its pitch of {PITCH_LIMIT} um")
+    left_edge, right_edge = -width / 2, width / 2
 
     # draw the rows on a scratch canvas first, to learn the pins
     scratch = Canvas(gdstk.Cell("scratch"))
     row_pins = [draw_row(row, scratch, 0.0) for row in rows]
-
     channel_count = 2 * len(rows)
     pins_in = {}
     for k, pins in enumerate(row_pins):
         for pin in pins:
-            channel = channel_of(rows, k, pin.side)
-            pins_in.setdefault(pin.net, {}).setdefault(channel, []).append(pin)
+            pins_in.setdefault(pin.net, {}).setdefault(channel_of(rows, k, pin.side), []).append(pin)
+    missing_ports = [port for port in ports if port not in pins_in]
+    if missing_ports:
+        raise ValueError(f"ports without a pin: {missing_ports}")
 
-    # port columns
-    taph_low, tapl_high = min(pins_in["taph"]), max(pins_in["tapl"])
+    def style(net):
+        if net.startswith("shield"):
+            return ("met4", 0.4) if net.startswith("shield_met4") else ("met2", TRACK)
+        return PORT_TRACKS.get(net, ("met2", TRACK))
+
+    # track order of each channel, bottom first, in groups with a vss shield between groups: the
+    # supplies, the ladder's ends, the mirrored pairs nested (a1 s1 s2 a2) so that both members of a
+    # pair see the same neighbours, the other quiet nets, VIN and vbn, the latch outputs, the phases
+    # in their own order, and the SR latch
+    nested = [pair for pair in MIRRORED_NETS if pair != ("outn", "outp")]
+    firsts, seconds = [a for a, _ in nested], [b for _, b in nested]
+    special = set(PORT_TRACKS) | set(LADDER_PORTS) | set(firsts) | set(seconds) | {"outn", "outp", SIDE_PORT}
+    orders = []
+    for channel in range(channel_count):
+        nets = [net for net in pins_in if channel in pins_in[net]]
+        phases = []
+        for net in PHASES:
+            if net in nets:
+                phases += (["shield_met4"] if phases and "shield" in PHASES[PHASES.index(phases[-1]):PHASES.index(net)]
+                           else []) + [net]
+        groups = [[net for net in ("vss", "vdd") if net in nets],
+                  [net for net in LADDER_PORTS if net in nets],
+                  [net for net in firsts if net in nets] + [net for net in seconds[::-1] if net in nets],
+                  sorted(net for net in nets if net not in special and not net.startswith("latch.")),
+                  [net for net in ("vbn",) if net in nets],
+                  [net for net in ("vin",) if net in nets],
+                  [net for net in ("outn", "outp") if net in nets],
+                  phases,
+                  sorted(net for net in nets if net.startswith("latch.") or net == SIDE_PORT)]
+        if "vss" not in groups[0] and any(groups[1:]):
+            groups[0].insert(0, "shield")
+        order = list(groups[0])
+        for members in groups[1:]:
+            if members:
+                order += (["shield"] if len(order) > len(groups[0]) else []) + members
+        order = [f"{net}_{k}" if net.startswith("shield") else net for k, net in enumerate(order)]
+        orders.append(stub_order(order, [pin for net in nets for pin in pins_in[net][channel]]))
+    shield_channels = [channel for channel, order in enumerate(orders) if any(net.startswith("shield") for net in order)]
+
+    # columns: every net with pins in more than one channel, mirrored pairs first, and q to the top edge
+    stacks = {}
+    for net, by_channel in pins_in.items():
+        if style(net)[0] == "met4":
+            for channel, pins in by_channel.items():
+                stacks.setdefault(channel, []).extend(pin.x for pin in pins)
     columns = []
 
-    def bus(nets, x, direction, first):
-        previous = None
-        for k, net in enumerate(nets):
-            width = WIDE_PORTS.get(net, COLUMN) if k == 0 else COLUMN
-            if previous is not None:
-                quiet = QUIET_GAP if "vin" in (net, nets[k - 1]) else BUS_GAP
-                x += direction * ((previous + width) / 2 + quiet)
-            else:
-                x += direction * (first + width / 2)
-            label = "" if any(column.net == net for column in columns) else "both"
-            if net == "taph":
-                columns.append(Column("taph", snap(x), width, taph_low, channel_count, "top"))
-                columns.append(Column("tapl", snap(x), width, -1, tapl_high, "bottom"))
-            else:
-                columns.append(Column(net, snap(x), width, -1, channel_count, label))
-            previous = width
-        return x + direction * previous / 2
-
-    left_edge = min(bus(PORTS_LEFT, -core_edge, -1, 0.0), -under_left) - EDGE_MARGIN
-    right_edge = bus(PORTS_RIGHT, right_most, 1, 1.0) + EDGE_MARGIN
-    vdd_x = next(column.x for column in columns if column.net == "vdd")
-    fixed = {column.net for column in columns}
-    missing_ports = [port for port in ports if port not in fixed and port != SIDE_PORT]
-    if missing_ports:
-        raise ValueError(f"ports without a column: {missing_ports}")
-
-    # inner columns, mirrored pairs first
     def free(x, low, high):
+        if not left_edge + COLUMN < x < right_edge - COLUMN:
+            return False
+        if any(low <= channel <= high and abs(x - xs) < STACK_CLEARANCE
+               for channel, xs_list in stacks.items() for xs in xs_list):
+            return False
         return all(not clash(column, x, COLUMN, low, high) for column in columns)
 
     def candidates(target):
-        steps = sorted(range(int((left_edge - 1) / COLUMN_PITCH), int((right_edge + 1) / COLUMN_PITCH) + 1),
+        steps = sorted(range(int(left_edge / COLUMN_PITCH) - 1, int(right_edge / COLUMN_PITCH) + 2),
                        key=lambda k: abs(k * COLUMN_PITCH - target))
         return [snap(k * COLUMN_PITCH) for k in steps]
 
     def span(net):
-        return min(pins_in[net]), max(pins_in[net])
+        channels = list(pins_in[net]) + (shield_channels if net == "vss" else [])
+        return min(channels), max(channels)
 
     def target(net):
         xs = [pin.x for pins in pins_in[net].values() for pin in pins]
         return sum(xs) / len(xs)
 
-    inner_limit = (-core_edge + COLUMN_PITCH, vdd_x - WIDE_PORTS["vdd"])
     for a, b in MIRRORED_NETS:
         if a not in pins_in or len(pins_in[a]) < 2:
             continue
         low, high = min(span(a)[0], span(b)[0]), max(span(a)[1], span(b)[1])
         for x in candidates(min(target(a), -2 * COLUMN_PITCH)):
-            if x <= -2 * COLUMN_PITCH and x > inner_limit[0] and free(x, low, high) and free(-x, low, high):
+            if x <= -2 * COLUMN_PITCH and free(x, low, high) and free(-x, low, high):
                 columns += [Column(a, x, COLUMN, low, high), Column(b, -x, COLUMN, low, high)]
-                for shield in (x - COLUMN_PITCH, x + COLUMN_PITCH):
-                    if shield < 0 and free(shield, low, high) and free(-shield, low, high):
-                        columns += [Column("vss", shield, COLUMN, low, high), Column("vss", -shield, COLUMN, low, high)]
                 break
         else:
             raise RuntimeError(f"no mirrored columns for {a}/{b}")
-    placed = {column.net for column in columns}
-    inner = sorted((net for net in pins_in if net not in placed and len(pins_in[net]) > 1),
+    placed_nets = {column.net for column in columns}
+    inner = sorted((net for net in pins_in if net not in placed_nets and net != SIDE_PORT
+                    and (len(pins_in[net]) > 1 or (net == "vss" and shield_channels))),
                    key=lambda net: span(net)[0] - span(net)[1])
-    for net in inner:
+    for net in inner + [SIDE_PORT]:
         low, high = span(net)
+        if net == SIDE_PORT:
+            high = channel_count
         for x in candidates(target(net)):
-            if inner_limit[0] < x < inner_limit[1] and free(x, low, high):
+            if free(x, low, high):
                 columns.append(Column(net, x, COLUMN, low, high))
                 break
         else:
             raise RuntimeError(f"no column for {net}")
+
     column_of_net = {}
     for column in columns:
         column_of_net.setdefault(column.net, []).append(column)
 
-    # tracks, in groups with a vss shield between groups: the supply at the channel's far side, the
-    # mirrored pairs nested (a1 s1 s2 a2) so that both members of a pair see the same neighbours, the
-    # other quiet nets, the latch outputs, the clock phases and the SR latch, next to the row
-    side_channel = min(pins_in[SIDE_PORT])
-    nested = [pair for pair in MIRRORED_NETS if pair != ("outn", "outp")]
-    firsts, seconds = [a for a, _ in nested], [b for _, b in nested]
-
-    def group(net):
-        if net in ("vss", "vdd"):
-            return 0
-        if net in firsts or net in seconds:
-            return 1
-        if net in ("outp", "outn"):
-            return 3
-        if net in CLOCK_NETS:
-            return 4
-        if net.startswith("latch.") or net == SIDE_PORT:
-            return 5
-        return 2
-
     def extent(net, channel):
-        xs = [pin.x for pin in pins_in.get(net, {}).get(channel, [])]
+        if net in PORT_TRACKS:
+            return left_edge, right_edge
+        xs = [pin.x for pin in pins_in[net][channel]]
         for column in column_of_net.get(net, []):
             if column.low <= channel <= column.high:
                 xs += [column.x - column.width / 2 + 0.1, column.x + column.width / 2 - 0.1]
         low, high = min(xs) - TRACK_OVERHANG, max(xs) + TRACK_OVERHANG
-        if net == SIDE_PORT and channel == side_channel:
+        if net == LADDER_PORTS[0]:
+            low = left_edge
+        if net == LADDER_PORTS[1]:
             high = right_edge
         return low, high
 
-    tracks, shields = {}, []
-    channel_tracks = [0] * channel_count
-    for channel in range(channel_count):
-        nets = [net for net in pins_in if channel in pins_in[net]]
-        groups = [[net for net in ("vss", "vdd") if net in nets],
-                  [net for net in firsts if net in nets] + [net for net in seconds[::-1] if net in nets],
-                  sorted(net for net in nets if group(net) == 2),
-                  [net for net in ("outn", "outp") if net in nets],
-                  sorted(net for net in nets if group(net) == 4),
-                  sorted(net for net in nets if group(net) == 5)]
-        if "vss" not in groups[0] and any(groups[1:]):
-            groups[0].insert(0, "vss")
-        order = list(groups[0])
-        for members in groups[1:]:
-            if members:
-                order += (["shield"] if len(order) > len(groups[0]) else []) + members
-        if groups[1] and not any(groups[2:]):
-            order.append("shield")
-        if channel % 2:
-            order = order[::-1]
-        order = stub_order(order, [pin for net in nets for pin in pins_in[net][channel]])
-        # Both members of a pair get the same track length unless their tracks are mirror images,
-        # because a few tenths of a femtofarad between outp and outn already move the trip point.
-        spans = {net: extent(net, channel) for net in nets}
+    # track levels: each net takes the lowest level that its span leaves free
+    tracks, shields, levels = {}, [], []
+    for channel, order in enumerate(orders):
+        # both members of a pair get the same track length unless their tracks are mirror images,
+        # because a few tenths of a femtofarad between outp and outn already move the trip point
+        spans = {net: extent(net, channel) for net in order if not net.startswith("shield")}
         for a, b in MIRRORED_NETS:
             if a in spans and b in spans:
                 (la, ha), (lb, hb) = spans[a], spans[b]
                 if abs(la + hb) > 0.01 or abs(ha + lb) > 0.01:
                     spans[a] = spans[b] = (min(la, lb), max(ha, hb))
+
         placed = []
         for net in order:
-            low, high = spans.get(net) or extent("vss", channel)
-            lone = net == "shield" or (net == "vss" and channel not in pins_in["vss"])
-            if lone:
-                low = min([low] + [other[1] for other in placed])
-                high = max([high] + [other[2] for other in placed] + [extent(n, channel)[1] for n in nets])
-            k = 1 + max([other[0] for other in placed if other[1] < high + 0.25 and low < other[2] + 0.25], default=-1)
-            if net == "vin":
-                # an empty level either side of VIN's track, for the input capacitance
-                k += 1 if placed else 0
-                placed.append((k + 1, low, high))
+            lone = net.startswith("shield")
+            low, high = (left_edge, right_edge) if lone else spans[net]
+            k = 1 + max([level for level, lo, hi in placed if lo < high + 0.25 and low < hi + 0.25], default=-1)
+            if net == LADDER_PORTS[1] and LADDER_PORTS[0] in spans:
+                k = tracks[(LADDER_PORTS[0], channel)][0]
+                if any(level == k and lo < high + 0.25 and low < hi + 0.25 for level, lo, hi in placed):
+                    raise RuntimeError("tapl and taph cannot share a level")
             placed.append((k, low, high))
             if lone:
-                shields.append((channel, k, low, high))
+                shields.append((channel, k, net))
             else:
                 tracks[(net, channel)] = (k, low, high)
-        channel_tracks[channel] = 1 + max((item[0] for item in placed), default=-1)
+        styles = [(MET2, 0.0, TRACK_GAP)] * (1 + max((k for k, _, _ in placed), default=-1))
+        for (k, _, _), net in zip(placed, order):
+            layer, size = style(net)
+            gap = PHASE_GAP if net in PHASES else TRACK_GAP
+            styles[k] = (TRACK_LAYER[layer], max(styles[k][1], size), max(styles[k][2], gap))
+        levels.append(styles)
 
-    # y placement
-    def channel_height(count):
-        return max(0.7, 2 * CHANNEL_MARGIN + count * TRACK_PITCH - (TRACK_PITCH - TRACK))
+    # y placement: each level as tall as its widest track, metal 4 levels further apart
+    def channel_offsets(styles):
+        offsets, y, metal4_top = [], CHANNEL_MARGIN, -math.inf
+        for k, (layer, size, gap) in enumerate(styles):
+            y = y + styles[k - 1][1] / 2 + max(gap, styles[k - 1][2]) + size / 2 if k else y + size / 2
+            if layer == MET4:
+                y = max(y, metal4_top + METAL4_GAP + size / 2)
+                metal4_top = y + size / 2
+            offsets.append(y)
+        height = (offsets[-1] + styles[-1][1] / 2 + CHANNEL_MARGIN) if styles else 0.0
+        return offsets, height
 
-    y = EDGE_MARGIN
     channel_base, row_base = [0.0] * channel_count, []
+    offsets = [channel_offsets(styles)[0] for styles in levels]
+
+    def channel_height(channel):
+        return max(0.7, channel_offsets(levels[channel])[1])
+
+    y = 0.0
     for k, row in enumerate(rows):
         low, high = row.height()
         channel_base[2 * k] = y
-        y += channel_height(channel_tracks[2 * k])
+        if not (row.merge_below and k > 0):
+            y += channel_height(2 * k)
         row_base.append(y - low)
         y += high - low
         channel_base[2 * k + 1] = y
-        y += channel_height(channel_tracks[2 * k + 1])
-    height = snap(y + EDGE_MARGIN)
+        y += channel_height(2 * k + 1)
+    height = snap(y)
 
-    def shield_y(channel, k):
-        return snap(channel_base[channel] + CHANNEL_MARGIN + TRACK / 2 + k * TRACK_PITCH)
-
-    def track_y(net, channel):
-        return shield_y(channel, tracks[(net, channel)][0])
+    def level_y(channel, k):
+        return snap(channel_base[channel] + offsets[channel][k])
 
     # draw for real, centred on x = 0, and move to the origin at the end
     cell = gdstk.Cell(TOP)
     canvas = Canvas(cell)
-    vias = {}
+    landings = {}
     for k, row in enumerate(rows):
         for pin in draw_row(row, canvas, row_base[k]):
             channel = channel_of(rows, k, pin.side)
-            ty = track_y(pin.net, channel)
+            ty = level_y(channel, tracks[(pin.net, channel)][0])
             if pin.side == "down":
                 canvas.rect(MET1, pin.x - STRAP / 2, ty - 0.16, pin.x + STRAP / 2, pin.y)
             else:
                 canvas.rect(MET1, pin.x - STRAP / 2, pin.y, pin.x + STRAP / 2, ty + 0.16)
-            # In a shared channel a stub from each side may land at nearly the same x on one track:
-            # one via, and a met1 bridge between the two stubs.
-            near = [x for x in vias.setdefault((pin.net, channel), []) if abs(x - pin.x) < 0.45]
-            if near:
-                canvas.rect(MET1, min(near[0], pin.x) - STRAP / 2, ty - 0.16, max(near[0], pin.x) + STRAP / 2, ty + 0.16)
-                continue
-            vias[(pin.net, channel)].append(pin.x)
-            canvas.rect(VIA1, pin.x - 0.075, ty - 0.075, pin.x + 0.075, ty + 0.075)
+            landings.setdefault((pin.net, channel, ty), []).append(pin.x)
 
-    for (net, channel), (_, low, high) in tracks.items():
-        ty = track_y(net, channel)
-        canvas.rect(MET2, low, ty - TRACK / 2, high, ty + TRACK / 2)
-    for channel, k, low, high in shields:
-        ty = shield_y(channel, k)
-        canvas.rect(MET2, low, ty - TRACK / 2, high, ty + TRACK / 2)
+    # Stubs of one net that land close together on its track are joined by a met1 bar, and share
+    # their via2/via3 stack when the track is on metal 4.
+    for (net, channel, ty), xs in landings.items():
+        xs = sorted(xs)
+        clusters = [[xs[0]]]
+        for x in xs[1:]:
+            if x - clusters[-1][-1] < 0.8:
+                clusters[-1].append(x)
+            else:
+                clusters.append([x])
+        for cluster in clusters:
+            low, high = cluster[0], cluster[-1]
+            canvas.rect(MET1, low - STRAP / 2, ty - 0.16, high + STRAP / 2, ty + 0.16)
+            last = None
+            for x in cluster:
+                if last is None or x - last >= 0.34:
+                    canvas.rect(VIA1, x - 0.075, ty - 0.075, x + 0.075, ty + 0.075)
+                    last = x
+            if style(net)[0] == "met4":
+                middle = snap((low + high) / 2)
+                canvas.rect(MET2, low - 0.19, ty - 0.19, high + 0.19, ty + 0.19)
+                canvas.rect(VIA2, middle - 0.1, ty - 0.1, middle + 0.1, ty + 0.1)
+                canvas.rect(MET3, min(low, middle - 0.25) - 0.0, ty - 0.25, max(high, middle + 0.25), ty + 0.25)
+                canvas.rect(VIA3, middle - 0.1, ty - 0.1, middle + 0.1, ty + 0.1)
+
+    for (net, channel), (k, low, high) in tracks.items():
+        layer, size = style(net)
+        ty = level_y(channel, k)
+        canvas.rect(TRACK_LAYER[layer], low, ty - size / 2, high, ty + size / 2)
+        if net in PORT_TRACKS or net in LADDER_PORTS:
+            x = low + 0.2 if net != LADDER_PORTS[1] else high - 0.2
+            canvas.label(TRACK_LAYER[layer], net, x, ty)
+    for channel, k, net in shields:
+        layer, size = style(net)
+        ty = level_y(channel, k)
+        canvas.rect(TRACK_LAYER[layer], left_edge, ty - size / 2, right_edge, ty + size / 2)
 
     for column in columns:
         connected = [channel for channel in pins_in.get(column.net, {}) if column.low <= channel <= column.high]
-        levels = [track_y(column.net, channel) for channel in connected]
+        levels_on = [(level_y(channel, tracks[(column.net, channel)][0]), style(column.net)[0]) for channel in connected]
         if column.net == "vss":
-            levels += [shield_y(channel, k) for channel, k, low, high in shields
-                       if column.low <= channel <= column.high and low < column.x < high]
-        if not levels:
+            levels_on += [(level_y(channel, k), style(net)[0]) for channel, k, net in shields
+                          if column.low <= channel <= column.high]
+        if not levels_on:
             raise RuntimeError(f"column {column.net} reaches no track")
-        bottom = 0.0 if column.low < 0 else min(levels) - 0.2
-        top = height if column.high >= channel_count else max(levels) + 0.2
-        half = column.width / 2
-        canvas.rect(MET3, column.x - half, bottom, column.x + half, top)
-        for ty in levels:
-            for xv in column_of(column.x - half, column.x + half, 0.2, 0.4, 0.065):
-                canvas.rect(VIA2, xv - 0.1, ty - 0.1, xv + 0.1, ty + 0.1)
-        if column.edge_label in ("both", "bottom"):
-            canvas.label(MET3, column.net, column.x, 0.3)
-        if column.edge_label == "top":
+        bottom = min(y for y, _ in levels_on) - 0.2
+        top = height if column.high >= channel_count else max(y for y, _ in levels_on) + 0.2
+        half_width = column.width / 2
+        canvas.rect(MET3, column.x - half_width, bottom, column.x + half_width, top)
+        for ty, layer in levels_on:
+            for xv in column_of(column.x - half_width, column.x + half_width, 0.2, 0.4, 0.065):
+                canvas.rect(VIA2 if layer == "met2" else VIA3, xv - 0.1, ty - 0.1, xv + 0.1, ty + 0.1)
+        if column.high >= channel_count:
             canvas.label(MET3, column.net, column.x, height - 0.3)
-    canvas.label(MET2, SIDE_PORT, right_edge - 0.2, track_y(SIDE_PORT, side_channel))
+    if not any(column.net == "vss" for column in columns) and shields:
+        raise RuntimeError("the shields reach no vss column")
 
-    # n-well over the PMOS rows
+    # n-well over the PMOS rows, to both edges so that neighbouring slices share it
     p_rows = [k for k, row in enumerate(rows) if row.kind == "p"]
-    if p_rows:
-        xs = [(x + item.x0, x + item.width) for k in p_rows for item, x in rows[k].placed]
-        first, last = rows[p_rows[0]], rows[p_rows[-1]]
-        canvas.rect(NWELL, min(a for a, _ in xs) - 0.2, row_base[p_rows[0]] + first.height()[0] - 0.2,
-                    max(b for _, b in xs) + 0.2, row_base[p_rows[-1]] + last.height()[1] + 0.2)
+    first, last = rows[p_rows[0]], rows[p_rows[-1]]
+    canvas.rect(NWELL, left_edge, row_base[p_rows[0]] + first.height()[0] - 0.2,
+                right_edge, row_base[p_rows[-1]] + last.height()[1] + 0.2)
 
-    width = snap(right_edge - left_edge)
     canvas.rect(BOUNDARY, left_edge, 0.0, right_edge, height)
-    shift = -snap(left_edge)
     for polygon in cell.polygons:
-        polygon.translate(shift, 0)
+        polygon.translate(-left_edge, 0)
     for label in cell.labels:
-        label.origin = (snap(label.origin[0] + shift), label.origin[1])
+        label.origin = (snap(label.origin[0] - left_edge), label.origin[1])
 
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
-    return library, width, height
+    # the row of slices, abutted along the ladder, for the checks at the seams
+    row_cell = gdstk.Cell(ROW)
+    for k in range(SLICES):
+        row_cell.add(gdstk.Reference(cell, (k * width, 0)))
+    for label in cell.labels:
+        if label.text in LADDER_PORTS or label.text == SIDE_PORT:
+            continue
+        row_cell.add(gdstk.Label(label.text, label.origin, layer=label.layer, texttype=label.texttype))
+    for label in cell.labels:
+        if label.text == LADDER_PORTS[0]:
+            row_cell.add(gdstk.Label("tap0", label.origin, layer=label.layer, texttype=label.texttype))
+        if label.text == LADDER_PORTS[1]:
+            row_cell.add(gdstk.Label(f"tap{SLICES}", ((SLICES - 1) * width + label.origin[0], label.origin[1]),
+                                     layer=label.layer, texttype=label.texttype))
+        if label.text == SIDE_PORT:
+            for k in range(SLICES):
+                row_cell.add(gdstk.Label(f"q{k + 1}", (k * width + label.origin[0], label.origin[1]),
+                                         layer=label.layer, texttype=label.texttype))
+
+    slice_library = gdstk.Library(unit=1e-6, precision=1e-9)
+    slice_library.add(cell)
+    row_library = gdstk.Library(unit=1e-6, precision=1e-9)
+    row_library.add(row_cell, cell)
+    return slice_library, row_library, width, height
 
 
 def render(gds, png):
@@ -939,13 +979,13 @@ def render(gds, png):
     view.load_layout(str(gds), 0)
     view.max_hier()
     colours = {DIFF: 0x2e8b57, TAP: 0x66cdaa, NWELL: 0xdddddd, POLY: 0xd03030, POLY_RES: 0x8b0000,
-               LI: 0x9370db, MET1: 0x4169e1, MET2: 0xdaa520, MET3: 0x20b2aa}
+               LI: 0x9370db, MET1: 0x4169e1, MET2: 0xdaa520, MET3: 0x20b2aa, MET4: 0x8a2be2}
     view.clear_layers()
     for (layer, datatype), colour in colours.items():
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = props.frame_color = colour
-        props.dither_pattern = 1 if (layer, datatype) in (NWELL, MET2, MET3) else 0
+        props.dither_pattern = 1 if (layer, datatype) in (NWELL, MET2, MET3, MET4) else 0
         view.insert_layer(view.end_layers(), props)
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
@@ -962,11 +1002,13 @@ def main():
     if args.png:
         render(args.out, args.png)
         return
-    library, width, height = build(args.netlist)
+    slice_library, row_library, width, height = build(args.netlist)
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    print(f"{out}: {TOP} {width:.2f} x {height:.2f} um")
+    slice_library.write_gds(str(out))
+    row_out = out.with_name(ROW + ".gds")
+    row_library.write_gds(str(row_out))
+    print(f"{out}: {TOP} {width:.2f} x {height:.2f} um; {row_out}: {SLICES} slices at a pitch of {width:.2f} um")
 
 
 if __name__ == "__main__":
