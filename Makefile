@@ -6,13 +6,13 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 VENV := build/venv
 
-SLICE_BENCHES := kickback delay offset clock idle hold switch input_cap overrange stability
+SLICE_BENCHES := kickback delay offset idle hold switch input_cap overrange stability
 CONVERTER_BENCHES := ramp slow_decisions sine_taps
 
 ENCODER_DIR := build/encoder
 ENCODER_SPICE := $(ENCODER_DIR)/habcom_encoder.spice
 
-.PHONY: all encoder model-binary venv tables sizing switched-capacitance crossings offset-study $(SLICE_BENCHES) $(CONVERTER_BENCHES) model logic flow ramp-piece ablation plots test signoff clean
+.PHONY: all encoder model-binary venv tables sizing switched-capacitance crossings offset-study $(SLICE_BENCHES) clock $(CONVERTER_BENCHES) model logic flow ramp-piece ablation plots test signoff clean
 
 all: encoder model-binary
 
@@ -52,6 +52,10 @@ switched-capacitance: slice
 
 # slice benches at one corner (make kickback CORNER=ss_m40), on the drawn and extracted slice
 $(SLICE_BENCHES): slice
+	$(SIM) $@ --corner $(CORNER)
+
+# clock phases at the first and the last slice of the whole converter's row
+clock: encoder slice
 	$(SIM) $@ --corner $(CORNER)
 
 # crossings of the ranges, outside CI: each block's shortest benches at every crossing
