@@ -26,9 +26,9 @@ PITCH_LIMIT = 45.0
 # The slices abut side by side, so every port but q and the ladder's ends runs the whole width of
 # the slice as one track (layer, width). The phases and VIN run on metal 4, which keeps each
 # phase near 2 Ohm a slice and leaves metal 3 free for the columns that cross them.
-PHASES = ["equalise", "clk", "connb", "clkb", "conn", "equaliseb"]
+PHASES = ["equalise", "shield", "clk", "connb", "shield", "conn", "clkb", "shield", "equaliseb"]
 PORT_TRACKS = {"vss": ("met2", 0.3), "vdd": ("met2", 0.3), "vin": ("met4", 1.2), "vbn": ("met2", 0.6),
-               **{phase: ("met4", 0.5) for phase in PHASES}}
+               **{phase: ("met4", 0.5) for phase in PHASES if phase != "shield"}}
 LADDER_PORTS = ("tapl", "taph")
 
 # layers
@@ -687,7 +687,7 @@ def build(netlist_paths):
 
     def style(net):
         if net.startswith("shield"):
-            return ("met4", 0.4) if net.startswith("shield_met4") else ("met2", TRACK)
+            return ("met2", TRACK)
         return PORT_TRACKS.get(net, ("met2", TRACK))
 
     # track order of each channel, bottom first, in groups with a vss shield between groups: the
@@ -703,7 +703,7 @@ def build(netlist_paths):
         phases = []
         for net in PHASES:
             if net in nets:
-                phases += (["shield_met4"] if phases and "shield" in PHASES[PHASES.index(phases[-1]):PHASES.index(net)]
+                phases += (["shield"] if phases and "shield" in PHASES[PHASES.index(phases[-1]):PHASES.index(net)]
                            else []) + [net]
         groups = [[net for net in ("vss", "vdd") if net in nets],
                   [net for net in LADDER_PORTS if net in nets],
@@ -714,8 +714,6 @@ def build(netlist_paths):
                   [net for net in ("outn", "outp") if net in nets],
                   phases,
                   sorted(net for net in nets if net.startswith("latch.") or net == SIDE_PORT)]
-        if "vss" not in groups[0] and any(groups[1:]):
-            groups[0].insert(0, "shield")
         order = list(groups[0])
         for members in groups[1:]:
             if members:

@@ -82,7 +82,6 @@ simulates the merged extraction: its cells file begins "habcom_slice, extracted 
 Rows that are not met are listed in [signoff/pending](signoff/pending) with their reasons.
 
 ## Set-up and use
-## Set-up and use
 
 The project needs ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts
 under `$FLOW_HOME`, Python 3 with NumPy, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
