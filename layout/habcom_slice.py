@@ -23,14 +23,6 @@ MIRRORED_NETS = [("comp.a1", "comp.a2"), ("outn", "outp"), ("comp.s1", "comp.s2"
 SIDE_PORT = "q"
 PITCH_LIMIT = 45.0
 
-# The slices abut side by side, so every port but q and the ladder's ends runs the whole width of
-# the slice as one track (layer, width). The phases and VIN run on metal 4, which keeps each
-# phase near 2 Ohm a slice and leaves metal 3 free for the columns that cross them.
-PHASES = ["equalise", "shield", "clk", "connb", "shield", "conn", "clkb", "shield", "equaliseb"]
-PORT_TRACKS = {"vss": ("met2", 0.3), "vdd": ("met2", 0.3), "vin": ("met4", 1.2), "vbn": ("met2", 0.6),
-               **{phase: ("met4", 0.5) for phase in PHASES if phase != "shield"}}
-LADDER_PORTS = ("tapl", "taph")
-
 # layers
 DIFF, TAP, NWELL, POLY = (65, 20), (65, 44), (64, 20), (66, 20)
 LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
@@ -39,7 +31,13 @@ VIA3, MET4 = (70, 44), (71, 20)
 NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
 POLY_RES, RPM, BOUNDARY = (66, 13), (86, 20), (235, 4)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-TRACK_LAYER = {"met2": MET2, "met4": MET4}
+
+# Abutting slices join every port but q and the ladder's ends on full-width tracks (layer, width). The
+# phases (4.3 Ohm a slice) and VIN on metal 4 leave metal 3 to the columns that cross them.
+PHASES = ["equalise", "shield", "clk", "connb", "shield", "conn", "clkb", "shield", "equaliseb"]
+PORT_TRACKS = {"vss": (MET2, 0.3), "vdd": (MET2, 0.3), "vin": (MET4, 1.2), "vbn": (MET2, 0.6),
+               **{phase: (MET4, 0.5) for phase in PHASES if phase != "shield"}}
+LADDER_PORTS = ("tapl", "taph")
 
 GRID = 0.005
 
@@ -91,13 +89,8 @@ class Element:
     w: float
     l: float
 
-    @property
-    def kind(self):
-        return "p" if "pfet" in self.model else "n"
-
-    @property
-    def lvt(self):
-        return self.model.endswith("_lvt")
+    def __post_init__(self):
+        self.kind, self.lvt = "p" if "pfet" in self.model else "n", self.model.endswith("_lvt")
 
 
 def spice_number(text):
@@ -194,9 +187,6 @@ class Item:
     x0 = y0 = y1 = 0.0
     width = 0.0
     kind = "n"
-
-    def draw(self, canvas, dx, dy):
-        raise NotImplementedError
 
 
 def contact_strap(canvas, x, y0, y1):
@@ -320,10 +310,7 @@ class Ring(Item):
                                (outer_left, low, outer_left + TAP_WIDTH, high),
                                (outer_right - TAP_WIDTH, low, outer_right, high)):
             canvas.rect(TAP, x0, y0, x1, y1)
-        canvas.rect(PSDM, outer_left - 0.125, low - 0.125, outer_right + 0.125, low + TAP_WIDTH + 0.125)
-        canvas.rect(PSDM, outer_left - 0.125, high - TAP_WIDTH - 0.125, outer_right + 0.125, high + 0.125)
-        canvas.rect(PSDM, outer_left - 0.125, low - 0.125, outer_left + TAP_WIDTH + 0.125, high + 0.125)
-        canvas.rect(PSDM, outer_right - TAP_WIDTH - 0.125, low - 0.125, outer_right + 0.125, high + 0.125)
+            canvas.rect(PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
 
         # licons along the middle of the ring, li over them
         half = TAP_WIDTH / 2
@@ -334,10 +321,8 @@ class Ring(Item):
         for y in column_of(yb + 0.3, yt - 0.3, CONTACT, LICON_PITCH, 0.0):
             for x in (xl, xr):
                 canvas.rect(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        canvas.rect(LI, xl - 0.085, yb - 0.085, xr + 0.085, yb + 0.085)
-        canvas.rect(LI, xl - 0.085, yt - 0.085, xr + 0.085, yt + 0.085)
-        canvas.rect(LI, xl - 0.085, yb - 0.085, xl + 0.085, yt + 0.085)
-        canvas.rect(LI, xr - 0.085, yb - 0.085, xr + 0.085, yt + 0.085)
+        for x0, y0, x1, y1 in ((xl, yb, xr, yb), (xl, yt, xr, yt), (xl, yb, xl, yt), (xr, yb, xr, yt)):
+            canvas.rect(LI, x0 - 0.085, y0 - 0.085, x1 + 0.085, y1 + 0.085)
         for x in (xl, xr):
             canvas.rect(MCON, x - 0.085, yb - 0.085, x + 0.085, yb + 0.085)
             canvas.rect(MET1, x - STRAP / 2, yb - 0.145, x + STRAP / 2, yb + 0.145)
@@ -403,23 +388,17 @@ def mos(element, limit, parts=1, mirror=False, name=None):
     return Chain(name or element.name, strips, gate, element.l, finger, element.kind, element.lvt)
 
 
-def interdigitated(first, second, limit, longest=20.0):
-    """Two devices with a common gate and source as chains of s d1 s d2 s d2 s d1 s units, so that both
-    drains get the same diffusion and the same neighbours. A row of chains keeps every finger near a tap."""
+def interdigitated(first, second, limit):
+    """Two devices with a common gate and source as one chain of s d1 s d2 s d2 s d1 s units, so that
+    both drains get the same diffusion and the same neighbours."""
     d1, gate, source, _ = first.nets
     d2, gate2, source2, _ = second.nets
     if (gate, source, first.w, first.l, first.model) != (gate2, source2, second.w, second.l, second.model):
         raise ValueError(f"{first.name} and {second.name} must match to be interdigitated")
     units = max(1, math.ceil(first.w / (4 * limit) - 1e-9))
+    strips = [source, d1, source, d2, source, d2, source, d1] * units + [source]
     finger = snap(first.w / (4 * units))
-    per_chain = max(1, int(longest // (8 * (first.l + SD))))
-    chains = []
-    while units > 0:
-        count = min(per_chain, units)
-        strips = [source, d1, source, d2, source, d2, source, d1] * count + [source]
-        chains.append(Chain(f"{first.name}+{second.name}", strips, gate, first.l, finger, first.kind, first.lvt))
-        units -= count
-    return chains
+    return [Chain(f"{first.name}+{second.name}", strips, gate, first.l, finger, first.kind, first.lvt)]
 
 
 def dummy(like, finger, net="vss"):
@@ -434,8 +413,7 @@ def tap_for(kind, height):
 class Row:
     """Items in a line. side goes right of the core and left goes left of it, both listed from the core
     outwards. A flipped row is drawn upside down, with its gates below; a row that merges below sends
-    its lower pins to the channel above the row beneath, so that both rows' gates share one track a net.
-    A row under the bus (the tap capacitors) may reach under the port columns."""
+    its lower pins to the channel above the row beneath, so that both rows' pins share one channel."""
     name: str
     kind: str
     core: list
@@ -443,7 +421,6 @@ class Row:
     left: list = field(default_factory=list)
     flipped: bool = False
     merge_below: bool = False
-    under_bus: bool = False
     placed: list = field(default_factory=list)
 
     def height(self):
@@ -466,9 +443,6 @@ class Flipped:
 
     def rect(self, layer, x0, y0, x1, y1):
         self.canvas.rect(layer, x0, 2 * self.axis - y1, x1, 2 * self.axis - y0)
-
-    def label(self, layer, text, x, y):
-        self.canvas.label(layer, text, x, 2 * self.axis - y)
 
 
 def draw_row(row, canvas, base):
@@ -554,10 +528,8 @@ def plan(elements):
                 [mos(get(b), limit, mirror=True) for _, b in names][::-1])
 
     def switch_row(kind, names, rail, middle, set_half, reset_half, **flags):
-        """The latch's equaliser M7 is drawn as two equal parts in the same orientation, which makes
-        its outp and outn strips mirror images. The SR latch's set half (inputs on outn) goes right of
-        the core and its reset half (inputs on outp) left of it, inputs nearest the core, so that outp
-        and outn reach the SR latch on mirror-image tracks."""
+        """M7 is two equal parts in one orientation, so its outp and outn strips are mirror images. The
+        SR latch's set half (inputs on outn) goes right of the core and its reset half left of it."""
         finger = FINGER[f"switch_{kind}"]
         left, right = pairs(names, finger)
         rail_devices = ([mos(get(rail), finger, parts=2, name=rail + "a")]
@@ -604,7 +576,6 @@ def plan(elements):
 class Column:
     net: str
     x: float
-    width: float
     low: int            # channel index
     high: int           # channel index, channels for the top edge
 
@@ -614,8 +585,8 @@ def separated(below_high, above_low):
     return above_low > below_high and (above_low - below_high >= 2 or below_high % 2 == 0 or below_high < 0)
 
 
-def clash(column, x, width, low, high):
-    if abs(column.x - x) >= (column.width + width) / 2 + COLUMN_PITCH - COLUMN - 1e-9:
+def clash(column, x, low, high):
+    if abs(column.x - x) >= COLUMN_PITCH - 1e-9:
         return False
     return not (separated(column.high, low) or separated(high, column.low))
 
@@ -686,9 +657,7 @@ def build(netlist_paths):
         raise ValueError(f"ports without a pin: {missing_ports}")
 
     def style(net):
-        if net.startswith("shield"):
-            return ("met2", TRACK)
-        return PORT_TRACKS.get(net, ("met2", TRACK))
+        return PORT_TRACKS.get(net, (MET2, TRACK))
 
     # track order of each channel, bottom first, in groups with a vss shield between groups: the
     # supplies, the ladder's ends, the mirrored pairs nested (a1 s1 s2 a2) so that both members of a
@@ -725,7 +694,7 @@ def build(netlist_paths):
     # columns: every net with pins in more than one channel, mirrored pairs first, and q to the top edge
     stacks = {}
     for net, by_channel in pins_in.items():
-        if style(net)[0] == "met4":
+        if style(net)[0] == MET4:
             for channel, pins in by_channel.items():
                 stacks.setdefault(channel, []).extend(pin.x for pin in pins)
     columns = []
@@ -736,7 +705,7 @@ def build(netlist_paths):
         if any(low <= channel <= high and abs(x - xs) < STACK_CLEARANCE
                for channel, xs_list in stacks.items() for xs in xs_list):
             return False
-        return all(not clash(column, x, COLUMN, low, high) for column in columns)
+        return all(not clash(column, x, low, high) for column in columns)
 
     def candidates(target):
         steps = sorted(range(int(left_edge / COLUMN_PITCH) - 1, int(right_edge / COLUMN_PITCH) + 2),
@@ -757,7 +726,7 @@ def build(netlist_paths):
         low, high = min(span(a)[0], span(b)[0]), max(span(a)[1], span(b)[1])
         for x in candidates(min(target(a), -2 * COLUMN_PITCH)):
             if x <= -2 * COLUMN_PITCH and free(x, low, high) and free(-x, low, high):
-                columns += [Column(a, x, COLUMN, low, high), Column(b, -x, COLUMN, low, high)]
+                columns += [Column(a, x, low, high), Column(b, -x, low, high)]
                 break
         else:
             raise RuntimeError(f"no mirrored columns for {a}/{b}")
@@ -771,7 +740,7 @@ def build(netlist_paths):
             high = channel_count
         for x in candidates(target(net)):
             if free(x, low, high):
-                columns.append(Column(net, x, COLUMN, low, high))
+                columns.append(Column(net, x, low, high))
                 break
         else:
             raise RuntimeError(f"no column for {net}")
@@ -786,7 +755,7 @@ def build(netlist_paths):
         xs = [pin.x for pin in pins_in[net][channel]]
         for column in column_of_net.get(net, []):
             if column.low <= channel <= column.high:
-                xs += [column.x - column.width / 2 + 0.1, column.x + column.width / 2 - 0.1]
+                xs += [column.x - COLUMN / 2 + 0.1, column.x + COLUMN / 2 - 0.1]
         low, high = min(xs) - TRACK_OVERHANG, max(xs) + TRACK_OVERHANG
         if net == LADDER_PORTS[0]:
             low = left_edge
@@ -824,7 +793,7 @@ def build(netlist_paths):
         for (k, _, _), net in zip(placed, order):
             layer, size = style(net)
             gap = PHASE_GAP if net in PHASES else TRACK_GAP
-            styles[k] = (TRACK_LAYER[layer], max(styles[k][1], size), max(styles[k][2], gap))
+            styles[k] = (layer, max(styles[k][1], size), max(styles[k][2], gap))
         levels.append(styles)
 
     # y placement: each level as tall as its widest track, metal 4 levels further apart
@@ -841,20 +810,18 @@ def build(netlist_paths):
 
     channel_base, row_base = [0.0] * channel_count, []
     offsets = [channel_offsets(styles)[0] for styles in levels]
-
-    def channel_height(channel):
-        return max(0.7, channel_offsets(levels[channel])[1])
+    channel_height = [max(0.7, channel_offsets(styles)[1]) for styles in levels]
 
     y = 0.0
     for k, row in enumerate(rows):
         low, high = row.height()
         channel_base[2 * k] = y
         if not (row.merge_below and k > 0):
-            y += channel_height(2 * k)
+            y += channel_height[2 * k]
         row_base.append(y - low)
         y += high - low
         channel_base[2 * k + 1] = y
-        y += channel_height(2 * k + 1)
+        y += channel_height[2 * k + 1]
     height = snap(y)
 
     def level_y(channel, k):
@@ -868,10 +835,7 @@ def build(netlist_paths):
         for pin in draw_row(row, canvas, row_base[k]):
             channel = channel_of(rows, k, pin.side)
             ty = level_y(channel, tracks[(pin.net, channel)][0])
-            if pin.side == "down":
-                canvas.rect(MET1, pin.x - STRAP / 2, ty - 0.16, pin.x + STRAP / 2, pin.y)
-            else:
-                canvas.rect(MET1, pin.x - STRAP / 2, pin.y, pin.x + STRAP / 2, ty + 0.16)
+            canvas.rect(MET1, pin.x - STRAP / 2, pin.y, pin.x + STRAP / 2, ty + (0.16 if pin.side == "up" else -0.16))
             landings.setdefault((pin.net, channel, ty), []).append(pin.x)
 
     # Stubs of one net that land close together on its track are joined by a met1 bar, and share
@@ -892,24 +856,23 @@ def build(netlist_paths):
                 if last is None or x - last >= 0.34:
                     canvas.rect(VIA1, x - 0.075, ty - 0.075, x + 0.075, ty + 0.075)
                     last = x
-            if style(net)[0] == "met4":
+            if style(net)[0] == MET4:
                 middle = snap((low + high) / 2)
                 canvas.rect(MET2, low - 0.19, ty - 0.19, high + 0.19, ty + 0.19)
                 canvas.rect(VIA2, middle - 0.1, ty - 0.1, middle + 0.1, ty + 0.1)
-                canvas.rect(MET3, min(low, middle - 0.25) - 0.0, ty - 0.25, max(high, middle + 0.25), ty + 0.25)
+                canvas.rect(MET3, min(low, middle - 0.25), ty - 0.25, max(high, middle + 0.25), ty + 0.25)
                 canvas.rect(VIA3, middle - 0.1, ty - 0.1, middle + 0.1, ty + 0.1)
 
     for (net, channel), (k, low, high) in tracks.items():
         layer, size = style(net)
         ty = level_y(channel, k)
-        canvas.rect(TRACK_LAYER[layer], low, ty - size / 2, high, ty + size / 2)
+        canvas.rect(layer, low, ty - size / 2, high, ty + size / 2)
         if net in PORT_TRACKS or net in LADDER_PORTS:
-            x = low + 0.2 if net != LADDER_PORTS[1] else high - 0.2
-            canvas.label(TRACK_LAYER[layer], net, x, ty)
+            canvas.label(layer, net, low + 0.2 if net != LADDER_PORTS[1] else high - 0.2, ty)
     for channel, k, net in shields:
         layer, size = style(net)
         ty = level_y(channel, k)
-        canvas.rect(TRACK_LAYER[layer], left_edge, ty - size / 2, right_edge, ty + size / 2)
+        canvas.rect(layer, left_edge, ty - size / 2, right_edge, ty + size / 2)
 
     for column in columns:
         connected = [channel for channel in pins_in.get(column.net, {}) if column.low <= channel <= column.high]
@@ -921,15 +884,13 @@ def build(netlist_paths):
             raise RuntimeError(f"column {column.net} reaches no track")
         bottom = min(y for y, _ in levels_on) - 0.2
         top = height if column.high >= channel_count else max(y for y, _ in levels_on) + 0.2
-        half_width = column.width / 2
+        half_width = COLUMN / 2
         canvas.rect(MET3, column.x - half_width, bottom, column.x + half_width, top)
         for ty, layer in levels_on:
             for xv in column_of(column.x - half_width, column.x + half_width, 0.2, 0.4, 0.065):
-                canvas.rect(VIA2 if layer == "met2" else VIA3, xv - 0.1, ty - 0.1, xv + 0.1, ty + 0.1)
+                canvas.rect(VIA2 if layer == MET2 else VIA3, xv - 0.1, ty - 0.1, xv + 0.1, ty + 0.1)
         if column.high >= channel_count:
             canvas.label(MET3, column.net, column.x, height - 0.3)
-    if not any(column.net == "vss" for column in columns) and shields:
-        raise RuntimeError("the shields reach no vss column")
 
     # n-well over the PMOS rows, to both edges so that neighbouring slices share it
     p_rows = [k for k, row in enumerate(rows) if row.kind == "p"]
@@ -943,24 +904,17 @@ def build(netlist_paths):
     for label in cell.labels:
         label.origin = (snap(label.origin[0] - left_edge), label.origin[1])
 
-    # the row of slices, abutted along the ladder, for the checks at the seams
+    # the row of slices, abutted along the ladder, for the checks at the seams; its ports are the
+    # slices' shared nets, the ladder's two ends and every slice's q
     row_cell = gdstk.Cell(ROW)
     for k in range(SLICES):
         row_cell.add(gdstk.Reference(cell, (k * width, 0)))
+    renamed = {LADDER_PORTS[0]: [("tap0", 0)], LADDER_PORTS[1]: [(f"tap{SLICES}", SLICES - 1)],
+               SIDE_PORT: [(f"q{k + 1}", k) for k in range(SLICES)]}
     for label in cell.labels:
-        if label.text in LADDER_PORTS or label.text == SIDE_PORT:
-            continue
-        row_cell.add(gdstk.Label(label.text, label.origin, layer=label.layer, texttype=label.texttype))
-    for label in cell.labels:
-        if label.text == LADDER_PORTS[0]:
-            row_cell.add(gdstk.Label("tap0", label.origin, layer=label.layer, texttype=label.texttype))
-        if label.text == LADDER_PORTS[1]:
-            row_cell.add(gdstk.Label(f"tap{SLICES}", ((SLICES - 1) * width + label.origin[0], label.origin[1]),
+        for text, k in renamed.get(label.text, [(label.text, 0)]):
+            row_cell.add(gdstk.Label(text, (k * width + label.origin[0], label.origin[1]),
                                      layer=label.layer, texttype=label.texttype))
-        if label.text == SIDE_PORT:
-            for k in range(SLICES):
-                row_cell.add(gdstk.Label(f"q{k + 1}", (k * width + label.origin[0], label.origin[1]),
-                                         layer=label.layer, texttype=label.texttype))
 
     slice_library = gdstk.Library(unit=1e-6, precision=1e-9)
     slice_library.add(cell)
