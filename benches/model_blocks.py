@@ -23,10 +23,9 @@ LADDER_MIDDLE_OHM = 3200
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
 
-# Phase loads of the clock block in the converter, a slice at a time: gate area and the wiring that
-# extraction of the drawn slice gives (the slice fixture's loads for fourteen slices, over 14).
-PHASE_LOAD_FF = {"clk": 592 / 14, "clkb": 1021 / 14, "conn": 649 / 14, "connb": 700 / 14,
-                 "equalise": 468 / 14, "equaliseb": 556 / 14}
+# Phase loads of the clock block in the converter, a slice at a time (fF): each phase's gate charge on
+# the kit's typical models (make switched-capacitance) and its wiring in the extracted slice
+PHASE_LOAD_FF = {"clk": 11.7, "clkb": 23.3, "conn": 22.3, "connb": 25.6, "equalise": 13.2, "equaliseb": 19.1}
 PHASES = "clk clkb conn connb equalise equaliseb"
 
 

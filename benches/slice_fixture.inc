@@ -10,14 +10,14 @@ XTL1 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 w=280 l=1 ad=81.2 as=81.2 pd=560.58 ps
 
 * clock block with the whole converter's clock load
 Xclock clk_pin clk clkb conn connb equalise equaliseb vddd 0 habcom_clock
-* The other fourteen slices' load on each phase: gate capacitance from their device areas plus the
-* wiring that extraction of the drawn slice gives (25 to 33 fF a slice and phase).
-Cl_clk clk 0 224f
-Cl_clkb clkb 0 396f
-Cl_conn conn 0 423f
-Cl_connb connb 0 473f
-Cl_equalise equalise 0 251f
-Cl_equaliseb equaliseb 0 290f
+* The other fourteen slices' load on each phase and the 12 fF lead: each phase's gate charge on the
+* kit's typical models (make switched-capacitance) plus its wiring in the extracted slice.
+Cl_clk clk 0 176f
+Cl_clkb clkb 0 338f
+Cl_conn conn 0 324f
+Cl_connb connb 0 370f
+Cl_equalise equalise 0 197f
+Cl_equaliseb equaliseb 0 279f
 
 * next stage: the encoder inputs on t7, the largest fanout of any thermometer line, and its wire
 Xq_load1 vddd q 0 0 0 vddd vddd q_load1 sky130_fd_sc_hd__maj3_1
