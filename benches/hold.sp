@@ -33,10 +33,10 @@ Vsrc src 0 PWL(0 {vhi}
 Rsrc src vin 200
 
 * tap through the ladder's impedance at an end tap
-* 800 Ohm to the near reference in parallel with 12 kOhm to the far one. The far end of the
+* 400 Ohm to the near reference in parallel with 6 kOhm to the far one. The far end of the
 * slice's own ladder unit stays open.
 Vtapsrc tapsrc 0 {vtap}
-Rtap tapsrc tap 750
+Rtap tapsrc tap 375
 Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom_slice
 
 .control

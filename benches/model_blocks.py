@@ -18,8 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SLICES = 15
 SINE_TAPS = (4, 8, 12)
 DELAY_TAP = 8
-# the ladder's resistance at its middle tap, eight units of 800 Ohm on either side
-LADDER_MIDDLE_OHM = 3200
+# the ladder's resistance at its middle tap, eight units of 400 Ohm on either side
+LADDER_MIDDLE_OHM = 1600
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
 
@@ -68,9 +68,9 @@ def fixture(other_slices):
         lines.append(f"* gates and wiring of the {other_slices} slices left out")
         for phase, load in PHASE_LOAD_FF.items():
             lines.append(f"Cl_{phase} {phase} 0 {load * other_slices:.4g}f")
-        lines.append(f"XTL vdda vbn 0 0 sky130_fd_pr__nfet_01v8 w={20 * other_slices} l=1 "
-                     f"ad={5.8 * other_slices:.4g} as={5.8 * other_slices:.4g} "
-                     f"pd={40.58 * other_slices:.4g} ps={40.58 * other_slices:.4g}")
+        lines.append(f"XTL vdda vbn 0 0 sky130_fd_pr__nfet_01v8 w={17 * other_slices} l=1 "
+                     f"ad={4.93 * other_slices:.4g} as={4.93 * other_slices:.4g} "
+                     f"pd={34.58 * other_slices:.4g} ps={34.58 * other_slices:.4g}")
     return "\n".join(lines)
 
 

@@ -8,7 +8,7 @@ Habcom offset: trip point of one slice under mismatch, by a coarse and then a fi
 .include clock_drive.inc
 .include slice_fixture.inc
 
-* input ramp through 200 Ohm, the tap through the middle of the ladder's 3.2 kOhm
+* input ramp through 200 Ohm, the tap through the middle of the ladder's 1.6 kOhm
 * The sample at the edge near 11.5 + 5k ns reads sweep_start + k sweep_step. A first pass of 4 mV
 * steps from -16 to +16 mV brackets the trip point. A second pass of 1 mV steps then runs from
 * 1 mV below the bracket to 1 mV above it, and only its record is measured.
@@ -19,7 +19,7 @@ Habcom offset: trip point of one slice under mismatch, by a coarse and then a fi
 Vsrc src 0 PWL(0 {vtap + sweep_start - sweep_slope * sweep_t0} 190n {vtap + sweep_start + sweep_slope * (190n - sweep_t0)})
 Rsrc src vin 200
 Vtapsrc tapsrc 0 {vtap}
-Rtap tapsrc tap 3.2k
+Rtap tapsrc tap 1.6k
 Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom_slice
 
 .control

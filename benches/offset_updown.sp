@@ -8,7 +8,7 @@ Habcom offset study: trip points of one slice under mismatch, by a staircase up 
 .include clock_drive.inc
 .include slice_fixture.inc
 
-* input ramp through 200 Ohm, the tap through the middle of the ladder's 3.2 kOhm
+* input ramp through 200 Ohm, the tap through the middle of the ladder's 1.6 kOhm
 * 1 mV a cycle from 16 mV below the tap up to 19.7 mV above it at 190 ns, then back down at the same rate,
 * so the rising samples read -16 mV to +16 mV and the falling ones +18.7 mV to -16.3 mV
 .param sweep_start = -16m
@@ -17,7 +17,7 @@ Habcom offset study: trip points of one slice under mismatch, by a staircase up 
 Vsrc src 0 PWL(0 {vtap + sweep_start - sweep_slope * sweep_t0} 190n {vtap + sweep_start + sweep_slope * (190n - sweep_t0)} 380n {vtap + sweep_start + sweep_slope * (190n - sweep_t0) - sweep_slope * 190n})
 Rsrc src vin 200
 Vtapsrc tapsrc 0 {vtap}
-Rtap tapsrc tap 3.2k
+Rtap tapsrc tap 1.6k
 Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom_slice
 
 .control

@@ -41,11 +41,11 @@ Vclksrc clk_src 0 {clk_level}
 Xclkdrv1 clk_src 0 0 vddd vddd clk_src_b sky130_fd_sc_hd__inv_2
 Xclkdrv2 clk_src_b 0 0 vddd vddd clk_pin sky130_fd_sc_hd__inv_4
 
-* input and tap both at the tap voltage, through the converter's 200 Ohm and mid-ladder 3.2 kOhm
+* input and tap both at the tap voltage, through the converter's 200 Ohm and mid-ladder 1.6 kOhm
 Vsrc src 0 {vtap}
 Rsrc src vin 200
 Vtapsrc tapsrc 0 {vtap}
-Rtap tapsrc tap 3.2k
+Rtap tapsrc tap 1.6k
 Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom_slice
 
 .control

@@ -4,9 +4,11 @@
 .subckt habcom_comparator inp inn clk clkb conn connb equalise equaliseb vbn outp outn vdd vss
 
 * tail
-* 50 uA, five times the bias diode at equal density; 20 um keeps vdsat near 0.15 V, close to what the
-* lowest tap leaves under the M13/M1 stack
-XM8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 42.5 uA, 4.25 times the bias diode at equal density. On the slice drawn side by side a1 carries
+* about 112 fF of wiring, MC1 and latch wiring (131 fF before), so the tail keeps its ratio to a1's
+* capacitance at 0.85 of the earlier 50 uA. 17 um keeps vdsat near 0.15 V, close to what the lowest
+* tap leaves under the M13/M1 stack.
+XM8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * source-coupled pair under the input pair
 * same gate as M1/M2, so the pair holds s1/s2 still against a1/a2; its area also adds to M1's for matching
@@ -89,8 +91,8 @@ XM3 outp outn nlat vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.305 as=1.305 pd=
 XM4 outn outp nlat vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.3 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * header and footer
 * 4 um each, trimmed to the delay margin: at ss_m40 the delay rose from 1.16 to 1.20 ns when they
-* went from 9 to 4 um. The header is standard-threshold at the shortest length, which drove the latch
-* as well as the lvt 9/0.35 did with less than half its gate area.
+* went from 9 to 4 um on the first drawn slice. The header is standard-threshold at the shortest
+* length, which drove the latch as well as the lvt 9/0.35 did with less than half its gate area.
 XM19 nlat clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM20 platch clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends habcom_comparator
