@@ -24,10 +24,10 @@ XM2 a2 inn s2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 p
 
 * neutralisation
 * MOS capacitors at M1's length, from each input to the opposite source. At M1's full width the
-* kickback bench read lowest at tt and at ss_m40 (widths of 0.6 to 1.0 of M1's were swept). 23 um
-* is the widest that keeps the input capacitance 3 fF under its row at ss_m40 on the extracted slice.
-XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=23 l=0.25 ad=6.67 as=6.67 pd=46.58 ps=46.58
-XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=23 l=0.25 ad=6.67 as=6.67 pd=46.58 ps=46.58
+* kickback bench read lowest at tt and at ss_m40 (widths of 0.6 to 1.0 of M1's were swept). The
+* slice drawn side by side leaves the input capacitance 4 fF under its row at ss_m40 at this width.
+XM17 s2 inp s2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM18 s1 inn s1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * loads, never switched
 * lvt to keep the common mode of a1/a2 up at ss_m40; 96 um2 each because the loads are the largest offset
