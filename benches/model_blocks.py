@@ -68,9 +68,9 @@ def fixture(other_slices):
         lines.append(f"* gates and wiring of the {other_slices} slices left out")
         for phase, load in PHASE_LOAD_FF.items():
             lines.append(f"Cl_{phase} {phase} 0 {load * other_slices:.4g}f")
-        lines.append(f"XTL vdda vbn 0 0 sky130_fd_pr__nfet_01v8 w={17 * other_slices} l=1 "
-                     f"ad={4.93 * other_slices:.4g} as={4.93 * other_slices:.4g} "
-                     f"pd={34.58 * other_slices:.4g} ps={34.58 * other_slices:.4g}")
+        lines.append(f"XTL vdda vbn 0 0 sky130_fd_pr__nfet_01v8 w={18.4 * other_slices:.4g} l=1 "
+                     f"ad={5.336 * other_slices:.4g} as={5.336 * other_slices:.4g} "
+                     f"pd={37.38 * other_slices:.4g} ps={37.38 * other_slices:.4g}")
     return "\n".join(lines)
 
 
@@ -88,6 +88,9 @@ def output_load(name, gate=True):
 
 
 TRIP_EDGE = 6.5e-9
+# overdrives about the delay slice's own trip point, alternating in sign so that every decision
+# follows the opposite one, from 40 mV down to 0.3 mV (V)
+RESOLVE_PATTERN = (40e-3, -40e-3, 12e-3, -12e-3, 4e-3, -4e-3, 1.2e-3, -1.2e-3, 0.5e-3, -0.5e-3, 0.3e-3, -0.3e-3)
 
 
 def trips_deck(first_edge=TRIP_EDGE):
@@ -97,6 +100,11 @@ def trips_deck(first_edge=TRIP_EDGE):
     1 mV steps from 1 mV below each bracket to 1 mV above it is written out. The sample at the
     edge near first_edge + 5k reads start + k step. Each slice must decide low at -24 mV and high
     at +24 mV in the first pass, which checks its polarity.
+
+    A third pass holds every input still and steps the slice at DELAY_TAP through RESOLVE_PATTERN
+    about its own trip point from the second pass, read by code density, so that the latch's
+    resolution is fitted against the overdrive that this sample's slice really sees. The same run
+    keeps the same mismatch draw.
     """
     lines = [
         "Habcom model trip points: fifteen slices on the ladder, each input on its own staircase",
@@ -107,20 +115,30 @@ def trips_deck(first_edge=TRIP_EDGE):
         ".param lsb = {(vrefp - vrefn) / 16}",
         ".param sweep_step = 6m",
         f".param sweep_t0 = {first_edge * 1e9:.4g}n",
+        ".param resolve_gain = 0",
         "Xtop tap15 vrefp 0 habcom_ladder_unit",
     ]
     for k in range(1, SLICES + 1):
         low = "vrefn" if k == 1 else f"tap{k - 1}"
         level = f"vrefn + {k} * lsb + start{k}"
+        stair = f"stair{k}" if k == DELAY_TAP else f"src{k}"
         lines += [
             f".param start{k} = -24m",
-            f"Vsrc{k} src{k} 0 PWL(0 {{{level} - sweep_step / 5n * sweep_t0}} "
+            f"Vsrc{k} {stair} 0 PWL(0 {{{level} - sweep_step / 5n * sweep_t0}} "
             f"190n {{{level} + sweep_step / 5n * (190n - sweep_t0)}})",
             f"Rsrc{k} src{k} vin{k} 200",
             f"Cw_vin{k} vin{k} 0 6f",
             f"Xslice{k} vin{k} {low} tap{k} {PHASES} vbn q{k} vdda 0 habcom_slice",
             output_load(f"q{k}", gate=False),
         ]
+
+    # the resolve pass's overdrives, changing 0.5 ns after each sampling edge
+    points = [f"0 {{resolve_gain * {RESOLVE_PATTERN[0]}}}"]
+    for cycle, (before, after) in enumerate(zip(RESOLVE_PATTERN, RESOLVE_PATTERN[1:])):
+        change = first_edge + 0.5e-9 + 5e-9 * cycle
+        points.append(f"{change * 1e9:.4g}n {{resolve_gain * {before}}} "
+                      f"{(change + 0.1e-9) * 1e9:.4g}n {{resolve_gain * {after}}}")
+    lines.append(f"Vpattern src{DELAY_TAP} stair{DELAY_TAP} PWL(" + " ".join(points) + ")")
 
     outputs = " ".join(f"v(q{k})" for k in range(1, SLICES + 1))
     sources = " ".join(f"v(src{k})" for k in range(1, SLICES + 1))
@@ -191,11 +209,13 @@ def trips_deck(first_edge=TRIP_EDGE):
             "  if highs eq 9",
             f"    let moved = $start{k}_now - 6m",
             f"    alterparam start{k} = $&moved",
+            f"    set start{k}_now = $&moved",
             "    set retry = 1",
             "  end",
             "  if highs eq 0",
             f"    let moved = $start{k}_now + 6m",
             f"    alterparam start{k} = $&moved",
+            f"    set start{k}_now = $&moved",
             "    set retry = 1",
             "  end",
             "end",
@@ -212,6 +232,23 @@ def trips_deck(first_edge=TRIP_EDGE):
         "  set wr_singlescale",
         "  set wr_vecnames",
         f"  wrdata trips.dat v(clk) v(vdda) {sources} {outputs}",
+        f"  linearize v(vdda) v(q{DELAY_TAP})",
+        "  let lows = 0",
+        "  let j = 0",
+        "  while j < 9",
+        f"    let read_index = ({(first_edge + 4.5e-9) * 1e9:.4g}n + 5n * j) / (time[1] - time[0])",
+        f"    if v(q{DELAY_TAP})[read_index] < v(vdda)[read_index] / 2",
+        "      let lows = lows + 1",
+        "    end",
+        "    let j = j + 1",
+        "  end",
+        f"  let resolve_start = $start{DELAY_TAP}_now + (lows - 0.5) * 1m",
+        f"  alterparam start{DELAY_TAP} = $&resolve_start",
+        "  alterparam sweep_step = 0",
+        "  alterparam resolve_gain = 1",
+        "  reset",
+        f"  tran 100p {(first_edge + 5e-9 * len(RESOLVE_PATTERN) + 1e-9) * 1e9:.4g}n",
+        f"  wrdata resolve.dat v(clk) v(vdda) v(src{DELAY_TAP}) v(q{DELAY_TAP})",
         "end",
         ".endc",
         ".end",
@@ -220,20 +257,17 @@ def trips_deck(first_edge=TRIP_EDGE):
 
 
 def dynamics_deck():
-    """Slices at taps 4, 8 and 12 under a full-scale sine, and one slice deciding small overdrives.
+    """Slices at taps 4, 8 and 12 under a full-scale sine.
 
     The sine comes through 1 kOhm, fifteen thirds of the converter's 200 Ohm, so that VIN's pole
     is the converter's. Each tap hangs from its own source through the ladder's resistance at
     its middle, with the unit's far end held one LSB below, so that the unit, the
-    tap capacitance and the coupling from VIN can all be read off the tap. The delay slice's
-    input steps 0.5 ns after each sampling edge through +40, -40, +12, -12, +4, -4, +1.2 and
-    -1.2 mV about its tap. Under mismatch the smaller ones may not flip the slice, so the latch is
-    fitted against its own preamplifier's output at the sampling instant.
+    tap capacitance and the coupling from VIN can all be read off the tap.
     """
     lines = [
-        "Habcom model dynamics: slices at taps 4, 8 and 12 under an 89 MHz sine, one at small overdrives",
+        "Habcom model dynamics: slices at taps 4, 8 and 12 under an 89 MHz sine",
         includes(),
-        fixture(SLICES - len(SINE_TAPS) - 1),
+        fixture(SLICES - len(SINE_TAPS)),
         ".param lsb = {(vrefp - vrefn) / 16}",
         ".param fin = {200meg * 4 / 9}",
         "Vsine sine 0 SIN({(vrefp + vrefn) / 2} {(vrefp - vrefn) / 2} {fin} 0 0 0)",
@@ -249,24 +283,7 @@ def dynamics_deck():
             output_load(f"q{k}"),
         ]
 
-    pattern = (40e-3, -40e-3, 12e-3, -12e-3, 4e-3, -4e-3, 1.2e-3, -1.2e-3)
-    points = [f"0 {{vtap_d + {pattern[0]}}}"]
-    for cycle in range(1, 13):
-        change = 2e-9 + 5e-9 * (cycle - 1)
-        before, after = pattern[(cycle - 1) % len(pattern)], pattern[cycle % len(pattern)]
-        points.append(f"{change * 1e9:.4g}n {{vtap_d + {before}}} {(change + 0.1e-9) * 1e9:.4g}n {{vtap_d + {after}}}")
-    lines += [
-        f".param vtap_d = {{vrefn + {DELAY_TAP} * lsb}}",
-        "Vod od_src 0 PWL(" + " ".join(points) + ")",
-        "Rod od_src od 200",
-        "Vodtap odtap_src 0 {vtap_d}",
-        f"Rodtap odtap_src odtap {LADDER_MIDDLE_OHM}",
-        f"Xd od odtap_open odtap {PHASES} vbn qd vdda 0 habcom_slice",
-        output_load("qd"),
-    ]
-
-    vectors = ["v(sine)", "v(vin)", "v(clk_pin)", "v(clk)", "v(conn)", "v(vdda)", "v(qd)", "v(xd.xcomp_a1)",
-               "v(xd.xcomp_a2)"]
+    vectors = ["v(sine)", "v(vin)", "v(clk_pin)", "v(clk)", "v(conn)", "v(vdda)"]
     for k in SINE_TAPS:
         vectors += [f"v(tap{k})", f"v(q{k})", f"v(xs{k}.xcomp_a1)", f"v(xs{k}.xcomp_a2)",
                     f"v(xs{k}.outp)", f"v(xs{k}.outn)"]
@@ -371,10 +388,10 @@ def fit_model(folder, vdd, vrefn, vrefp):
                                            timing.aperture, start, stop)
         agreement[0] += agree
         agreement[1] += cycles
-    middle_gain = preamps[SINE_TAPS.index(DELAY_TAP)].gain
-    resolve = resolve_fit(t, column("v(clk)"), column("v(qd)"),
-                          (column("v(xd.xcomp_a2)") - column("v(xd.xcomp_a1)")) / middle_gain,
-                          vdd, 11e-9, 61e-9, timing.aperture - timing.chain)
+    record = read_wrdata(folder / "resolve.dat")
+    resolve = resolve_fit(record.column("time"), record.column("v(clk)"), record.column(f"v(q{DELAY_TAP})"),
+                          record.column(f"v(src{DELAY_TAP})") - trips[DELAY_TAP - 1], vdd, TRIP_EDGE - 1e-9,
+                          TRIP_EDGE + 5e-9 * len(RESOLVE_PATTERN) + 1e-9)
 
     parameters = {
         "source_ohm": 200.0,

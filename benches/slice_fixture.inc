@@ -6,7 +6,7 @@ Vddd vddd 0 {vddd}
 Iibias vdda ibias 10u
 Xbias ibias vbn 0 habcom_bias
 * the other fourteen tails on vbn
-XTL1 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 w=238 l=1 ad=69.02 as=69.02 pd=476.58 ps=476.58
+XTL1 vdda vbn 0 0 sky130_fd_pr__nfet_01v8 w=257.6 l=1 ad=74.7 as=74.7 pd=523.3 ps=523.3
 
 * clock block with the whole converter's clock load
 Xclock clk_pin clk clkb conn connb equalise equaliseb vddd 0 habcom_clock

@@ -2,7 +2,7 @@
 .subckt habcom_bias ibias vbn vss
 
 * diode
-* a comparator tail's length and 4/17 of its width, so that 10 uA sets 42.5 uA in every tail
+* a comparator tail's length and 4/18.4 of its width, so that 10 uA sets 46 uA in every tail
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbn filter

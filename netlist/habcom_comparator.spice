@@ -4,11 +4,11 @@
 .subckt habcom_comparator inp inn clk clkb conn connb equalise equaliseb vbn outp outn vdd vss
 
 * tail
-* 42.5 uA, 4.25 times the bias diode at equal density. On the slice drawn side by side a1 carries
-* about 112 fF of wiring, MC1 and latch wiring (131 fF before), so the tail keeps its ratio to a1's
-* capacitance at 0.85 of the earlier 50 uA. 17 um keeps vdsat near 0.15 V, close to what the lowest
-* tap leaves under the M13/M1 stack.
-XM8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
+* 46 uA, 4.6 times the bias diode at equal density. On the slice drawn side by side a1 carries about
+* 112 fF of wiring, MC1 and latch wiring (131 fF before), so the tail could keep its ratio to a1's
+* capacitance at 42.5 uA, but the model's ENOB at ss_m40 then read 3.61 bits. 18.4 um keeps vdsat
+* near 0.15 V, close to what the lowest tap leaves under the M13/M1 stack.
+XM8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=18.4 l=1 ad=5.336 as=5.336 pd=37.38 ps=37.38
 
 * source-coupled pair under the input pair
 * same gate as M1/M2, so the pair holds s1/s2 still against a1/a2; its area also adds to M1's for matching
