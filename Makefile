@@ -126,10 +126,12 @@ signoff: encoder model-binary slice
 clean:
 	rm -rf build
 
-# drawn slice: the GDS, its extraction with the LVS match, and the extracted netlist with its parallel
-# fingers merged, which every bench of the slice and of the converter simulates. The GDS is drawn
-# again on every call, so the merged netlist always follows the current layout.
+# drawn slice: the GDS of the slice and of its row of fifteen, the slice's extraction with the LVS
+# match, and the extracted netlist with its parallel fingers merged, which every bench of the slice
+# and of the converter simulates. The GDS is drawn again on every call, so the merged netlist always
+# follows the current layout.
 SLICE_GDS := build/layout/habcom_slice.gds
+SLICE_ROW_GDS := build/layout/habcom_slice_row.gds
 SLICE_NETLIST := build/extracted/habcom_slice_merged.spice
 
 .PHONY: slice layout $(SLICE_GDS)
@@ -137,7 +139,7 @@ SLICE_NETLIST := build/extracted/habcom_slice_merged.spice
 slice: $(SLICE_NETLIST)
 
 $(SLICE_GDS): venv
-	$(VENV)/bin/python layout/habcom_slice.py --out $@
+	$(VENV)/bin/python layout/habcom_slice.py --out $@ --row $(SLICE_ROW_GDS)
 
 $(SLICE_NETLIST): $(SLICE_GDS) scripts/merge_fingers.py
 	rm -f $@ build/extracted/habcom_slice.spice

@@ -948,6 +948,7 @@ def render(gds, png):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build/layout/habcom_slice.gds"))
+    parser.add_argument("--row", default=str(ROOT / f"build/layout/{ROW}.gds"), help="the row of abutted slices")
     parser.add_argument("--netlist", nargs="*", default=[str(ROOT / path) for path in NETLISTS])
     parser.add_argument("--png", help="render an existing GDS (--out) to this PNG and stop")
     args = parser.parse_args()
@@ -958,7 +959,8 @@ def main():
     out = pathlib.Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     slice_library.write_gds(str(out))
-    row_out = out.with_name(ROW + ".gds")
+    row_out = pathlib.Path(args.row)
+    row_out.parent.mkdir(parents=True, exist_ok=True)
     row_library.write_gds(str(row_out))
     print(f"{out}: {TOP} {width:.2f} x {height:.2f} um; {row_out}: {SLICES} slices at a pitch of {width:.2f} um")
 
