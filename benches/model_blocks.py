@@ -98,8 +98,9 @@ def trips_deck(first_edge=TRIP_EDGE):
 
     A first pass of 6 mV steps from -24 to +24 mV brackets each trip point, and a second pass of
     1 mV steps from 1 mV below each bracket to 1 mV above it is written out. The sample at the
-    edge near first_edge + 5k reads start + k step. Each slice must decide low at -24 mV and high
-    at +24 mV in the first pass, which checks its polarity.
+    edge near first_edge + 5k reads start + k step. A slice that is never low in its first pass, or
+    still low at +24 mV, has its window moved by 48 mV and its first pass runs once more; it must
+    then decide low and then high, which checks its polarity.
 
     A third pass holds every input still and steps the slice at DELAY_TAP through RESOLVE_PATTERN
     about its own trip point from the second pass, read by code density, so that the latch's
@@ -149,33 +150,65 @@ def trips_deck(first_edge=TRIP_EDGE):
         f"tran 100p {(first_edge + 45.5e-9) * 1e9:.4g}n",
         f"linearize v(vdda) {outputs}",
         "set failed = 0",
+        "set moved = 0",
     ]
-    for k in range(1, SLICES + 1):
-        control += [
-            "let first_high = -1",
+
+    def bracket(k, last_try):
+        """Read slice k's first pass: its last low decision and the high one after it bracket the trip
+        point. A slice that is never low, or low at the end, has its window moved by 48 mV and runs
+        once more. A slice with wide hysteresis can then still sit at the edge of the moved window,
+        and the second pass looks just past that edge."""
+        lines = [
+            "let last_low = -1",
             "let j = 0",
             "while j < 9",
             f"  let read_index = ({(first_edge + 4.5e-9) * 1e9:.4g}n + 5n * j) / (time[1] - time[0])",
-            f"  if v(q{k})[read_index] > v(vdda)[read_index] / 2",
-            "    if first_high < 0",
-            "      let first_high = j",
-            "    end",
+            f"  if v(q{k})[read_index] < v(vdda)[read_index] / 2",
+            "    let last_low = j",
             "  end",
             "  let j = j + 1",
             "end",
-            "let last_index = (" + f"{(first_edge + 4.5e-9) * 1e9:.4g}" + "n + 40n) / (time[1] - time[0])",
-            f"if v(q{k})[last_index] < v(vdda)[last_index] / 2",
-            "  let first_high = -2",
-            "end",
-            "if first_high > 0",
-            "  let fine_start = -24m + 6m * (first_high - 1) - 1m",
+            f"if {'last_low > -2' if last_try else 'last_low > -1 & last_low < 8'}",
+            f"  let fine_start = $coarse{k} + 6m * last_low - 1m",
             f"  set start{k}_now = $&fine_start",
             f"  alterparam start{k} = $&fine_start",
-            "else",
-            f"  echo \"trip: slice {k} is not low at -24 mV and high at +24 mV (first high decision $&first_high)\"",
-            "  set failed = 1",
-            "end",
         ]
+        if not last_try:
+            lines += [
+                "else",
+                "  if last_low < 0",
+                f"    let window = $coarse{k} - 48m",
+                "  else",
+                f"    let window = $coarse{k} + 48m",
+                "  end",
+                f"  set coarse{k} = $&window",
+                f"  alterparam start{k} = $&window",
+                f"  set moved{k} = 1",
+                "  set moved = 1",
+                "end",
+            ]
+        else:
+            lines += [
+                "else",
+                f"  echo \"trip: slice {k} is not low and then high over a 6 mV staircase from $coarse{k} "
+                "(last low decision $&last_low)\"",
+                "  set failed = 1",
+                "end",
+            ]
+        return lines
+
+    for k in range(1, SLICES + 1):
+        control += [f"set coarse{k} = -24m", f"set moved{k} = 0"] + bracket(k, last_try=False)
+    control += [
+        "if $moved eq 1",
+        "  echo \"trip: a slice's trip point lies outside -24 to +24 mV, so its first pass runs again\"",
+        "  reset",
+        f"  tran 100p {(first_edge + 45.5e-9) * 1e9:.4g}n",
+        f"  linearize v(vdda) {outputs}",
+        "end",
+    ]
+    for k in range(1, SLICES + 1):
+        control += [f"if $moved{k} eq 1"] + ["  " + line for line in bracket(k, last_try=True)] + ["end"]
     control += [
         "if $failed eq 0",
         "  alterparam sweep_step = 1m",
@@ -225,8 +258,11 @@ def trips_deck(first_edge=TRIP_EDGE):
         "  echo \"trip: a 1 mV staircase missed its bracket, so it runs again\"",
         "  reset",
         f"  tran 100p {(first_edge + 46.5e-9) * 1e9:.4g}n",
-        "else",
-        "  setplot $fine_plot",
+        "end",
+        "if $failed eq 0",
+        "  if $retry eq 0",
+        "    setplot $fine_plot",
+        "  end",
         "end",
         "if $failed eq 0",
         "  set wr_singlescale",

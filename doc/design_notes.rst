@@ -25,7 +25,8 @@ Changes from the 0.18 um original
        paper's equations (2) and (3). They are diodes for the common mode, and R1/R2 set the
        differential gain while bounding the swing of a cut-off side (notes 14 and 15).
    * - Latch M3 to M6
-     - Powered only while clk is high, through a footer M19 (clk) and a header M20 (clkb)
+     - Powered only while clk is high, through a footer M19 (clk) and a standard-threshold header
+       M20 (clkb), both 4/0.15
      - The paper balances M3/M4 against M5/M6 so that the equalised latch settles at the level of
        a1/a2. In SKY130 that level moves from 0.9 V (ss_m40) to 1.5 V (ff_125), and no fixed sizing
        tracks it. An unpowered latch has no level of its own during tracking.
@@ -49,11 +50,11 @@ Changes from the 0.18 um original
      - nfet_01v8 3/2 MOS capacitors, about 45 fF each
      - The latch's charge at reconnection then moves a1/a2 less.
    * - Tail M8
-     - nfet_01v8 20/1, 50 uA, mirrored from a 10 uA bench current
+     - nfet_01v8 18.4/1, 46 uA, mirrored from a 10 uA bench current
      - Long for matching, and wide enough to stay saturated under the M13/M1 stack at the lowest
-       tap (note 9).
+       tap (note 9). Trimmed from 50 uA for the power row once a1 was lighter (note 46).
    * - Tap decoupling
-     - Six nfet_01v8_lvt 18/5.4 MOS capacitors (about 4.4 pF) on the slice's tap
+     - Six nfet_01v8_lvt 21.6/4.5 MOS capacitors (about 4.4 pF) on the slice's tap
      - The tap is a DC node, so a capacitor there divides the kick that the comparator sends into
        the ladder (note 10) and holds the tap still against a 90 MHz input (note 16).
    * - Input pair M1/M2 and M13/M14
@@ -147,12 +148,16 @@ signoff's models and netlist (benches/model_blocks.py):
   together, under the run's mismatch sample.
 - A dynamics deck drives slices at taps 4, 8 and 12 with a full-scale 88.9 MHz sine through
   1 kOhm, fifteen thirds of the converter's 200 Ohm, so that VIN's pole is the converter's. Each
-  tap hangs from its own source through 800 Ohm with the unit's far end one LSB below. The tap's
-  mean gives Ru, and its tone against VIN's gives Ct and Cc. The current through the 1 kOhm gives
-  the input capacitance. a2 - a1 and the latch nodes give g, A, the poles, ``share`` and
-  tau_latch by least squares over nine clock cycles, weighted towards the zero crossings, where
-  decisions are taken. A fourth slice steps through overdrives from 40 to 1.2 mV, alternating in
-  sign, for t0 and tau_r, and the phases give the delays from the CLK pin to conn and to clk.
+  tap hangs from its own source through the ladder's 1.6 kOhm at its middle, with the unit's far
+  end one LSB below. The tap's mean gives Ru, and its tone against VIN's gives Ct and Cc. The
+  current through the 1 kOhm gives the input capacitance. a2 - a1 and the latch nodes give g, A,
+  the poles, ``share`` and tau_latch by least squares over nine clock cycles, weighted towards the
+  zero crossings, where decisions are taken, and the phases give the delays from the CLK pin to
+  conn and to clk.
+- The trip-point deck's run ends with a third pass, in which slice 8 steps through overdrives of
+  40, 12, 4, 1.2, 0.5 and 0.3 mV about its own trip point from the second pass, alternating in
+  sign, for t0 and tau_r (note 47). The run keeps its mismatch draw through ``alterparam`` and
+  ``reset``, so the overdrive is the one that this sample's slice sees.
 
 The fitted values of slices 4, 8 and 12 are interpolated in the tap index for the other slices.
 Every run prints each parameter (``parameter NAME = VALUE`` in its log) and nothing is written
@@ -517,6 +522,138 @@ Design failures and their fixes
     0.23 mW of a 2.6 mW shortfall this spends most of the input kick's margin, so it was not
     kept (``signoff sim`` runs of 2026-12-25, not committed).
 
+42. **The slice drawn side by side.** The first two layouts stacked the slices along the ladder, so
+    every port ran up the slice as a met3 column and each phase carried 25 to 33 fF a slice. The
+    third layout (layout/habcom_slice.py) places the slices side by side at a pitch of 44.4 um.
+    Every port except q and the ladder's two ends is a track that runs the whole width of the
+    slice, so that neighbours join by abutment. The rows are, from the bottom: the tap capacitors
+    (now 21.6/4.5, the same area as 18/5.4 in a row that fits the pitch) with the ladder unit
+    beside them, the input group in its guard ring with the tail's halves outside it, R1/R2 with
+    MC1/MC2, the NMOS switch row, the PMOS switch row upside down, and the loads. Each row shares
+    the channel on its lower side with the row beneath, so the input pair's drains meet R1/R2 and
+    MC1/MC2, and both switch rows' gates meet in one band. The six phases cross that band on metal
+    4, 0.5 um wide (4.3 Ohm a slice), in the order equalise, clk, connb, conn, clkb, equaliseb,
+    with vss between equalise and clk, between connb and conn and between clkb and equaliseb.
+    VIN runs on metal 4 (1.2 um) in the channel between the tap capacitors and the input group,
+    where the ladder's ends share one level, and q leaves at the top edge. The layout script also draws the row of
+    fifteen slices (build/layout/habcom_slice_row.gds), which the slice's configuration lists, so
+    that DRC and LVS see the seams. Both pass.
+
+    The redraw took each phase from 25 to 33 fF of wiring a slice to 8.6 to 15.0 fF, but it misses
+    the wiring limits of the plan (extraction of 2026-12-25):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Net
+         - Limit (fF)
+         - Second layout (fF)
+         - Third layout (fF)
+       * - clk, equalise, equaliseb
+         - 8
+         - 26.8, 25.1, 28.9
+         - 8.6, 8.6, 9.3
+       * - connb, conn, clkb
+         - 8
+         - 28.1, 28.7, 32.9
+         - 12.2, 12.9, 15.0
+       * - a1, a2
+         - 20
+         - 55.7, 55.4
+         - 36.3, 38.2
+       * - outn, outp
+         - 15
+         - 29.9, 28.9
+         - 31.4, 32.1
+       * - VIN
+         - none
+         - 22.7
+         - 10.9
+
+    A full-width phase track alone carries about 3.5 fF, mostly its fringe, and each gate stub
+    that reaches it from a switch row adds 0.5 to 1 fF. conn, connb and clkb have gates in both
+    rows, so their stubs cross the band, and clkb also reaches the SR latch's input stage at both
+    sides. a1 and a2 spread across the core with the common-centroid input pair and the
+    interdigitated loads, whose drain straps alone are about 54 um of met1 each, and they reach
+    both switch rows across the band. Each latch node joins its drains in both rows, the
+    cross-coupled gates of the other side, and the SR latch's input at one side, on three tracks
+    and a column. The attempts, each read from ``signoff extract`` of 2026-12-25:
+
+    - Phases on metal 4 0.5 to 0.8 um wide and 0.6 to 5 um apart: at 5 um clk read 8.2 fF but conn
+      17.1 fF, because the stubs grow with the band; at 0.6 um the phases couple to each other
+      instead. None put every phase under 8 fF.
+    - Phases on metal 2: 0.3 um wide read about 0.4 fF lower a phase but 18.5 Ohm a slice; 1 um
+      wide read 11 to 19 fF.
+    - vss on metal 4 between complementary phases: conn to connb fell from 2.6 to 1.1 fF, but the
+      switched capacitance by phase stayed at 125 fF a slice.
+    - Latch nodes with a track on each side of the band, joined by their column, and the same for
+      every net with gates in both rows: outp 32 to 34 fF, and the phases 1 to 2 fF higher.
+    - Track levels ordered by the side their pins come from: outp 30.8 fF, but a1 and a2 37.7 and
+      40.0 fF.
+    - The SR latch's input stage in the core beside M3 to M6: no gain on any limit.
+
+    The power row that these limits budget is met (note 46), so the limits stay listed in
+    signoff/pending (slice-wiring) with these figures.
+43. **The far slice.** The converter's netlist now carries VIN, the six phases and vbn through one
+    series resistor a slice, the kit's metal resistor models at the drawn track's width and the
+    slice pitch (metal 4: 4.3 Ohm a phase and 1.74 Ohm for VIN, metal 2: 9.8 Ohm for vbn, at tt).
+    The clock bench runs the whole converter for one cycle and reads the phases at the first and
+    the last slice, and each clock row takes the worse end. At tt the far slice's clk lags by
+    6.0 ps and conn by 9.6 ps (``signoff sim`` of the clock bench, 2026-12-25). With conn's track
+    doubled on a copy of the netlist, conn's lag went from 6.9 to 13.8 ps and the far slice's
+    lead fell by 4 ps, which shows that the bench sees the far end.
+44. **The clock block for the lighter loads.** Every stage was resized for the new loads, with
+    pfet_01v8 at 0.7 of the hvt widths: at the same edges it drew about 80 uW less and started the
+    equaliser 10 to 14 ps sooner at the slow corners. The equaliser is now decoded from the driven
+    clk and clkb lines, equalise two stages after clkb and equaliseb two stages after clk, so it
+    cannot be fully on before the header and footer are off at any corner. Its end comes about
+    60 ps (equalise) and 140 ps (equaliseb) after conn closes: ended together with conn, the input
+    kick at ff_125 read 3.29 mV on the earlier slice, because at ff_125 the PMOS half must hold the
+    latch nodes while the switches close. connb's and equaliseb's falls at ff_125 are 295 and
+    76 ps (276 and 56 ps before), and conn's rise at ss_m40 151 ps (159 ps before). clk and clkb
+    now cross within 35 ps at both edges (92 to 168 ps before). The release, budgeted over the
+    corners, the crossings, loads 30% above the estimate, the far slice and the drivers' flavour,
+    runs from 63 to 182 ps against the row's 0 to 200 ps. It reads 75 ps at ff, 1.89 V, -40 C in
+    make crossings (-7 ps on the old block) and 154 ps at ss_m40 on the clock bench. At tt the block draws 1.47 mW on
+    lumped loads, of which its final drivers' own capacitance and crossing current with their
+    pre-drivers take 0.36 mW (36% of the loads' switched power, against 35% in the plan) and the
+    fixed chain 0.12 mW (0.1 mW in the plan).
+45. **Ladder units of 400 Ohm, not 800.** With 800 Ohm units the overrange bench made one wrong
+    decision at the highest tap at both ss_m40 and ff_125. The end tap then sees 750 Ohm, so the
+    4.4 pF that holds it at 90 MHz recovers with a 3.3 ns time constant. 3.5 ns after VIN came
+    back from 1.8 V the tap still sat 1.0 mV off at ss_m40, and the comparator, itself still
+    recovering from the saturated swing, kept its decision with a2 - a1 at -6.6 mV.
+    At the counted event the end tap's impedance decided it: 750 and 560 Ohm failed at ff_125,
+    470 and 375 Ohm passed (``signoff sim`` of a copy of the overrange bench that also wrote the
+    tap and a1/a2, 2026-12-25). The units are 400 Ohm, which takes 0.17 mW against 0.085 mW, and
+    the tap movement row at 89 MHz read 2.93 mV at tt (3.75 mV limit). The benches' ladder
+    impedances follow: 1.6 kOhm in the middle, 375 Ohm at an end tap.
+46. **Power against the delay and the model's ENOB.** With the new slice and clock block and
+    800 Ohm units, the first 60 ns of the ramp at tt drew 3.90 mW (VDDA 2.11, VDDD 1.71, ladder
+    0.08 mW). The 400 Ohm ladder adds 0.085 mW. a1 now carries about 112 fF of wiring, MC1 and
+    latch wiring against 131 fF, so the plan's next lever, a tail in step with a1's capacitance,
+    allowed 42.5 uA. That read 3.81 mW over the whole ramp at tt, but the model's ENOB at ss_m40
+    fell to 3.61 bits on its second mismatch sample (3.6 bits limit), the offset sigma at ff_125
+    rose to 4.0 mV and the input kick at ff_125 to 2.89 mV. The tail is 46 uA: the model's ENOB at
+    ss_m40 reads 3.64 bits, the kick at ff_125 2.76 mV and the offset sigma at ff_125 4.42 mV. The
+    header and footer went from 9 to 4 um, with the header standard-threshold, which costs delay;
+    at ss_m40 the delay read 1.39 ns with the new clock block. ML3 and ML7, which start the SR
+    latch's slower path, at 1.68 um and its buffer's pull-down at 2.52 um took it to 1.31 ns,
+    within the 1.35 ns that the plan keeps for the 90 MHz work.
+47. **The latch's resolution fitted against its own trip point.** On the new slice the model bench
+    failed at ss_m40 on its first mismatch sample: the latch fit gave a negative time constant
+    (-41 ps). The fit took each cycle's overdrive as the preamplifier's output over its gain, which
+    leaves out the latch's own offset. That sample's delay slice did not fall with a2 - a1 at
+    -13 mV, and its falls were slow at every overdrive. The overdrive sweep now runs as a third
+    pass of the trip-point deck on slice 8, about its own trip point from the second pass, from
+    40 mV down to 0.3 mV on both sides. The dynamics deck no longer carries a delay slice. At
+    ss_m40 the two samples then read tau 43.6 and 55.5 ps with 11 cycles fitted each (42.5 uA
+    tail, ``signoff sim`` of the model bench, 2026-12-25), where the old fit had given 7.6 and
+    95.5 ps on the previous circuit.
+48. **M17/M18 back at M1's width.** The shorter VIN track left room for the neutralisation at full
+    width: the input capacitance reads 106.7 fF at ss_m40 (110 fF row), and the input kick at
+    ff_125 fell from 2.81 to 2.78 mV against 23 um.
+
 Attempts on the extracted slice's kickback
 ------------------------------------------
 
@@ -594,13 +731,14 @@ take the equaliser's and the reconnection's parts away.
 Crossings
 ---------
 
-``make crossings`` of 2026-12-24 ran each block's shortest benches once on the final circuit
-(second layout, every slice extracted, ME1P/ME2P at 1.4 um after note 28) at the five crossings
-of the specification's ranges. ss_125 is ss at 1.71 V and 125 C, ff_m40 is ff at 1.89 V
-and -40 C, ff_125_low is ff at 1.71 V and 125 C, and the two tt crossings have typical transistors
-with the passives high or low. Each figure is the worst over the points that its row names.
+``make crossings`` of 2026-12-25 ran each block's shortest benches once on the final circuit (the
+slice drawn side by side, 400 Ohm ladder units, a 46 uA tail and the resized clock block) at the
+five crossings of the specification's ranges. ss_125 is ss at 1.71 V and 125 C, ff_m40 is ff at
+1.89 V and -40 C, ff_125_low is ff at 1.71 V and 125 C, and the two tt crossings have typical
+transistors with the passives high or low. Each figure is the worst over the points that its row
+names, and the clock rows are the worse of the first and the last slice.
 
-.. list-table:: Crossings, ``make crossings`` of 2026-12-24
+.. list-table:: Crossings, ``make crossings`` of 2026-12-25
    :header-rows: 1
 
    * - Row (limit)
@@ -610,29 +748,29 @@ with the passives high or low. Each figure is the worst over the points that its
      - tt, passives high
      - tt, passives low
    * - kickback_input, mV (3)
-     - 1.89
-     - 2.39
-     - 2.24
+     - 1.80
+     - 2.19
+     - 2.21
      - 2.15
-     - 2.03
+     - 1.79
    * - kickback_tap, mV (3)
      - 0.070
+     - 0.079
+     - 0.052
      - 0.077
-     - 0.064
-     - 0.071
-     - 0.064
+     - 0.072
    * - delay, ns (1.6)
-     - 1.06
-     - 0.62
-     - 0.79
-     - 0.81
-     - 0.83
+     - 1.15
+     - 0.68
+     - 0.89
+     - 0.88
+     - 0.91
    * - load_cm_stability, degrees (at least 45)
-     - 62.5
-     - 63.9
-     - 67.5
-     - 61.3
-     - 65.2
+     - 63.3
+     - 64.9
+     - 67.8
+     - 62.4
+     - 66.1
    * - overrange_recovery, wrong decisions (0)
      - 2 (missed)
      - 0
@@ -640,38 +778,42 @@ with the passives high or low. Each figure is the worst over the points that its
      - 0
      - 0
    * - clock_conn_lead, ps (at least 20)
-     - 276
+     - 298
+     - 160
+     - 200
+     - 222
      - 223
-     - 269
-     - 229
-     - 229
    * - clock_equalise, ns (at least 0.2)
-     - 0.75
-     - 0.39
-     - 0.45
-     - 0.56
-     - 0.56
-   * - clock_release, ps (at most 200)
-     - 170
-     - -7
-     - 79
-     - 106
-     - 106
+     - 0.78
+     - 0.44
+     - 0.55
+     - 0.57
+     - 0.57
+   * - clock_release, ps (0 to 200)
+     - 136
+     - 75
+     - 108
+     - 110
+     - 112
    * - tap_movement, mV (3.75)
-     - 2.94
-     - 2.75
-     - 2.95
-     - 2.85
-     - 2.79
+     - 3.08
+     - 2.93
+     - 3.15
+     - 3.00
+     - 2.96
+   * - model_codes (1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
 
-The first pass of the same command, before equaliseb's pull-down was doubled, read 207.7 ps for
-clock_release at ss_125; that was mended (note 27). The second pass, with ME1P/ME2P still at
-1.68 um, read one wrong decision of four in the overrange bench at ss_125 and kickback_input of
-2.37 mV at ff_m40 and ff_125_low; the table above is the third pass. The overrange miss at ss_125
-is listed in signoff/pending (overrange-ss-125): at the highest tap a1 and a2 are still recovering
-from 320 mV apart when the sample comes 3.55 ns after VIN returns. With connb falling fast again
-it read two wrong decisions, so the slow connb fall is not the cause; the narrower PMOS halves of
-ME1/ME2 (note 28) add the second wrong decision.
+The equaliser's start at ff_m40, -7 ps on the previous clock block, now reads 75 ps, because the
+equaliser is decoded from the driven clk and clkb lines (note 44). The overrange miss at ss_125 is
+the same as on the previous circuits and stays listed in signoff/pending (overrange-ss-125): at
+the highest tap the preamplifier and the latch nodes are still recovering from the saturated swing
+when the sample comes 3.55 ns after VIN returns. The same command on the intermediate circuit with
+a 42.5 uA tail read the same rows within a few percent.
 
 Long offset record
 ------------------
@@ -937,73 +1079,130 @@ Power budget
 ------------
 
 Power is kept by switched capacitance, because every picofarad switched once a cycle costs
-0.648 mW at 1.8 V and 200 MHz. The table gives the clock phases' load in one slice, device by
-device, with the row that holds each device's size. It is printed by ``make switched-capacitance``,
-which takes each device's gate charge for a full swing from ngspice on the kit's typical models
-(the channel's terminals at the gate's off level) and each phase's wiring from the extracted slice.
+0.648 mW at 1.8 V and 200 MHz. ``make switched-capacitance`` prints the clock phases' load in one
+slice: each device's gate charge for a full swing from ngspice on the kit's typical models, and
+each phase's extracted wiring, with every coupling counted by how its two nets switch. A coupling
+to a quiet net, or to a phase that switches at another instant, costs its own value once for each
+net; a coupling between the two halves of a complementary pair, which switch oppositely at the
+same edge (clk and clkb, conn and connb, equalise and equaliseb), costs it twice for each net.
 
-.. list-table:: Clock phases' switched capacitance, ``make switched-capacitance`` on the slice as drawn, 2026-12-25
+.. list-table:: Clock phases' switched capacitance a slice, ``make switched-capacitance`` of 2026-12-25 on the slice drawn side by side
+   :header-rows: 1
+
+   * - Phase
+     - Gates (fF)
+     - Other nets (fF)
+     - Opposite phase (fF)
+     - Other phases (fF)
+     - Lead (fF)
+     - Total (fF)
+     - mW, 15 slices
+   * - clk
+     - 3.1
+     - 4.0
+     - 0.1
+     - 4.5
+     - 0.8
+     - 12.5
+     - 0.121
+   * - clkb
+     - 8.3
+     - 10.2
+     - 0.1
+     - 4.7
+     - 0.8
+     - 24.1
+     - 0.234
+   * - conn
+     - 9.4
+     - 7.4
+     - 5.3
+     - 2.8
+     - 0.8
+     - 25.7
+     - 0.250
+   * - connb
+     - 13.4
+     - 6.3
+     - 5.3
+     - 3.3
+     - 0.8
+     - 29.0
+     - 0.282
+   * - equalise
+     - 4.6
+     - 6.4
+     - 0.0
+     - 2.1
+     - 0.8
+     - 13.9
+     - 0.135
+   * - equaliseb
+     - 9.8
+     - 7.1
+     - 0.0
+     - 2.2
+     - 0.8
+     - 19.9
+     - 0.194
+   * - Total
+     -
+     -
+     -
+     -
+     -
+     - 125.1
+     - 1.216
+
+The gates are held by these rows: the switches and dummies (22.7 fF a slice) by switch_conductance
+and kickback, M7 (5.6 fF) by overrange_recovery and hold, the equaliser ME1/ME2 (8.8 fF) by the
+kickback at ff_125 and ss_m40, the SR latch's input stage (4.5 fF) and the header and footer
+(6.9 fF, 27.5 fF before note 46) by the delay. On the slice before, the same phases switched
+245.6 fF a slice counted this way.
+
+The clock block draws the rest of VDDD. At tt on its bench's lumped loads (2026-12-25) it took
+1.47 mW: the final drivers with the stages that charge their gates 0.36 mW beside their loads'
+0.99 mW, and the fixed chain (input buffer, delay line, decoders' inputs) 0.12 mW. The largest
+stages were the final drivers of connb (229 uW with its load), equaliseb (224 uW), conn (194 uW)
+and clkb (191 uW).
+
+VDDA, from the schematic slice in the slice fixture at tt (``make switched-capacitance``, VIN
+18.75 mV over a 1.2 V tap, two cycles):
+
+.. list-table::
    :header-rows: 1
 
    * - Item
-     - fF a slice
+     - uA a slice
      - mW, 15 slices
-     - Row that holds it
-   * - Switches and dummies (M9, M10, M15, M16)
-     - 22.7
-     - 0.221
-     - switch_conductance, kickback
-   * - M7
-     - 5.6
-     - 0.054
-     - overrange_recovery, hold
-   * - Equaliser (ME1, ME2)
-     - 8.8
-     - 0.086
-     - kickback at ff_125 and ss_m40
-   * - SR latch input stage
-     - 4.5
-     - 0.044
-     - delay
-   * - Header and footer (M19, M20)
-     - 27.5
-     - 0.267
-     - delay
-   * - Wiring of the six phases in the slice
-     - 170.5
-     - 1.658
-     - extracted
-   * - Leads to the first slice
-     - 4.8
-     - 0.047
-     - estimate (note 39)
-   * - Total
-     - 244.5
-     - 2.377
-     -
+   * - Tail (M8)
+     - 48.1
+     - 1.298
+   * - Latch regeneration, through the header (M20)
+     - 11.4
+     - 0.308
+   * - SR latch
+     - 3.9
+     - 0.104
+   * - Equaliser's draw from cm (ME1, ME2)
+     - 2.8
+     - 0.076
+   * - Slice from its vdd pin
+     - 66.6
+     - 1.799
 
-The clock block itself adds the rest of VDDD. With its bench's lumped loads (4.27 pF, 2.77 mW) it
-drew 4.06 mW at tt (``signoff sim`` of the clock bench, 2026-12-25), so its drivers' own
-capacitance and their crossing currents take about 1.3 mW. Over the ramp of the CI run on commit
-01edbc8 the converter drew 3.89 mW from VDDD at tt, the encoder's share included, 2.10 mW from
-VDDA and 0.34 mW for the ladder, 6.34 mW in all. VDDA is mostly the fifteen tails (1.35 mW), which
-the plan leaves unchanged.
-
-The devices that rows pin down cost 0.67 mW, about a third of the wiring. The 4 mW row leaves
-VDDD about 1.6 mW beside VDDA and the ladder, so the wiring must come down to a few femtofarads
-a phase, with gates that drive it from beside their loads, and the shared drivers must go. The
-attempt of note 40 removed the drivers but kept the wiring, and gained nothing.
+POWER_FROM_CI
 
 Open items
 ----------
 
 The rows that are not met yet are listed in signoff/pending with their reasons and figures.
 
-The clock block's clk to clkb skew is 92 to 168 ps against the plan's budget of 20 ps (35 to 42 ps
-before its drivers grew for the drawn wiring). clkb rises
-early at the falling edge, when the header turns off after the decision, so it costs nothing that
-a bench can see. It is printed by the clock bench (``skew_ps``).
+The clock block's clk to clkb skew is 14 to 52 ps at the slices, against the plan's budget of
+20 ps (92 to 168 ps on the previous block). The largest is at ss_m40, where clkb rises late at the
+falling edge, as the header turns off after the decision, so it costs nothing that a bench can
+see. The clock bench prints it at both ends of the row (``skew_first_ps``, ``skew_last_ps``).
 
 The kit's standard-cell netlists give their transistors no junction areas. The encoder, the clock
-block's three delay cells and its two small inverters are therefore simulated without drain and
+block's three delay cells and its three small inverters are therefore simulated without drain and
 source junctions. Every transistor of our own has them.

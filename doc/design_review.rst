@@ -319,6 +319,69 @@ unless another run is named.
        took 209.0 CPU-minutes and 39.6 minutes, on a day when the machine ran the unchanged slice
        benches 1.4 times as long (README, CPU time).
 
+Review of the redraw's plan
+---------------------------
+
+The power attempts and the plan for a slice drawn around its clocked band were reviewed (R29 to
+R35). R29 to R33 are answered by the redrawn slice, its clock block and the converter's row; R34
+and the gate of R35 come with the next change, and R35's fit is answered here. Figures are from
+the CI run of 2026-12-25 on commit CI_COMMIT unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R29
+     - serious
+     - Power 6.34 mW at tt, of which 170.5 fF a slice is the six phases' wiring: each ran a 91 um
+       met3 column and a met2 track across the core.
+     - The slice is redrawn to abut side by side at a pitch of 44.4 um. The phases cross the
+       switch rows' shared gate channel on metal 4, M20 is standard-threshold at the shortest
+       length, the header and footer are 4 um, the ladder units 400 Ohm (note 45) and the tail
+       46 uA (note 46).
+     - Locked power row: POWER_TT mW at tt. The phases' wiring is 8.6 to 15.0 fF a slice and the
+       switched capacitance 125.1 fF a slice (design notes, power budget). The wiring limits of 8,
+       20 and 15 fF are missed and listed (slice-wiring, note 42).
+   * - R30
+     - serious
+     - The redraw's budget was 0.15 to 0.25 mW short on the drivers and the fixed chain, and
+       counted every coupling as a capacitor to ground.
+     - The clock block is sized stage by stage for the new loads, and the switched-capacitance
+       script counts each coupling by how its two nets switch; complementary phases have vss
+       between them.
+     - Clock block at tt on its lumped loads: 1.47 mW, its drivers' own power 36% of their loads'
+       (note 44). VDDD over the ramp at tt: VDDD_TT mW.
+   * - R31
+     - serious
+     - VIN's wiring is nearly all to vss, so a shorter VIN alone raises the input kick.
+     - VIN gets no wiring target; the freed input capacitance went to M17/M18 at M1's full width.
+     - VIN carries 10.9 fF. Input capacitance INCAP_SS fF at ss_m40 (110 fF row, 3 fF margin kept);
+       input kick INKICK_FF mV at ff_125 and INKICK_SS mV at ss_m40.
+   * - R32
+     - serious
+     - clock_release read -7 ps at ff, 1.89 V, -40 C, not listed.
+     - Listed, then mended: the equaliser is decoded from the driven clk and clkb lines.
+     - make crossings of 2026-12-25: 75 ps at ff, 1.89 V, -40 C, 136 ps at ss, 1.71 V, 125 C, at
+       the worse of the first and the last slice.
+   * - R33
+     - serious
+     - No bench saw the far slice: the converter tied every slice's phases to one node.
+     - One metal resistor a slice on VIN, each phase and vbn, from the drawn track; the clock
+       bench runs the converter's row and reads the first and the last slice.
+     - Clock bench at tt: the far slice's clk lags 6.0 ps and conn 9.6 ps. With conn's track
+       doubled on a copy, conn's lag went from 6.9 to 13.8 ps (note 43).
+   * - R35
+     - serious
+     - The latch fit was ill-conditioned under a sample's offset.
+     - The overdrive sweep runs about slice 8's own trip point, in the trip deck's run, from 40 to
+       0.3 mV on both sides (note 47). The 1.5 factor against the nominal fit is not a check yet.
+     - Model bench: tau TAU_SS ps at ss_m40 on the two samples (7.6 and 95.5 ps before).
+
 Headroom
 --------
 
