@@ -6,7 +6,7 @@ low-kickback Class-AB latched comparators compare VIN with the taps of a 16-unit
 between VREFN and VREFP, and a registered encoder gives offset binary one cycle after the sampling
 edge. The comparator slice is drawn, and every slice and converter figure below is simulated on
 its extracted netlist. The model's figures come from the real-number model fitted to block runs on
-that netlist at each corner. Every figure is from the CI run of 2026-12-25 on commit 01edbc8 (``.ci/run`` on a clean
+that netlist at each corner. Every figure is from the CI run of 2026-12-25 on commit 8ff658b (``.ci/run`` on a clean
 clone, with an empty HOME) unless another run is named, and each is labelled extracted or model.
 
 Pins
@@ -22,16 +22,16 @@ Pins
    * - VIN
      - analog in
      - 0.9 to 1.5 V
-     - 103.3 to 111.9 fF per slice while tracking (extracted, 10 MHz), about 1.5 pF in all with the
+     - 100.3 to 106.7 fF per slice while tracking (extracted, 10 MHz), about 1.4 pF in all with the
        wire; the benches drive it through 200 Ohm
    * - VREFP, VREFN
      - analog in
      - 1.5 V, 0.9 V
-     - 16 units of about 200 Ohm, 188 uA
+     - 16 units of about 400 Ohm, 94 uA
    * - IBIAS
      - current in
      - 10 uA
-     - sets 50 uA in every comparator tail
+     - sets 46 uA in every comparator tail
    * - CLK
      - digital in
      - 200 MHz, 50% duty
@@ -69,17 +69,20 @@ Operating conditions
 The corners are tt (1.80 V, 27 C), ss_m40 (slow devices, 1.71 V, -40 C, resistors and capacitors
 high) and ff_125 (fast devices, 1.89 V, 125 C, resistors and capacitors low). The crossings of
 these ranges (ss at 125 C, ff at -40 C, ff at 125 C and 1.71 V, and typical devices with the
-passives high or low) were run once outside CI on an earlier circuit, and the design notes hold
-their table. At ss, 1.71 V, 125 C two of four returns from overrange keep the old decision.
+passives high or low) were run once outside CI on this circuit (``make crossings`` of 2026-12-25),
+and the design notes hold their table. At ss, 1.71 V, 125 C two of four returns from overrange
+keep the old decision.
 
 Timing
 ------
 
-Each slice samples VIN when its switches open, 321 ps after the rising CLK edge (tt,
+Each slice samples VIN when its switches open, 277 ps after the rising CLK edge (tt,
 extracted), and regenerates while clk is high. Its SR latch takes the decision only while clk is
 high and holds it through the low phase. The encoder registers D on the next rising edge of the
-slices' clk, which lags CLK by 547 ps at tt, so D shows sample n from one clock chain after
-edge n + 1 until one clock chain after edge n + 2.
+slices' clk, which lags CLK by 538 ps at tt, so D shows sample n from one clock chain after
+edge n + 1 until one clock chain after edge n + 2. The slice farthest from the clock block sees
+clk about 7 ps and conn about 9 ps after the nearest one (tt, the clock bench on the converter's
+row).
 
 .. list-table::
    :header-rows: 1
@@ -90,14 +93,14 @@ edge n + 1 until one clock chain after edge n + 2.
      - ff_125
      - Source
    * - Slice clk to valid q at 5 mV overdrive (ns, limit 1.6)
-     - 0.815
-     - 1.17
-     - 0.680
+     - 0.890
+     - 1.30
+     - 0.779
      - extracted
    * - CLK pin to valid q at 5 mV overdrive (ns)
-     - 1.37
-     - 1.90
-     - 1.26
+     - 1.43
+     - 2.00
+     - 1.23
      - extracted
    * - Latency
      - one cycle
@@ -130,38 +133,38 @@ and the encoder as kit cells.
      - Source
    * - Kickback at the input gate, 8 kOhm source, 300 mV step, four points (mV)
      - 3 (stretch 1 at tt)
-     - 2.10
-     - 2.82
-     - 2.85
+     - 1.93
+     - 2.18
+     - 2.76
      - extracted
    * - Kickback at the ladder tap, same conditions (mV)
      - 3 (stretch 1 at tt)
-     - 0.068
-     - 0.073
-     - 0.078
+     - 0.074
+     - 0.062
+     - 0.063
      - extracted
    * - Clock to valid output at 5 mV overdrive (ns)
      - 1.6
-     - 0.815
-     - 1.17
-     - 0.680
+     - 0.890
+     - 1.30
+     - 0.779
      - extracted
    * - Input offset sigma, untrimmed, 30 samples (mV)
      - 5
-     - 3.02
-     - 3.13
-     - 3.91
+     - 3.50
+     - 3.71
+     - 4.42
      - extracted
    * - Phase margin of the loads' common-mode loop (degrees)
      - at least 45
-     - 63.1
-     - 59.8
-     - 67.1
+     - 64.1
+     - 61.1
+     - 67.7
      - extracted
    * - DNL, with the 1/15 LSB bracket (LSB)
      - 0.5
      - 0.067
-     - 0.067
+     - 0.129
      - 0.067
      - extracted
    * - Missing codes
@@ -172,19 +175,19 @@ and the encoder as kit cells.
      - extracted
    * - Power, ladder included (mW)
      - 4 at tt
-     - 6.34 (missed)
-     - 5.49 (not judged)
-     - 7.60 (not judged)
+     - 3.89
+     - 3.35 (not judged)
+     - 4.78 (not judged)
      - extracted
    * - ENOB, 90.19 MHz full-scale sine, 4096 samples, two mismatch samples (bits)
      - at least 3.6
-     - 3.68
-     - 3.67
-     - 3.72
+     - 3.69
+     - 3.64
+     - 3.70
      - model
    * - Transition levels, model against the transistor ramp (LSB)
      - 0.15
-     - 0.033
+     - 0.100
      - 0.100
      - 0.033
      - model against extracted
@@ -208,51 +211,51 @@ and the encoder as kit cells.
      - model against extracted
    * - Largest tap movement, full-scale 89 MHz sine (mV, own row)
      - 3.75
-     - 2.82
-     - 2.74
-     - 2.95
+     - 2.98
+     - 2.87
+     - 3.15
      - extracted
    * - Input capacitance a slice, tracking, 10 MHz (fF, own row)
      - 110
-     - 108.5
-     - 111.9 (missed)
-     - 105.8
+     - 103.3
+     - 106.7
+     - 100.3
      - extracted
    * - Tap deviation with the clock stopped (mV, own row)
      - 0.1
-     - 0.026
-     - 0.039
-     - 0.019
+     - 0.034
+     - 0.040
+     - 0.021
      - extracted
-   * - Switches open before the latch is powered (ps, own row)
+   * - Switches open before the latch is powered, worse of the first and the last slice (ps, own row)
      - at least 20
-     - 228.9
-     - 278.7
-     - 234.9
+     - 222.7
+     - 308.3
+     - 176.5
      - extracted
    * - Equaliser on after each decision (ns, own row)
      - at least 0.2
-     - 0.555
-     - 0.809
-     - 0.408
+     - 0.570
+     - 0.787
+     - 0.493
      - extracted
-   * - Equaliser fully on after clk falls (ps, own row)
-     - 200
-     - 106.2
-     - 96.1
-     - 71.2
+   * - Equaliser fully on after the header and footer are off (ps, own row)
+     - 0 to 200
+     - 110.7
+     - 154.4
+     - 83.6
      - extracted
    * - Connect switch conductance at the reset level (uS, own row)
      - at least 30
-     - 125.3
-     - 86.1
-     - 136.0
+     - 123.9
+     - 84.2
+     - 138.7
      - extracted
    * - Hold error of q during reset (mV, own row)
      - 180
-     - 6.17
-     - 6.10
-     - 6.33
+     - 9.44
+     - 8.62
+     - 9.31
      - extracted
    * - Reset phases in which q flipped (own row)
      - 0
@@ -273,17 +276,17 @@ and the encoder as kit cells.
      - 0
      - extracted
 
-A row marked missed is listed in signoff/pending with its reason. The kickback stretch goal of
-1 mV at tt gates nothing.
+Every row is met. The kickback stretch goal of 1 mV at tt gates nothing and is missed (1.93 mV),
+which signoff/pending records with the other open items.
 
 Power
 -----
 
 Power is the mean over the ramp of VDDA I(VDDA) + VDDD I(VDDD) + 1.8 V I(VREFP), with the
-converter on transistors: 6.34 mW at tt (missed, the limit is 4 mW), 5.49 mW at ss_m40 and
-7.60 mW at ff_125. At tt that is VDDA 2.10 mW, VDDD 3.89 mW and the ladder 0.34 mW. VDDD is nearly
-all the six clock phases: their gates and their wiring in every slice, and the drivers that cross
-the slices with them (design notes, power budget).
+converter on transistors: 3.89 mW at tt (the limit is 4 mW), 3.35 mW at ss_m40 and 4.78 mW at
+ff_125. At tt that is VDDA 2.04 mW, VDDD 1.69 mW and the ladder 0.17 mW. VDDA is mostly the
+fifteen tails of 46 uA; VDDD is the six clock phases, their drivers and the encoder (design notes,
+power budget).
 
 Model
 -----
@@ -302,57 +305,57 @@ at each corner (first mismatch sample of the model bench):
      - ss_m40
      - ff_125
    * - Input capacitance, 15 slices and wire (pF)
-     - 1.44
-     - 1.46
-     - 1.44
+     - 1.39
+     - 1.40
+     - 1.38
    * - Ladder unit (Ohm)
-     - 199.2
-     - 221.0
-     - 178.8
+     - 396.9
+     - 439.4
+     - 357.1
    * - Tap capacitance (pF)
-     - 6.03
-     - 5.97
-     - 6.10
+     - 5.74
+     - 5.75
+     - 5.74
    * - VIN to tap coupling (fF)
-     - 38.0
-     - 37.5
-     - 38.9
+     - 41.7
+     - 41.1
+     - 43.0
    * - CLK pin to switches open (ps)
-     - 320.5
-     - 402.3
-     - 300.1
+     - 277.5
+     - 335.6
+     - 254.0
    * - CLK pin to the slices' clk (ps)
-     - 546.9
-     - 721.4
-     - 576.7
+     - 538.0
+     - 698.3
+     - 457.0
    * - Preamplifier gain, tap 8
-     - 2.12
-     - 2.49
-     - 1.73
+     - 1.67
+     - 1.93
+     - 1.39
    * - Preamplifier limit, tap 8 (mV)
-     - 312.0
-     - 330.3
-     - 300.9
+     - 288.2
+     - 302.8
+     - 275.7
    * - Preamplifier pole, switches closed, tap 8 (ps)
-     - 957.2
-     - 956.3
-     - 1005.3
+     - 798.7
+     - 784.9
+     - 847.5
    * - Preamplifier pole, switches open, tap 8 (ps)
-     - 851.9
-     - 887.9
-     - 830.1
+     - 687.5
+     - 704.1
+     - 663.4
    * - Latch nodes' time constant, tap 8 (ps)
-     - 430
-     - 580
-     - 310
+     - 490
+     - 740
+     - 320
    * - Latch resolution t0 at 1 mV (ps)
-     - 896.0
-     - 928.6
-     - 773.8
+     - 817.1
+     - 1189.4
+     - 700.5
    * - Latch resolution tau (ps)
-     - 88.5
-     - 7.64
-     - 85.7
+     - 32.9
+     - 43.7
+     - 31.8
 
 Curves
 ------
@@ -363,10 +366,11 @@ The plots are made by scripts/plots.py (``make plots``) from the data of the CI 
 
 Every code appears over the 256-cycle ramp at tt (extracted). The lower panel gives each code's
 DNL and the end-point INL. Each transition level is only known to within one ramp step
-(2.5 mV, the dotted lines), which the DNL row adds to its figure. At each of the fifteen
-transitions the code steps back once (k, k - 1, k) before it stays: within about one ramp step
-of its trip point a comparator tends to decide against its previous decision (design notes,
-note 38). The levels count the samples below each code, so the step back does not move them.
+(2.5 mV, the dotted lines), which the DNL row adds to its figure. At tt and ss_m40 each code
+rises once at its transition. At ff_125 each of the fifteen transitions still steps back once
+(k, k - 1, k) before it stays: within about one ramp step of its trip point a comparator tends to
+decide against its previous decision (design notes, note 38). The levels count the samples below
+each code, so the step back does not move them.
 
 .. image:: model_spectrum_ss_m40.png
 
@@ -381,5 +385,7 @@ that.
 
 .. image:: habcom_slice_layout.png
 
-The drawn slice, 78.6 by 91.0 um, with its ladder unit and tap capacitors. Fifteen slices abut
-along the ladder.
+The drawn slice, 44.4 by 104.3 um: the tap capacitors and the ladder unit at the bottom, the input
+group in its guard ring, R1/R2 with MC1/MC2, the two switch rows with the six phases crossing
+between them on metal 4, and the loads at the top. Fifteen slices abut side by side along the
+ladder.

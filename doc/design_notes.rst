@@ -171,7 +171,7 @@ sources, which every run checks before it uses the binary, and the 4096 samples 
 needed 5 minutes for the same record, so Icarus runs only the encoder's bench and reset test
 around the model.
 
-From the CI run of 2026-12-25 on commit 01edbc8, two mismatch samples at each corner:
+From the CI run of 2026-12-25 on commit 8ff658b, two mismatch samples at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -182,21 +182,25 @@ From the CI run of 2026-12-25 on commit 01edbc8, two mismatch samples at each co
      - ss_m40
      - ff_125
    * - Model ENOB at 90.19 MHz, mismatch (bits)
-     - 3.68 and 3.72
-     - 3.67 and 3.69
-     - 3.72 and 3.76
+     - 3.77 and 3.69
+     - 3.73 and 3.64
+     - 3.81 and 3.70
    * - Ideal 4-bit quantiser on the same samples (bits)
      - 3.96
      - 3.96
      - 3.96
+   * - Latch resolution tau, the two samples (ps)
+     - 32.9 and 32.6
+     - 43.7 and 55.2
+     - 31.8 and 31.1
    * - Model ENOB with the bias fault (bits)
-     - 3.42 and 3.40
-     - 3.28 and 3.24
-     - 3.51 and 3.51
+     - 2.91 and 2.88
+     - 2.87 and 2.45
+     - 3.10 and 3.05
 
 In the same run the model, fitted from nominal block runs, held every transition level of the
-transistor ramp within 0.033, 0.100 and 0.033 LSB at tt, ss_m40 and ff_125. Over the 15 samples of
-the 88.9 MHz sine its codes differed from the transistors' by one code at 5, 1 and 5 samples and
+transistor ramp within 0.100, 0.100 and 0.033 LSB at tt, ss_m40 and ff_125. Over the 15 samples of
+the 88.9 MHz sine its codes differed from the transistors' by one code at 5, 3 and 4 samples and
 never by more. Where they differ, the model reads one code nearer the middle at a sample close to
 either end of the range (0 for 1, 12 for 13), so its limit A is a little low there. The
 datasheet has every figure.
@@ -464,7 +468,8 @@ Design failures and their fixes
     successive samples lie far apart, so a comparator seldom decides near its trip point twice in a
     row, but no figure shows yet what the memory costs there. It is a residue of the previous
     decision in the latch or the preamplifier, which the slice's next revision should look at, and
-    no row catches it yet.
+    no row catches it yet. On the slice drawn side by side (CI run on commit 8ff658b) the ramp
+    shows no step back at tt and ss_m40, and one at each transition at ff_125.
 39. **The top level counted the slices' wiring twice.** The converter netlist put 90 fF on VIN,
     vbn and each of the six clock phases for the metal that runs along the stack, an estimate from
     before the slice was drawn. The drawn slices abut, and each one's port columns run its whole
@@ -626,8 +631,9 @@ Design failures and their fixes
     At the counted event the end tap's impedance decided it: 750 and 560 Ohm failed at ff_125,
     470 and 375 Ohm passed (``signoff sim`` of a copy of the overrange bench that also wrote the
     tap and a1/a2, 2026-12-25). The units are 400 Ohm, which takes 0.17 mW against 0.085 mW, and
-    the tap movement row at 89 MHz read 2.93 mV at tt (3.75 mV limit). The benches' ladder
-    impedances follow: 1.6 kOhm in the middle, 375 Ohm at an end tap.
+    the tap movement row at 89 MHz read 2.98, 2.87 and 3.15 mV at tt, ss_m40 and ff_125 in the CI
+    run on commit 8ff658b (3.75 mV limit). The benches' ladder impedances follow: 1.6 kOhm in the
+    middle, 375 Ohm at an end tap.
 46. **Power against the delay and the model's ENOB.** With the new slice and clock block and
     800 Ohm units, the first 60 ns of the ramp at tt drew 3.90 mW (VDDA 2.11, VDDD 1.71, ladder
     0.08 mW). The 400 Ohm ladder adds 0.085 mW. a1 now carries about 112 fF of wiring, MC1 and
@@ -1075,6 +1081,14 @@ e9657be, took 172.1 and 142.2 CPU-minutes while other simulations shared the mac
 alone read 64.2, 51.9 and 46.9 CPU-minutes in the three runs, so a whole run's CPU time on this
 machine depends on its load by a third.
 
+**In ramp pieces.** Since a CPU-minute differs by machine and by day, ``.ci/run`` now times
+``make ramp-piece`` (the first 60 ns of the ramp at tt) before the sign-off, with nothing else of
+ours running, and prints the whole run's CPU time over it. The CI run of 2026-12-25 on commit
+8ff658b, on the redrawn slice, took 109.2 CPU-minutes with a ramp piece of 32.1 s: 204 ramp pieces,
+against about 165 on commit 21b042c by the design review's runs and the plan's 140. The ramp (34.2
+CPU-minutes), the offset bench (19.0) and the slow decisions (16.5) are 64% of it (README, CPU
+time).
+
 Power budget
 ------------
 
@@ -1160,11 +1174,36 @@ kickback at ff_125 and ss_m40, the SR latch's input stage (4.5 fF) and the heade
 (6.9 fF, 27.5 fF before note 46) by the delay. On the slice before, the same phases switched
 245.6 fF a slice counted this way.
 
-The clock block draws the rest of VDDD. At tt on its bench's lumped loads (2026-12-25) it took
-1.47 mW: the final drivers with the stages that charge their gates 0.36 mW beside their loads'
-0.99 mW, and the fixed chain (input buffer, delay line, decoders' inputs) 0.12 mW. The largest
-stages were the final drivers of connb (229 uW with its load), equaliseb (224 uW), conn (194 uW)
-and clkb (191 uW).
+The clock block draws the rest of VDDD. At tt on lumped loads of fifteen slices' gates and 8 fF
+of wiring a phase (a scratch copy of the clock bench with a current probe on every stage,
+2026-12-25) it took 1.47 mW. The final drivers with the stages that charge their gates take
+0.36 mW beside their loads' 0.99 mW (36%, against 35% in the plan), and the fixed chain 0.12 mW
+(0.1 mW in the plan):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - uW at tt
+   * - Input buffer
+     - 15.0
+   * - Chain c1 to c6
+     - 2.3, 2.3, 2.4, 5.4, 3.6, 8.3
+   * - clkb's first stage
+     - 10.7
+   * - Delay cells d1 to d5
+     - 7.9, 8.0, 11.7, 8.6, 3.3
+   * - Equaliser's end, two inverter pairs
+     - 4.7, 19.3, 8.3, 42.4
+   * - clk and clkb pre-drivers
+     - 24.7, 31.9
+   * - conn, connb and equalise decoders
+     - 29.9, 26.7, 50.7
+   * - equaliseb's inverter from clk
+     - 13.5
+   * - Final drivers with their loads: clk, clkb, conn, connb, equalise, equaliseb
+     - 139.2, 191.1, 194.1, 228.8, 148.0, 224.1 (loads alone 115.7, 166.2, 176.9, 215.8, 130.2,
+       181.8)
 
 VDDA, from the schematic slice in the slice fixture at tt (``make switched-capacitance``, VIN
 18.75 mV over a 1.2 V tap, two cycles):
@@ -1191,7 +1230,12 @@ VDDA, from the schematic slice in the slice fixture at tt (``make switched-capac
      - 66.6
      - 1.799
 
-POWER_FROM_CI
+Over the ramp of the CI run of 2026-12-25 on commit 8ff658b the converter drew 3.89 mW at tt, the
+power row's figure: VDDA 2.04 mW, VDDD 1.69 mW (the clock block and the encoder) and the ladder
+0.17 mW, against 6.34 mW before the redraw. At ss_m40 and ff_125, where the row does not judge
+it, it drew 3.35 and 4.78 mW. The plan's budget was 3.85 mW at tt: VDDD came in under its 1.71 mW,
+while VDDA is the tail at 46 uA and not the 42.5 uA that a1's capacitance allowed (note 46), and
+the ladder is 400 Ohm a unit (note 45).
 
 Open items
 ----------

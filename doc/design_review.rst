@@ -325,7 +325,7 @@ Review of the redraw's plan
 The power attempts and the plan for a slice drawn around its clocked band were reviewed (R29 to
 R35). R29 to R33 are answered by the redrawn slice, its clock block and the converter's row; R34
 and the gate of R35 come with the next change, and R35's fit is answered here. Figures are from
-the CI run of 2026-12-25 on commit CI_COMMIT unless another run is named.
+the CI run of 2026-12-25 on commit 8ff658b unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +344,7 @@ the CI run of 2026-12-25 on commit CI_COMMIT unless another run is named.
        switch rows' shared gate channel on metal 4, M20 is standard-threshold at the shortest
        length, the header and footer are 4 um, the ladder units 400 Ohm (note 45) and the tail
        46 uA (note 46).
-     - Locked power row: POWER_TT mW at tt. The phases' wiring is 8.6 to 15.0 fF a slice and the
+     - Locked power row: 3.89 mW at tt. The phases' wiring is 8.6 to 15.0 fF a slice and the
        switched capacitance 125.1 fF a slice (design notes, power budget). The wiring limits of 8,
        20 and 15 fF are missed and listed (slice-wiring, note 42).
    * - R30
@@ -355,13 +355,13 @@ the CI run of 2026-12-25 on commit CI_COMMIT unless another run is named.
        script counts each coupling by how its two nets switch; complementary phases have vss
        between them.
      - Clock block at tt on its lumped loads: 1.47 mW, its drivers' own power 36% of their loads'
-       (note 44). VDDD over the ramp at tt: VDDD_TT mW.
+       (note 44). VDDD over the ramp at tt: 1.69 mW.
    * - R31
      - serious
      - VIN's wiring is nearly all to vss, so a shorter VIN alone raises the input kick.
      - VIN gets no wiring target; the freed input capacitance went to M17/M18 at M1's full width.
-     - VIN carries 10.9 fF. Input capacitance INCAP_SS fF at ss_m40 (110 fF row, 3 fF margin kept);
-       input kick INKICK_FF mV at ff_125 and INKICK_SS mV at ss_m40.
+     - VIN carries 10.9 fF. Input capacitance 106.7 fF at ss_m40 (110 fF row, 3 fF margin kept);
+       input kick 2.76 mV at ff_125 and 2.18 mV at ss_m40.
    * - R32
      - serious
      - clock_release read -7 ps at ff, 1.89 V, -40 C, not listed.
@@ -380,7 +380,7 @@ the CI run of 2026-12-25 on commit CI_COMMIT unless another run is named.
      - The latch fit was ill-conditioned under a sample's offset.
      - The overdrive sweep runs about slice 8's own trip point, in the trip deck's run, from 40 to
        0.3 mV on both sides (note 47). The 1.5 factor against the nominal fit is not a check yet.
-     - Model bench: tau TAU_SS ps at ss_m40 on the two samples (7.6 and 95.5 ps before).
+     - Model bench: tau 43.7 and 55.2 ps at ss_m40 on the two samples (7.6 and 95.5 ps before).
 
 Headroom
 --------
