@@ -7,12 +7,12 @@ SIM := signoff sim $(CONFIG)
 VENV := build/venv
 
 SLICE_BENCHES := kickback delay offset idle hold switch input_cap overrange stability
-CONVERTER_BENCHES := ramp slow_decisions sine_taps
+CONVERTER_BENCHES := ramp slow_decisions
 
 ENCODER_DIR := build/encoder
 ENCODER_SPICE := $(ENCODER_DIR)/habcom_encoder.spice
 
-.PHONY: all encoder model-binary venv tables sizing switched-capacitance crossings offset-study $(SLICE_BENCHES) clock $(CONVERTER_BENCHES) model logic flow ramp-piece ablation plots test signoff clean
+.PHONY: all encoder model-binary venv tables sizing switched-capacitance crossings offset-study sine-record sine_taps $(SLICE_BENCHES) clock $(CONVERTER_BENCHES) model logic flow ramp-piece ablation plots test signoff clean
 
 all: encoder model-binary
 
@@ -80,6 +80,15 @@ offset-study: encoder slice
 		$(VENV)/bin/python scripts/offset_study.py build/signoff/studies.sim.offset_updown/spec/offset_updown --label "$$corner " >> build/offset_study/summary.txt || exit 1; \
 	done
 	cat build/offset_study/summary.txt
+
+# the 89 MHz record alone, with its own nominal fit (the ramp bench runs it in CI)
+sine_taps: encoder slice model-binary
+	signoff sim benches/studies.toml sine_taps --corner $(CORNER)
+
+# converter's ENOB on transistors, outside CI: 128 samples of a coherent 89 MHz sine at the three
+# corners side by side, one run folder each (make sine-record)
+sine-record: encoder slice
+	signoff sim benches/studies.toml sine_record --corner tt,ss_m40,ff_125 -j 3 --out build/sine_record
 
 # whole converter, fifteen extracted slices and the synthesised encoder
 $(CONVERTER_BENCHES): encoder slice model-binary

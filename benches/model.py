@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 from habcom_meas.spectrum import enob, ideal_codes  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
-from model_blocks import environment, fit_model, print_fit  # noqa: E402
+from model_blocks import environment, fit_model, nominal_resolve, print_fit  # noqa: E402
 from model_run import executable, run_record  # noqa: E402
 
 # 1847 periods in 4096 samples at 200 MS/s: 90.19 MHz, coherent, and 1847 is prime so every
@@ -21,6 +21,8 @@ SAMPLES = 4096
 CYCLES = 1847
 RATE = 200e6
 WARMUP = 40
+# the latch's time constant under a mismatch sample lies within this factor of the nominal fit's
+TAU_FACTOR = 1.5
 
 
 def main():
@@ -30,6 +32,16 @@ def main():
         vrefn = float(environment("SIGNOFF_VREFN"))
         vrefp = float(environment("SIGNOFF_VREFP"))
         parameters, figures = fit_model(folder, vdd, vrefn, vrefp)
+        nominal = nominal_resolve(folder, vdd)
+        figures["nominal_resolve_t0_ps"] = nominal.t0 * 1e12
+        figures["nominal_resolve_tau_ps"] = nominal.tau * 1e12
+        ratio = figures["resolve_tau_ps"] / figures["nominal_resolve_tau_ps"]
+        figures["resolve_tau_ratio"] = ratio
+        if not 1 / TAU_FACTOR <= ratio <= TAU_FACTOR:
+            print_fit(parameters, figures)
+            raise MeasurementError(
+                f"the latch's fitted tau, {figures['resolve_tau_ps']:.3g} ps, lies outside a factor of {TAU_FACTOR} "
+                f"of the nominal fit's {figures['nominal_resolve_tau_ps']:.3g} ps at this corner")
         binary = executable()
 
         middle, amplitude = (vrefp + vrefn) / 2, (vrefp - vrefn) / 2

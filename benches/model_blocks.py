@@ -40,9 +40,11 @@ def standard_cells():
     return Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def includes():
+def includes(header=None):
+    """The corner's models (signoff's header, or another header given), the extracted slice and the
+    other blocks."""
     return "\n".join([
-        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {header or environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {ROOT}/netlist/habcom_ladder_unit.spice",
         f".include {ROOT}/netlist/habcom_bias.spice",
@@ -93,7 +95,7 @@ TRIP_EDGE = 6.5e-9
 RESOLVE_PATTERN = (40e-3, -40e-3, 12e-3, -12e-3, 4e-3, -4e-3, 1.2e-3, -1.2e-3, 0.5e-3, -0.5e-3, 0.3e-3, -0.3e-3)
 
 
-def trips_deck(first_edge=TRIP_EDGE):
+def trips_deck(first_edge=TRIP_EDGE, header=None, data="trips.dat", resolve_data="resolve.dat"):
     """Fifteen slices on the ladder, each input on its own staircase through 200 Ohm.
 
     A first pass of 6 mV steps from -24 to +24 mV brackets each trip point, and a second pass of
@@ -102,14 +104,16 @@ def trips_deck(first_edge=TRIP_EDGE):
     still low at +24 mV, has its window moved by 48 mV and its first pass runs once more; it must
     then decide low and then high, which checks its polarity.
 
-    A third pass holds every input still and steps the slice at DELAY_TAP through RESOLVE_PATTERN
-    about its own trip point from the second pass, read by code density, so that the latch's
-    resolution is fitted against the overdrive that this sample's slice really sees. The same run
-    keeps the same mismatch draw.
+    A third pass steps the slice at DELAY_TAP through RESOLVE_PATTERN about its own trip point from
+    the second pass, read by code density, so that the latch's resolution is fitted against the
+    overdrive that this sample's slice really sees. The other slices are held 64 mV from their taps,
+    on the side that VIN near the delay slice's tap puts them in the converter, so that
+    only the delay slice decides slowly. The same run keeps the same mismatch draw.
     """
+    slices = range(1, SLICES + 1)
     lines = [
         "Habcom model trip points: fifteen slices on the ladder, each input on its own staircase",
-        includes(),
+        includes(header),
         fixture(0),
         "Vrefp vrefp 0 {vrefp}",
         "Vrefn vrefn 0 {vrefn}",
@@ -119,7 +123,7 @@ def trips_deck(first_edge=TRIP_EDGE):
         ".param resolve_gain = 0",
         "Xtop tap15 vrefp 0 habcom_ladder_unit",
     ]
-    for k in range(1, SLICES + 1):
+    for k in slices:
         low = "vrefn" if k == 1 else f"tap{k - 1}"
         level = f"vrefn + {k} * lsb + start{k}"
         stair = f"stair{k}" if k == DELAY_TAP else f"src{k}"
@@ -141,8 +145,8 @@ def trips_deck(first_edge=TRIP_EDGE):
                       f"{(change + 0.1e-9) * 1e9:.4g}n {{resolve_gain * {after}}}")
     lines.append(f"Vpattern src{DELAY_TAP} stair{DELAY_TAP} PWL(" + " ".join(points) + ")")
 
-    outputs = " ".join(f"v(q{k})" for k in range(1, SLICES + 1))
-    sources = " ".join(f"v(src{k})" for k in range(1, SLICES + 1))
+    outputs = " ".join(f"v(q{k})" for k in slices)
+    sources = " ".join(f"v(src{k})" for k in slices)
     control = [
         ".control",
         "set num_threads=1",
@@ -197,7 +201,7 @@ def trips_deck(first_edge=TRIP_EDGE):
             ]
         return lines
 
-    for k in range(1, SLICES + 1):
+    for k in slices:
         control += [f"set coarse{k} = -24m", f"set moved{k} = 0"] + bracket(k, last_try=False)
     control += [
         "if $moved eq 1",
@@ -207,7 +211,7 @@ def trips_deck(first_edge=TRIP_EDGE):
         f"  linearize v(vdda) {outputs}",
         "end",
     ]
-    for k in range(1, SLICES + 1):
+    for k in slices:
         control += [f"if $moved{k} eq 1"] + ["  " + line for line in bracket(k, last_try=True)] + ["end"]
     control += [
         "if $failed eq 0",
@@ -227,7 +231,7 @@ def trips_deck(first_edge=TRIP_EDGE):
         f"  linearize v(vdda) {outputs}",
         "end",
     ]
-    for k in range(1, SLICES + 1):
+    for k in slices:
         control += [
             "if $failed eq 0",
             "  let highs = 0",
@@ -267,7 +271,7 @@ def trips_deck(first_edge=TRIP_EDGE):
         "if $failed eq 0",
         "  set wr_singlescale",
         "  set wr_vecnames",
-        f"  wrdata trips.dat v(clk) v(vdda) {sources} {outputs}",
+        f"  wrdata {data} v(clk) v(vdda) {sources} {outputs}",
         f"  linearize v(vdda) v(q{DELAY_TAP})",
         "  let lows = 0",
         "  let j = 0",
@@ -280,11 +284,12 @@ def trips_deck(first_edge=TRIP_EDGE):
         "  end",
         f"  let resolve_start = $start{DELAY_TAP}_now + (lows - 0.5) * 1m",
         f"  alterparam start{DELAY_TAP} = $&resolve_start",
+        *[f"  alterparam start{k} = {'64m' if k < DELAY_TAP else '-64m'}" for k in slices if k != DELAY_TAP],
         "  alterparam sweep_step = 0",
         "  alterparam resolve_gain = 1",
         "  reset",
         f"  tran 100p {(first_edge + 5e-9 * len(RESOLVE_PATTERN) + 1e-9) * 1e9:.4g}n",
-        f"  wrdata resolve.dat v(clk) v(vdda) v(src{DELAY_TAP}) v(q{DELAY_TAP})",
+        f"  wrdata {resolve_data} v(clk) v(vdda) v(src{DELAY_TAP}) v(q{DELAY_TAP})",
         "end",
         ".endc",
         ".end",
@@ -387,6 +392,46 @@ def interpolate(taps, values):
     return list(np.interp(np.arange(1, SLICES + 1), taps, values))
 
 
+def slice_trip(record, k, vdd):
+    """Slice k's trip point from the trip deck's second pass."""
+    levels, times = sample_record(record.column("time"), record.column("v(clk)"), record.column(f"v(src{k})"),
+                                  vdd, TRIP_EDGE - 1.5e-9, TRIP_EDGE + 41.5e-9, 5e-9, 0, 4.5e-9)
+    decisions = (np.interp(times, record.column("time"), record.column(f"v(q{k})")) > vdd / 2).astype(int)
+    return trip_point(levels, decisions, polarity=False)
+
+
+def delay_slice_resolve(path, trip, vdd):
+    """The latch's resolution, t0 + tau ln(1 mV / overdrive), from the trip deck's third pass, each
+    overdrive referred to the slice's own trip point."""
+    record = read_wrdata(path)
+    return resolve_fit(record.column("time"), record.column("v(clk)"), record.column(f"v(q{DELAY_TAP})"),
+                       record.column(f"v(src{DELAY_TAP})") - trip, vdd, TRIP_EDGE - 1e-9,
+                       TRIP_EDGE + 5e-9 * len(RESOLVE_PATTERN) + 1e-9)
+
+
+MC_MM_SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def nominal_resolve(folder, vdd):
+    """The latch's resolution with nominal devices at this corner, for comparison with a sample's.
+
+    The same trip deck as the sample's, on signoff's header with the kit's mismatch switched off
+    (MC_MM_SWITCH = 0): the nominal fit that the ramp and sine_taps benches make at this corner. A
+    trip deck with the delay slice alone, its phases loaded by the others' lumped share, read a
+    time constant 28% longer at ss_m40 with nominal devices (design notes, the latch's fit), so
+    the reference runs the whole deck.
+    """
+    folder = Path(folder)
+    text = Path(environment("SIGNOFF_HEADER")).read_text()
+    if len(MC_MM_SWITCH.findall(text)) != 1:
+        raise MeasurementError("signoff's header does not set MC_MM_SWITCH once, so no nominal header can be made")
+    header = folder / "header_nominal.spice"
+    header.write_text(MC_MM_SWITCH.sub(".param MC_MM_SWITCH=0", text))
+    deck = trips_deck(header=header, data="trips_nominal.dat", resolve_data="resolve_nominal.dat")
+    record = read_wrdata(run_deck(deck, "trips_nominal", folder))
+    return delay_slice_resolve(folder / "resolve_nominal.dat", slice_trip(record, DELAY_TAP, vdd), vdd)
+
+
 def fit_model(folder, vdd, vrefn, vrefp):
     """Run the block decks in folder and fit every parameter of the converter model.
 
@@ -398,12 +443,7 @@ def fit_model(folder, vdd, vrefn, vrefp):
     start, stop = 15e-9, 60e-9
 
     record = read_wrdata(run_deck(trips_deck(), "trips", folder))
-    trips = []
-    for k in range(1, SLICES + 1):
-        levels, times = sample_record(record.column("time"), record.column("v(clk)"), record.column(f"v(src{k})"),
-                                      vdd, TRIP_EDGE - 1.5e-9, TRIP_EDGE + 41.5e-9, 5e-9, 0, 4.5e-9)
-        decisions = (np.interp(times, record.column("time"), record.column(f"v(q{k})")) > vdd / 2).astype(int)
-        trips.append(trip_point(levels, decisions, polarity=False))
+    trips = [slice_trip(record, k, vdd) for k in range(1, SLICES + 1)]
 
     record = read_wrdata(run_deck(dynamics_deck(), "dynamics", folder))
     t = record.column("time")
@@ -424,10 +464,7 @@ def fit_model(folder, vdd, vrefn, vrefp):
                                            timing.aperture, start, stop)
         agreement[0] += agree
         agreement[1] += cycles
-    record = read_wrdata(folder / "resolve.dat")
-    resolve = resolve_fit(record.column("time"), record.column("v(clk)"), record.column(f"v(q{DELAY_TAP})"),
-                          record.column(f"v(src{DELAY_TAP})") - trips[DELAY_TAP - 1], vdd, TRIP_EDGE - 1e-9,
-                          TRIP_EDGE + 5e-9 * len(RESOLVE_PATTERN) + 1e-9)
+    resolve = delay_slice_resolve(folder / "resolve.dat", trips[DELAY_TAP - 1], vdd)
 
     parameters = {
         "source_ohm": 200.0,
@@ -461,6 +498,8 @@ def fit_model(folder, vdd, vrefn, vrefp):
         "decisions_agreeing": agreement[0],
         "decisions_fitted": agreement[1],
         "resolve_cycles": resolve.points,
+        "resolve_t0_ps": resolve.t0 * 1e12,
+        "resolve_tau_ps": resolve.tau * 1e12,
         "worst_trip_offset_mv": max(abs(level - (vrefn + k * lsb)) for k, level in enumerate(trips, start=1)) * 1e3,
     }
     for k, preamp in zip(SINE_TAPS, preamps):

@@ -25,20 +25,20 @@ Xdut vin tap_open tap clk clkb conn connb equalise equaliseb vbn q vdda 0 habcom
 .control
 set num_threads=1
 
-* bracket: the first of nine decisions that is high, each read 4.5 ns after its edge
+* bracket: the first of nine decisions that is high, whose read time 4.5 ns after its edge is the
+* first after q rises through mid-supply. The pass stops there, since the decisions after it are
+* not read; q is low until then, and the SR latch holds it high until the next edge.
+stop when time > 14n when v(q) > 0.9
 tran 100p 57n
-linearize v(q) v(vdda)
+let last = length(time) - 1
 let first_high = -1
-let k = 0
-while k < 9
-  let read_index = (16n + 5n * k) / (time[1] - time[0])
-  if v(q)[read_index] > v(vdda)[read_index] / 2
-    if first_high < 0
-      let first_high = k
-    end
+if v(q)[last] > 0.9
+  let first_high = ceil((time[last] - 16n) / 5n)
+  if first_high < 0
+    let first_high = 0
   end
-  let k = k + 1
 end
+delete all
 
 * A trip point outside -16 to +16 mV leaves no record, so the run fails.
 if first_high > 0

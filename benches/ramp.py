@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Converter ramp on transistors, and the model fitted from nominal block runs over the same ramp."""
+"""Converter ramp on transistors, and the model fitted from nominal block runs over the same ramp.
+
+The same bench runs the converter's 89 MHz record (sine_taps.py): the taps' movement, and the model,
+from the same nominal fit, against the transistors on the same 15 samples."""
 
 import re
 import sys
@@ -13,6 +16,7 @@ from habcom_meas.transfer import ramp_analysis  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
 from model_blocks import environment, fit_model, measure, print_fit, run_deck, standard_cells  # noqa: E402
 from model_run import executable, run_record  # noqa: E402
+import sine_taps  # noqa: E402
 
 DECK = ROOT / "benches" / "ramp.sp"
 SLICE_FILES = {"habcom_slice.spice", "habcom_comparator.spice", "habcom_srlatch.spice"}
@@ -62,8 +66,9 @@ def main():
         vrefn = float(environment("SIGNOFF_VREFN"))
         vrefp = float(environment("SIGNOFF_VREFP"))
 
-        # transistors
+        # transistors, over the ramp and over the 89 MHz sine
         run_deck(converter_deck(), "ramp", folder)
+        sine_record = sine_taps.transistor_record(folder)
 
         # model, fitted from nominal block runs at this corner
         parameters, figures = fit_model(folder, vdd, vrefn, vrefp)
@@ -81,6 +86,7 @@ def main():
                              "--name", name], "supply power")
             for supply, name in SUPPLIES)
         printed = measure(folder, [*POST, "--vdd", str(vdd)], "ramp") + by_supply
+        printed += sine_taps.compare(folder, sine_record, parameters, vdd, vrefn, vrefp)
     except MeasurementError as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Converter on transistors with a full-scale 89 MHz sine: tap movement, and the model on the same samples."""
+"""Converter on transistors with a full-scale 89 MHz sine: tap movement, and the model on the same samples.
+
+The ramp bench runs this record with its own, in CI, so that one nominal fit serves both; this bench
+runs it alone for the crossings (make crossings, make sine_taps)."""
 
 import sys
 from pathlib import Path
@@ -30,46 +33,55 @@ POST = [
 ]
 
 
+def transistor_record(folder):
+    """The converter on transistors over the sine: its record."""
+    return read_wrdata(run_deck(converter_deck(DECK), "sine_taps", folder))
+
+
+def compare(folder, record, parameters, vdd, vrefn, vrefp):
+    """The model, with the fitted parameters, over the same sine: the lines to print, taps' rows included."""
+    t = record.column("time")
+    bits = [record.column(f"v(d{k})") for k in range(4)]
+    middle, amplitude = (vrefp + vrefn) / 2, (vrefp - vrefn) / 2
+    parameters = dict(parameters, vin_start=middle)
+    sine = ("sine", {"samples": SAMPLES, "warmup": FIRST_SAMPLE, "middle": middle, "amplitude": amplitude,
+                     "frequency": FREQUENCY, "phase": 0.0})
+    _, model_codes = run_record(executable(), folder, "sine_model", parameters, sine)
+
+    # transistor codes of the same samples, at the slice clock's edges
+    first = 1e-9 + (parameters["pin_delay_ps"] + parameters["chain_ps"]) * 1e-12
+    edge_start = first + FIRST_SAMPLE * PERIOD - PERIOD / 4
+    _, times = sample_record(t, record.column("v(xadc.clk)"), record.column("v(src)"), vdd,
+                             edge_start, edge_start + SAMPLES * PERIOD - PERIOD / 2, PERIOD, 1, 2.5e-9)
+    codes = codes_from_bits(t, bits, times, vdd)
+    if codes.size != SAMPLES:
+        raise MeasurementError(f"the transistor record gives {codes.size} samples, not {SAMPLES}")
+    difference = np.abs(codes - model_codes)
+    return "".join([
+        "transistor codes " + " ".join(map(str, codes)) + "\n",
+        "model codes      " + " ".join(map(str, model_codes)) + "\n",
+        f"samples_compared = {SAMPLES}\n",
+        f"model_code_mismatches = {int(np.count_nonzero(difference))}\n",
+        f"model_code_error = {int(difference.max())}\n",
+        measure(folder, POST, "tap"),
+    ])
+
+
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         vdd = float(environment("SIGNOFF_VDD"))
         vrefn = float(environment("SIGNOFF_VREFN"))
         vrefp = float(environment("SIGNOFF_VREFP"))
-
-        # transistors
-        record = read_wrdata(run_deck(converter_deck(DECK), "sine_taps", folder))
-        t = record.column("time")
-        bits = [record.column(f"v(d{k})") for k in range(4)]
-
+        record = transistor_record(folder)
         # model, fitted from nominal block runs at this corner, over the same sine
         parameters, figures = fit_model(folder, vdd, vrefn, vrefp)
-        middle, amplitude = (vrefp + vrefn) / 2, (vrefp - vrefn) / 2
-        parameters["vin_start"] = middle
-        sine = ("sine", {"samples": SAMPLES, "warmup": FIRST_SAMPLE, "middle": middle, "amplitude": amplitude,
-                         "frequency": FREQUENCY, "phase": 0.0})
-        index, model_codes = run_record(executable(), folder, "sine_model", parameters, sine)
-
-        # transistor codes of the same samples, at the slice clock's edges
-        first = 1e-9 + (parameters["pin_delay_ps"] + parameters["chain_ps"]) * 1e-12
-        edge_start = first + FIRST_SAMPLE * PERIOD - PERIOD / 4
-        _, times = sample_record(t, record.column("v(xadc.clk)"), record.column("v(src)"), vdd,
-                                 edge_start, edge_start + SAMPLES * PERIOD - PERIOD / 2, PERIOD, 1, 2.5e-9)
-        codes = codes_from_bits(t, bits, times, vdd)
-        if codes.size != SAMPLES:
-            raise MeasurementError(f"the transistor record gives {codes.size} samples, not {SAMPLES}")
-        difference = np.abs(codes - model_codes)
-        printed = measure(folder, POST, "tap")
+        printed = compare(folder, record, parameters, vdd, vrefn, vrefp)
     except MeasurementError as error:
         print(f"sine_taps: {error}", file=sys.stderr)
         return 1
 
     print_fit(parameters, figures, "model_")
-    print("transistor codes " + " ".join(map(str, codes)))
-    print("model codes      " + " ".join(map(str, model_codes)))
-    print(f"samples_compared = {SAMPLES}")
-    print(f"model_code_mismatches = {int(np.count_nonzero(difference))}")
-    print(f"model_code_error = {int(difference.max())}")
     print(printed, end="")
     return 0
 

@@ -156,16 +156,19 @@ signoff's models and netlist (benches/model_blocks.py):
   conn and to clk.
 - The trip-point deck's run ends with a third pass, in which slice 8 steps through overdrives of
   40, 12, 4, 1.2, 0.5 and 0.3 mV about its own trip point from the second pass, alternating in
-  sign, for t0 and tau_r (note 47). The run keeps its mismatch draw through ``alterparam`` and
-  ``reset``, so the overdrive is the one that this sample's slice sees.
+  sign, for t0 and tau_r (note 47), while the other slices are held 64 mV from their taps. The run
+  keeps its mismatch draw through ``alterparam`` and ``reset``, so the overdrive is the one that
+  this sample's slice sees. Under a mismatch sample the model bench runs the same deck once more
+  with nominal devices, and fails where the sample's tau_r lies outside a factor of 1.5 of the
+  nominal one (note 49).
 
 The fitted values of slices 4, 8 and 12 are interpolated in the tap index for the other slices.
 Every run prints each parameter (``parameter NAME = VALUE`` in its log) and nothing is written
 to a cache. The model bench (benches/model.py) fits under each mismatch sample and runs 4096
 samples of a 90.19 MHz sine (1847 periods, a prime, so every sample has its own phase), read by a
-sine fit at the known frequency. The ramp bench (benches/ramp.py) fits from nominal block runs
-and runs the model over the transistor ramp's own staircase, and sine_taps (benches/sine_taps.py)
-runs it over the same 15 samples of the 88.9 MHz sine as the transistors. The model runs in
+sine fit at the known frequency. The ramp bench (benches/ramp.py) fits once from nominal block runs
+and runs the model over the transistor ramp's own staircase and over the same 15 samples of the
+88.9 MHz sine as the transistors, whose record it also runs (benches/sine_taps.py). The model runs in
 Verilator: ``make model-binary`` builds the record bench once (about 11 s), with the digests of its
 sources, which every run checks before it uses the binary, and the 4096 samples take 2 s. Icarus
 needed 5 minutes for the same record, so Icarus runs only the encoder's bench and reset test
@@ -659,6 +662,27 @@ Design failures and their fixes
 48. **M17/M18 back at M1's width.** The shorter VIN track left room for the neutralisation at full
     width: the input capacitance reads 106.7 fF at ss_m40 (110 fF row), and the input kick at
     ff_125 fell from 2.81 to 2.78 mV against 23 um.
+49. **The latch's fit against the nominal one.** The model bench now also fits the latch with
+    nominal devices at its corner, from the same trip-point deck on signoff's header with the kit's
+    mismatch switched off, and fails with the reason where a sample's tau lies outside a factor of
+    1.5 of it. Two findings came on the way (``signoff sim`` of the model bench at ss_m40 and tt,
+    2026-12-25). First, in the resolve pass the other fourteen slices had stayed at the start of
+    their own fine staircases, next to their trip points, so they too decided slowly at every
+    edge. They are now held 64 mV from their taps, on the side that VIN near tap 8 puts them in the
+    converter. At ss_m40 the second sample's tau moved from 55.2 to 50.3 ps and the first stayed at
+    43.7 ps; the model's ENOB read the same 3.644 and 3.733 bits. Second, a cheaper reference, a
+    trip deck with slice 8 alone and the other slices' phase and bias loads lumped, read 61.7 to
+    63.9 ps with nominal devices at ss_m40 against 49.2 to 50.0 ps from the whole deck, and its t0
+    was 46 ps longer. Separating vbn from the other slices in the whole deck (48.7 ps), giving the
+    lone slice's tap a neighbouring unit (63.9 ps) or the ladder's own units on both sides
+    (63.5 ps) did not close the gap, and the phases at slice 8 differed between the two decks by
+    under 45 ps at every edge. We have not found the cause, so the reference runs the whole deck,
+    about a minute of CPU in each model run and in each run under the bias fault. The tau ratios
+    read 1.053 and 1.064 at tt (nominal 30.9 ps) and 0.888 and 1.024 at ss_m40 (nominal 49.2 ps),
+    and under the bias fault at ss_m40 0.891 and 1.084, where the model's ENOB still fell to 2.45
+    and 2.87 bits. The trip point that the overdrives are referred to is the midpoint of a 1 mV
+    bracket, so the 0.3 and 0.5 mV points carry up to 0.5 mV of error; that is what is left of
+    the spread between samples.
 
 Attempts on the extracted slice's kickback
 ------------------------------------------
@@ -1236,6 +1260,62 @@ power row's figure: VDDA 2.04 mW, VDDD 1.69 mW (the clock block and the encoder)
 it, it drew 3.35 and 4.78 mW. The plan's budget was 3.85 mW at tt: VDDD came in under its 1.71 mW,
 while VDDA is the tail at 46 uA and not the 42.5 uA that a1's capacitance allowed (note 46), and
 the ladder is 400 Ohm a unit (note 45).
+
+The converter's ENOB near 89 MHz
+--------------------------------
+
+``make sine-record`` of 2026-12-25 on the slice drawn side by side (the circuit of the CI run on
+commit 8ff658b), outside CI: the extracted converter with a coherent full-scale sine of 89.0625 MHz
+(57 periods in 128 samples, every sample on its own phase) through 200 Ohm, nominal devices, one
+run a corner. ENOB is read from the 128 codes by a sine fit at the known frequency. The ideal
+quantiser takes the source at the same slice clock edges. The gain and delay are the converter's
+sine fit against the ideal quantiser's; the follower is an ideal quantiser of the source so scaled
+and delayed, and its misses are the samples whose code differs from the converter's. The lag runs
+from VIN at the slice crossing its tap to a2 - a1 crossing zero the same way, over the 57
+crossings each way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_m40
+     - ff_125
+   * - Converter ENOB (bits)
+     - 3.81
+     - 3.82
+     - 3.87
+   * - Ideal quantiser on the same samples (bits)
+     - 3.95
+     - 3.94
+     - 3.95
+   * - Fitted gain and delay
+     - 0.957, 1.50 ns
+     - 0.956, 1.71 ns
+     - 0.953, 1.38 ns
+   * - Misses against the follower, of 128 (its ENOB)
+     - 25 (4.05)
+     - 25 (4.04)
+     - 28 (4.04)
+   * - Lag at tap 4, rising and falling (ps)
+     - 596, 720
+     - 599, 697
+     - 584, 736
+   * - Lag at tap 8 (ps)
+     - 600, 701
+     - 597, 697
+     - 595, 691
+   * - Lag at tap 12 (ps)
+     - 658, 699
+     - 653, 714
+     - 655, 669
+
+The plan's figure of at least 3.75 bits at every corner is met on this circuit, with nominal
+devices; the aim of 3.85 is met at ff_125 only. The review's run on the slice before the redraw
+had read 3.67, 3.65 and 3.70 bits on another record (issue 14's figures, not rerun here). The
+preamplifier still lags by 0.58 to 0.74 ns, about 100 ps longer when a2 - a1 falls than when it
+rises, against the plan's 0.55 ns, so the revision of the preamplifier that the plan asks for
+still has something to gain. The three runs took 17.3 CPU-minutes side by side.
 
 Open items
 ----------
