@@ -12,7 +12,7 @@ CONVERTER_BENCHES := ramp slow_decisions
 ENCODER_DIR := build/encoder
 ENCODER_SPICE := $(ENCODER_DIR)/habcom_encoder.spice
 
-.PHONY: all encoder model-binary venv tables sizing switched-capacitance crossings offset-study sine-record sine_taps $(SLICE_BENCHES) clock $(CONVERTER_BENCHES) model logic flow ramp-piece ablation plots test signoff clean
+.PHONY: all encoder model-binary venv tables sizing switched-capacitance crossings offset-study sine-record sine_taps preamp $(SLICE_BENCHES) clock $(CONVERTER_BENCHES) model logic flow ramp-piece ablation plots test signoff clean
 
 all: encoder model-binary
 
@@ -84,6 +84,10 @@ offset-study: encoder slice
 # the 89 MHz record alone, with its own nominal fit (the ramp bench runs it in CI)
 sine_taps: encoder slice model-binary
 	signoff sim benches/studies.toml sine_taps --corner $(CORNER)
+
+# the preamplifier in tracking as one equation, a1's capacitance itemised, at the three corners (make preamp)
+preamp: slice
+	signoff sim benches/studies.toml preamp --corner tt,ss_m40,ff_125 -j 3 --out build/preamp
 
 # converter's ENOB on transistors, outside CI: 128 samples of a coherent 89 MHz sine at the three
 # corners side by side, one run folder each (make sine-record)

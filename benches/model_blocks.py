@@ -54,6 +54,28 @@ def includes(header=None):
     ])
 
 
+# a converter deck's includes of the slice's schematic files, which signoff's extracted netlist replaces
+SLICE_FILES = {"habcom_slice.spice", "habcom_comparator.spice", "habcom_srlatch.spice"}
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def converter_deck(deck):
+    """A converter deck with signoff's models and extracted slice in place of the schematic files."""
+    lines = [deck.read_text().splitlines()[0],
+             f".include {environment('SIGNOFF_HEADER')}",
+             f".include {environment('SIGNOFF_NETLIST')}",
+             f".include {standard_cells()}"]
+    for line in deck.read_text().splitlines()[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            path = (deck.parent / match.group(1)).resolve()
+            if path.name in SLICE_FILES:
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def fixture(other_slices):
     """Supplies, bias and clock block, with the phase and vbn loads of the slices not in the deck."""
     lines = [

@@ -4,7 +4,6 @@
 The same bench runs the converter's 89 MHz record (sine_taps.py): the taps' movement, and the model,
 from the same nominal fit, against the transistors on the same 15 samples."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -14,13 +13,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from habcom_meas.transfer import ramp_analysis  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
-from model_blocks import environment, fit_model, measure, print_fit, run_deck, standard_cells  # noqa: E402
+from model_blocks import converter_deck, environment, fit_model, measure, print_fit, run_deck  # noqa: E402
 from model_run import executable, run_record  # noqa: E402
 import sine_taps  # noqa: E402
 
 DECK = ROOT / "benches" / "ramp.sp"
-SLICE_FILES = {"habcom_slice.spice", "habcom_comparator.spice", "habcom_srlatch.spice"}
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 # the transistor ramp's own settings (ramp.sp): 2.5 mV a cycle, 0.87875 V at 21.5 ns
 RAMP_START = 0.87875
@@ -42,23 +39,6 @@ POST = [
 SUPPLIES = [("v(vdda):-i(vdda)", "vdda_mw"), ("v(vddd):-i(vddd)", "vddd_mw"), ("1.8:-i(vrefp)", "ladder_mw")]
 
 
-def converter_deck(deck=DECK):
-    """A converter deck with signoff's models and extracted slice in place of the schematic files."""
-    lines = [deck.read_text().splitlines()[0],
-             f".include {environment('SIGNOFF_HEADER')}",
-             f".include {environment('SIGNOFF_NETLIST')}",
-             f".include {standard_cells()}"]
-    for line in deck.read_text().splitlines()[1:]:
-        match = INCLUDE.match(line)
-        if match:
-            path = (deck.parent / match.group(1)).resolve()
-            if path.name in SLICE_FILES:
-                continue
-            line = f".include {path}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -67,7 +47,7 @@ def main():
         vrefp = float(environment("SIGNOFF_VREFP"))
 
         # transistors, over the ramp and over the 89 MHz sine
-        run_deck(converter_deck(), "ramp", folder)
+        run_deck(converter_deck(DECK), "ramp", folder)
         sine_record = sine_taps.transistor_record(folder)
 
         # model, fitted from nominal block runs at this corner

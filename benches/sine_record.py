@@ -21,8 +21,7 @@ from habcom_meas.reader import read_wrdata  # noqa: E402
 from habcom_meas.spectrum import enob, ideal_codes  # noqa: E402
 from habcom_meas.transfer import codes_from_bits, sample_record  # noqa: E402
 from habcom_meas.wave import MeasurementError, crossings  # noqa: E402
-from model_blocks import environment, run_deck  # noqa: E402
-from ramp import converter_deck  # noqa: E402
+from model_blocks import converter_deck, environment, run_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "sine_record.sp"
 SAMPLES = 128

@@ -16,9 +16,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from habcom_meas.reader import read_wrdata  # noqa: E402
 from habcom_meas.transfer import codes_from_bits, sample_record  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
-from model_blocks import environment, fit_model, measure, print_fit, run_deck  # noqa: E402
+from model_blocks import converter_deck, environment, fit_model, measure, print_fit, run_deck  # noqa: E402
 from model_run import executable, run_record  # noqa: E402
-from ramp import converter_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "sine_taps.sp"
 FREQUENCY = 200e6 * 4 / 9

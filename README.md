@@ -92,12 +92,13 @@ sign-off command installed on the design machines. Two commands
 do everything on a fresh machine:
 
 ```
-make ramp      # synthesises the encoder, verilates the model, draws and extracts the slice, and runs the whole converter over its ramp at tt
+make ramp      # synthesises the encoder, verilates the model, draws and extracts the slice, and runs the whole converter over its ramp and its 89 MHz record at tt
 make test      # sets up the test environment under build/ and runs the tests
 ```
 
 In a fresh clone (2026-12-25, empty HOME, before the model) `make ramp` took 19.4 CPU-minutes on one
-core and printed its rows. It exits with an error while a row is missed, as the power row is.
+core and printed its rows; at that time the ramp target did not yet run the 89 MHz record. It exits
+with an error while a row is missed.
 In a fresh clone of commit 05f08df (2026-12-25, empty HOME) `make sine_taps` synthesised the
 encoder, verilated the model, drew and extracted the slice, and printed its rows at tt (the tap
 movement and the model's codes against the transistors) in 2.2 CPU-minutes, and `make logic` ran
@@ -127,9 +128,12 @@ ends by printing its CPU time in ramp pieces.
 | `make kickback CORNER=ss_m40` | peak disturbance at the input gate and at the ladder tap, one slice, all four points |
 | `make delay`, `make offset`, `make hold`, `make switch`, `make input_cap`, `make idle`, `make overrange`, `make stability` | the other slice benches, at `CORNER` (default tt) |
 | `make clock` | the converter's row for one cycle: the clock rows at the first and the last slice, and the edges that move VIN |
-| `make ramp CORNER=tt` | the whole converter: transition levels, DNL, missing codes and power, and the model fitted from nominal block runs over the same ramp (agreement) |
-| `make slow_decisions`, `make sine_taps` | the converter with VIN just above taps 4 and 8, and with a full-scale 89 MHz sine (tap movement, and the model's codes against the transistors' on the same samples) |
-| `make model CORNER=ss_m40` | the converter model: block runs on the extracted slice under two mismatch samples, the fit, and 4096 samples of a 90.19 MHz sine (ENOB) |
+| `make ramp CORNER=tt` | the whole converter over its ramp (transition levels, DNL, missing codes and power) and over 15 samples of a full-scale 89 MHz sine (tap movement), and the model fitted once from nominal block runs over both records (agreement, and the model's codes against the transistors') |
+| `make slow_decisions` | the converter with VIN just above taps 4 and 8 |
+| `make sine_taps` | the 89 MHz record alone with its own nominal fit, as the crossings run it (the ramp target runs it in CI) |
+| `make model CORNER=ss_m40` | the converter model: block runs on the extracted slice under two mismatch samples, the fit, the latch's fit with nominal devices beside each sample's, and 4096 samples of a 90.19 MHz sine (ENOB) |
+| `make sine-record` | the converter on transistors with 128 samples of a coherent 89 MHz sine at tt, ss_m40 and ff_125, outside CI: ENOB beside an ideal quantiser's, and the preamplifier's lag at taps 4, 8 and 12 |
+| `make preamp` | the preamplifier in tracking at the three corners, outside CI: gain, pole, a1's capacitance itemised and the saturated swing |
 | `make logic` | the encoder's self-checking bench around the model and its reset test in Icarus, then the stock OpenROAD flow (setup and hold slack, routing violations) |
 | `make flow` | the OpenROAD flow alone, outside signoff (flow/run_flow.py, outputs under build/flow) |
 | `make ramp-piece` | the first 60 ns of the ramp, to time a converter run |
