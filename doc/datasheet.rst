@@ -6,7 +6,7 @@ low-kickback Class-AB latched comparators compare VIN with the taps of a 16-unit
 between VREFN and VREFP, and a registered encoder gives offset binary one cycle after the sampling
 edge. The comparator slice is drawn, and every slice and converter figure below is simulated on
 its extracted netlist. The model's figures come from the real-number model fitted to block runs on
-that netlist at each corner. Every figure is from the CI run of 2026-12-25 on commit 8ff658b (``.ci/run`` on a clean
+that netlist at each corner. Every figure is from the CI run of 2026-12-25 on commit 7038ceb (``.ci/run`` on a clean
 clone, with an empty HOME) unless another run is named, and each is labelled extracted or model.
 
 Pins
@@ -185,6 +185,13 @@ and the encoder as kit cells.
      - 3.64
      - 3.70
      - model
+   * - ENOB on transistors, 89.06 MHz full-scale sine, 128 samples, nominal devices (bits;
+       ``make sine-record`` of 2026-12-25 on the same circuit, outside CI)
+     - at least 3.75 (plan)
+     - 3.81
+     - 3.82
+     - 3.87
+     - extracted
    * - Transition levels, model against the transistor ramp (LSB)
      - 0.15
      - 0.100
@@ -349,13 +356,17 @@ at each corner (first mismatch sample of the model bench):
      - 740
      - 320
    * - Latch resolution t0 at 1 mV (ps)
-     - 817.1
-     - 1189.4
-     - 700.5
+     - 819.3
+     - 1188.3
+     - 701.5
    * - Latch resolution tau (ps)
-     - 32.9
+     - 32.8
      - 43.7
-     - 31.8
+     - 31.6
+   * - Latch resolution tau with nominal devices (ps); the bench fails outside a factor of 1.5
+     - 30.9
+     - 49.2
+     - 32.0
 
 Curves
 ------

@@ -174,7 +174,7 @@ sources, which every run checks before it uses the binary, and the 4096 samples 
 needed 5 minutes for the same record, so Icarus runs only the encoder's bench and reset test
 around the model.
 
-From the CI run of 2026-12-25 on commit 8ff658b, two mismatch samples at each corner:
+From the CI run of 2026-12-25 on commit 7038ceb, two mismatch samples at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -193,9 +193,17 @@ From the CI run of 2026-12-25 on commit 8ff658b, two mismatch samples at each co
      - 3.96
      - 3.96
    * - Latch resolution tau, the two samples (ps)
-     - 32.9 and 32.6
-     - 43.7 and 55.2
-     - 31.8 and 31.1
+     - 32.8 and 32.5
+     - 43.7 and 50.3
+     - 31.6 and 31.6
+   * - Latch resolution tau with nominal devices (ps), the ramp's fit and the model bench's reference
+     - 30.9
+     - 49.2
+     - 32.0
+   * - t0, the two samples and nominal (ps)
+     - 819, 814; 816
+     - 1188, 1210; 1210
+     - 702, 696; 700
    * - Model ENOB with the bias fault (bits)
      - 2.91 and 2.88
      - 2.87 and 2.45
@@ -885,6 +893,435 @@ went back to M1's full width (note 48), and the tap and VIN see different source
 (1.6 kOhm and 200 Ohm) while the latch kicks them. On an intermediate circuit, before the complementary
 equaliser, the same command had read hysteresis of 5.7 and 11.7 mV on average.
 
+CI time
+-------
+
+CI's machine may have only two cores and stops a run at 120 minutes, while the whole run on commit
+e3fbc80 took 310 CPU-minutes. Three kinds of change bring that down, and none of them weakens a
+row: every sample, corner, point and cycle stays, every measuring window is the same length, and
+no tolerance changed.
+
+**Merged fingers.** Magic extracts every finger of the drawn slice as a transistor of its own, 133
+in all. ``scripts/merge_fingers.py`` merges the fingers that share their terminals, model, width
+and length into one instance with ``m=N mult=N``. A finger drawn with drain and source the other
+way round is turned back first, so that its junction area and perimeter are added to the right
+side, and the merged instance carries the average of each so that its N copies have the fingers'
+total. The two dummies at the ends of the input row, with every terminal on vss, are dropped as
+LVS drops them. That leaves 50 transistors, beside the three resistors and all 254 of Magic's
+wiring capacitors (714.9 fF), which are copied unchanged. The kit scales its threshold mismatch by
+1/sqrt(l w mult), so each merged device takes one draw with the spread of its whole area.
+``make slice`` rebuilds the merged netlist from the current layout on every call, signoff
+simulates it through the cell's ``extracted`` key, and its pex check refuses it unless it matches
+the schematic (a copy with one device deleted was refused).
+
+With nominal devices the merge moved these figures by less than they are reported to. The delay at
+tt and the lowest tap read 0.815242 ns before and 0.815243 ns after, and the kickback at ff_125
+and the highest tap 2.8469 and 2.8505 mV at the input and 0.07796 and 0.07816 mV at the tap. Over
+the first 60 ns of the ramp at tt the codes were the same, VIN stayed within 85 uV, and the mean
+supply currents moved from 1135.5 to 1130.1 uA (VDDA) and from 2319.9 to 2319.4 uA (VDDD). We have
+not traced these small shifts. The likeliest cause is the junctions, since the model works out
+each device's sidewall from its own perimeter, and a finger with a short perimeter and the merged
+average need not give the same total. Mismatch figures move by more, since each merged device now draws once where its
+fingers drew N times: the two offset samples at tt and the lowest tap read -2.47 and -1.46 mV on
+Magic's netlist and -3.46 and +1.53 mV merged.
+
+**Time steps.** A bench whose ``tran`` line caps the step finer than its figure needs spends most
+of its time between edges. Each trial below ran one bench at its worst corner with ``signoff sim``
+on the merged netlist (2026-12-24 and 25), against the old step at the same points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 48 20
+
+   * - Bench
+     - Step
+     - Figures at the new step against the old
+     - Time a run
+   * - kickback
+     - 5 ps cap; now a 50 ps cap and a step guard from 200 ns (below)
+     - At the four points, input kick within -0.0009 to +0.0018 mV and tap kick within -0.0003 to
+       +0.0003 mV at ss_m40 and ff_125; the worst point of each corner did not fall. A uniform
+       10 ps cap lost up to 0.0022 mV at ss_m40, and 20 ps lost 0.01 mV.
+     - 32 to 35 s against 74 to 78 s (four to eight runs side by side)
+   * - idle
+     - 5 ps; now 100 ps
+     - Clock stopped. At ff_125 the tap read 0.018834 mV against 0.018842 mV, the input 0.08 uV
+       against 0.07 uV.
+     - 5.9 s against 76 s
+   * - overrange
+     - 5 ps; now 10 ps
+     - At ss_m40 no wrong decision at either tap, and the shortest lead 3.2966 and 3.9066 ns
+       against 3.298 and 3.908 ns. At 20 ps the lead moved by 17 ps, so 10 ps was kept.
+     - 25 s against 45 s
+   * - hold
+     - 5 ps, kept
+     - At 10 ps the hold error at ss_m40 read 6.05 mV against 6.10 mV. It is a peak that a coarser
+       step misses, so the step stays.
+     - 28 s
+   * - sine_taps
+     - 20 ps; now 50 ps
+     - At ff_125 the tap movement read 2.9450 mV against 2.9452 mV (2.9449 mV at 100 ps).
+     - 99 s against 145 s
+   * - ramp, slow_decisions
+     - 100 ps, kept
+     - The converter's steps are bound by its edges: the 60 ns piece took 1574, 1286, 1202 and 1182
+       points at 50, 100, 200 and 400 ps, in 62, 57, 56 and 59 s.
+     - 57 s at 100 ps
+
+ngspice caps the step once for a whole run, and the kickback bench needs a fine step only in its
+last 40 ns. A 20 GHz sine into a 1 pF capacitor on a node of its own, started at 200 ns, holds
+every step of the measuring window at 10 ps or less (6.8 ps on average) through the
+truncation-error control, while the 195 ns of settling before it run at the 50 ps cap. It loads
+nothing in the circuit.
+
+**Offset search.** The old offset bench swept 1 mV a cycle from -16 to +16 mV, 33 cycles over
+180 ns at a 20 ps step. Its trip point depends on the decisions near the trip alone, each made
+after a run of low decisions one millivolt apart. The new bench finds the same decisions in two
+passes. The first steps 4 mV a cycle over the same range (nine cycles, 57 ns at 100 ps) to bracket
+the trip point. After ``alterparam`` and ``reset``, which keep the sample's mismatch, the second
+runs at the old 1 mV a cycle from 1 mV below the bracket to 1 mV above it (seven cycles, 48 ns at
+50 ps), and only its record is measured, exactly as before. Reading both passes from the second
+clock edge instead of the third, as the model's trip search does (note 34), ran 6.2 s against
+7.4 s a run. At ff_125 and the highest tap 28 of 30 trip points read as before and two moved by
+under 1 uV, but in the CI run on commit e9657be the sigma at ss_m40 and the lowest tap read
+3.06 mV against 3.13 mV, because the earlier decisions follow a different history into the
+comparator's hysteresis. That change was therefore taken back. A trip point outside -16 to +16 mV
+leaves no record, so the run fails as the old one did (tried with the source moved 30 mV either
+way). On eight samples at ff_125 and the highest tap the search read every trip point of the old
+bench to within 1 uV with its second pass at 20 ps, and to within 3 uV at 50 ps. At 100 ps one
+sample of the eight moved by a whole 1 mV step, as it did with the old sweep at 100 ps, so the
+second pass runs at 50 ps.
+
+**Each change, timed.** The three runs below ran one at a time on an otherwise idle machine
+(2026-12-25), and each time is the user CPU of the whole ``signoff sim`` command, its post and
+start-up included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - First 60 ns of the ramp, tt (s)
+     - Offset, two samples, tt, lowest tap (s)
+     - Kickback, ff_125, highest tap (s)
+     - Figures of these runs
+   * - Commit e3fbc80, Magic's netlist
+     - 110.7
+     - 53.7
+     - 107.7
+     - offset -2.47 and -1.46 mV, input kick 2.8469 mV
+   * - Fingers merged
+     - 54.3
+     - 36.1
+     - 65.1
+     - offset -3.46 and +1.53 mV (new draws), input kick 2.8505 mV
+   * - Offset search
+     - 54.3
+     - 14.7
+     - 65.1
+     - offset -3.46 and +1.53 mV
+   * - Kickback step guard
+     - 54.3
+     - 14.7
+     - 26.9
+     - input kick 2.8511 mV
+
+**The whole run before and after.** The CI run of 2026-12-24 on commit 494544d ran the same
+benches as commit e3fbc80 on Magic's netlist at the old steps; the CI run of 2026-12-25 on commit
+a9898f8 runs them merged and at the new steps. Each figure is the worst over the row's points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 494544d: tt, ss_m40, ff_125
+     - a9898f8: tt, ss_m40, ff_125
+   * - kickback_input (mV)
+     - 2.10, 2.81, 2.85
+     - 2.10, 2.82, 2.85
+   * - kickback_tap (mV)
+     - 0.068, 0.073, 0.078
+     - 0.068, 0.073, 0.078
+   * - delay (ns)
+     - 0.82, 1.17, 0.68
+     - 0.82, 1.17, 0.68
+   * - offset, sigma of 30 samples (mV)
+     - 2.67, 2.94, 3.41
+     - 3.02, 3.13, 3.91
+   * - load_cm_stability (degrees)
+     - 63.1, 59.8, 67.1
+     - 63.1, 59.8, 67.1
+   * - overrange_recovery, hold_flips, slow_decisions, ramp_missing
+     - 0 at every corner
+     - 0 at every corner
+   * - hold_error (mV)
+     - 6.2, 6.1, 6.3
+     - 6.2, 6.1, 6.3
+   * - input_capacitance (fF)
+     - 108.5, 111.9, 105.8
+     - 108.5, 111.9, 105.8
+   * - tap_movement (mV)
+     - 2.82, 2.74, 2.94
+     - 2.82, 2.74, 2.95
+   * - ramp_dnl (LSB)
+     - 0.067, 0.133, 0.067
+     - 0.067, 0.067, 0.067
+   * - power (mW)
+     - 6.65, 5.77, 7.92
+     - 6.65, 5.77, 7.92
+   * - kickback_input in the drawn slice's configuration (mV)
+     - 2.81 at ff_125
+     - 2.81 at ff_125
+
+The pending list is the same, with the same rows, and the planted faults are caught as before
+(clock_conn_lead -264 ps at ss_m40, LVS for the layout fault). Four figures moved by more than
+they are printed to.
+
+- The input kick at ss_m40 moved from 2.81 to 2.82 mV (2.8183 mV at vtap 1.1625). On the merged
+  netlist at the old 5 ps step the same point read 2.8165 mV, already past the rounding boundary,
+  and the step guard adds 0.0018 mV (the table of time steps above). At ff_125 the merge alone
+  raised the input kick by 0.0036 mV.
+- The offset sigmas are a new draw of the same 30 seeds. Each merged device draws its mismatch once
+  where its fingers drew N times, with the same spread, so the samples change while their
+  distribution does not. The moves, +0.35, +0.19 and +0.50 mV, are one standard error of a sigma
+  from 30 samples (13%, 0.45 mV at ff_125) or less. The ff_125 figure is now closer to the
+  4.13 mV of the 200-sample record.
+- The tap movement at ff_125 read 2.9450 mV. The merged netlist read 2.9452 mV at the old 20 ps
+  step, so the old figure sat near 2.945 mV and the last digit turned over.
+- The ramp's DNL at ss_m40 fell from 0.133 to 0.067 LSB. At ss_m40 every comparator on the ramp
+  trips close to 1.25 mV below its tap, where two ramp samples meet, so a shift of tens of
+  microvolts moves a level by a whole 2.5 mV step. The old ramp rerun on Magic's netlist at
+  ss_m40 (``signoff sim`` on commit e3fbc80, 2026-12-25) put levels 6 and 9 one step above the
+  other thirteen, which gives 0.133 LSB; merged, all fifteen lie on the same side. Power at
+  ss_m40 read 5.7707 mW in both runs.
+
+**What stays.** The three converter benches now take 98 of the 144.5 CPU-minutes. Their steps are
+bound by the converter's edges. Over the first 60 ns of the ramp at tt, with a 200 ps cap,
+ngspice accepted 1202 points and rejected 346 by its truncation-error test, with 4.7 Newton
+iterations a point, and 80% of its time went into evaluating the roughly 1,200 transistors of the fifteen slices, the
+encoder and the clock block. Three attempts at that run did not shorten it without moving a
+figure: a coarser step cap (50 to 400 ps, 56 to 62 s against 57 s), a higher Newton iteration
+limit a point (``itl4`` 20 and 40, the same 7254 iterations), and ngspice's device bypass, which
+ran the piece in 55 s against 68 s but moved VIN by up to 0.18 mV and the mean VDDA current by
+0.2%, so it is not used. What CI ran on commit e3fbc80 therefore takes 144.5 CPU-minutes, against
+the 110 that were aimed at.
+
+**The model, the flow and the faults.** The model bench, the flow, the encoder's bench and the two
+new faults came in with this step, and the ramp and sine_taps each gained a nominal fit. In the CI
+run of 2026-12-25 on commit 05f08df they took about 21 CPU-minutes: the model bench 6.9 (six
+runs), its fault's rerun 5.1, the nominal fits inside ramp and sine_taps about 7 (a little over
+a minute each, as a model run takes), the flow 1.4, and the encoder's bench with its fault 0.7.
+In the CI run on commit 01edbc8, on a machine that ran the unchanged slice benches 1.4 times as
+long, the model bench took 11.4 and its fault's rerun 10.4 (README, CPU time). A model run is the trip-point deck (about 60 s), the
+dynamics deck (15 s), the fits and the 4096-sample record (about 4 s together). Four changes
+kept that down: the record bench is verilated once by ``make model-binary`` instead of in every
+run (11.5 s each), the fits solve their first-order responses in closed form (1.5 s a run
+against 10 s, every parameter the same to 5 parts in a million), the trip search reads from the
+second clock edge and runs its second pass at 100 ps (note 34). The whole ``.ci/run`` took 129.7
+CPU-minutes and 23.9 minutes of wall time, with the machine to itself, against the 170 that a
+two-core machine allows and the aim of 140. The two whole runs before it, on commits ac98ff7 and
+e9657be, took 172.1 and 142.2 CPU-minutes while other simulations shared the machine. The ramp
+alone read 64.2, 51.9 and 46.9 CPU-minutes in the three runs, so a whole run's CPU time on this
+machine depends on its load by a third.
+
+**In ramp pieces.** Since a CPU-minute differs by machine and by day, ``.ci/run`` now times
+``make ramp-piece`` (the first 60 ns of the ramp at tt) before the sign-off, with nothing else of
+ours running, and prints the whole run's CPU time over it. The CI run of 2026-12-25 on commit
+8ff658b, on the redrawn slice, took 109.2 CPU-minutes with a ramp piece of 32.1 s: 204 ramp pieces,
+against about 165 on commit 21b042c by the design review's runs and the plan's 140. The unit itself
+did not move with the redraw: the ramp piece of commit 21b042c took 28.0 s and that of commit
+e30c47e 29.6 s of CPU, one after the other on the idle machine (2026-12-25).
+
+A ramp piece is the converter itself, so the converter's records cost a fixed number of pieces
+whatever the machine or the simulator's speed: their rows set their length (the ramp's 256 cycles
+with its start, 1306 ns; six dwells of 16 counted cycles; 15 samples of the 89 MHz sine after
+45 ns), and the three corners cost about 95 pieces in all. What is left for 140 is about 45 pieces,
+against about 100 for everything else: the offset bench's 180 runs, the model bench and its rerun
+under the bias fault, the kickback bench in both configurations and the nominal fits. Three
+attempts, none of which moves a figure or drops a sample, point or corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - What it saves
+     - Check
+   * - The offset search's first pass stops at its first high decision (``stop when`` in ngspice)
+       instead of running all nine cycles; the second pass, the only one measured, is unchanged
+     - 10.3 s against 13.2 s for two runs at tt; the offset bench took 13.1 CPU-minutes in the CI
+       run on commit 7038ceb against 19.0 on commit 8ff658b
+     - 16 runs at ss_m40 (8 samples, both taps) read every trip point to the last printed digit
+       as the old deck did
+   * - One nominal fit a corner: the ramp bench also runs the 89 MHz record (benches/sine_taps.py)
+       and compares the model, fitted once, with the transistors on both records; sine_taps runs
+       alone only for the crossings
+     - The ramp bench took 38.1 CPU-minutes with the record, against 34.2 for the ramp and 6.4 for
+       sine_taps on commit 8ff658b
+     - The ramp at tt read DNL 0.067 LSB, power 3.892 mW, agreement 0.0998 LSB, tap movement
+       2.98 mV and model codes 1, as before; the crossings read every sine_taps figure as before
+   * - The slow decisions' dwells settle two cycles instead of four after each change of level
+       (566 ns against 626 ns of converter)
+     - 14.7 CPU-minutes against 16.5
+     - No wrong code at any corner; the overrange row shows the preamplifier recovering from a
+       larger step within 3.55 ns, and two cycles are 10 ns
+   * - Added in the same step: the model bench's latch fit with nominal devices beside each
+       sample's (note 49), in every model run and every rerun under the bias fault
+     - It costs: the model bench took 10.3 CPU-minutes and its rerun 11.4, against 7.0 and 6.2
+     - Tau ratios 0.888 to 1.064; the bias fault is still caught (2.45 to 3.10 bits)
+
+The CI run of 2026-12-25 on commit 7038ceb took 106.8 CPU-minutes with a ramp piece of 33.1 s:
+194 ramp pieces. The ratio stays listed in signoff/pending (ci-cpu-time) with these attempts.
+Reaching 140 would take fewer runs than the rows name or converter records shorter than their
+rows. Even the bias fault's rerun on one corner (about 14 pieces) and the nominal latch reference
+left out (about 15) would leave the run near 165, and neither is done.
+
+Power budget
+------------
+
+Power is kept by switched capacitance, because every picofarad switched once a cycle costs
+0.648 mW at 1.8 V and 200 MHz. ``make switched-capacitance`` prints the clock phases' load in one
+slice: each device's gate charge for a full swing from ngspice on the kit's typical models, and
+each phase's extracted wiring, with every coupling counted by how its two nets switch. A coupling
+to a quiet net, or to a phase that switches at another instant, costs its own value once for each
+net; a coupling between the two halves of a complementary pair, which switch oppositely at the
+same edge (clk and clkb, conn and connb, equalise and equaliseb), costs it twice for each net.
+
+.. list-table:: Clock phases' switched capacitance a slice, ``make switched-capacitance`` of 2026-12-25 on the slice drawn side by side
+   :header-rows: 1
+
+   * - Phase
+     - Gates (fF)
+     - Other nets (fF)
+     - Opposite phase (fF)
+     - Other phases (fF)
+     - Lead (fF)
+     - Total (fF)
+     - mW, 15 slices
+   * - clk
+     - 3.1
+     - 4.0
+     - 0.1
+     - 4.5
+     - 0.8
+     - 12.5
+     - 0.121
+   * - clkb
+     - 8.3
+     - 10.2
+     - 0.1
+     - 4.7
+     - 0.8
+     - 24.1
+     - 0.234
+   * - conn
+     - 9.4
+     - 7.4
+     - 5.3
+     - 2.8
+     - 0.8
+     - 25.7
+     - 0.250
+   * - connb
+     - 13.4
+     - 6.3
+     - 5.3
+     - 3.3
+     - 0.8
+     - 29.0
+     - 0.282
+   * - equalise
+     - 4.6
+     - 6.4
+     - 0.0
+     - 2.1
+     - 0.8
+     - 13.9
+     - 0.135
+   * - equaliseb
+     - 9.8
+     - 7.1
+     - 0.0
+     - 2.2
+     - 0.8
+     - 19.9
+     - 0.194
+   * - Total
+     -
+     -
+     -
+     -
+     -
+     - 125.1
+     - 1.216
+
+The gates are held by these rows: the switches and dummies (22.7 fF a slice) by switch_conductance
+and kickback, M7 (5.6 fF) by overrange_recovery and hold, the equaliser ME1/ME2 (8.8 fF) by the
+kickback at ff_125 and ss_m40, the SR latch's input stage (4.5 fF) and the header and footer
+(6.9 fF, 27.5 fF before note 46) by the delay. On the slice before, the same phases switched
+245.6 fF a slice counted this way.
+
+The clock block draws the rest of VDDD. At tt on lumped loads of fifteen slices' gates and 8 fF
+of wiring a phase (a scratch copy of the clock bench with a current probe on every stage,
+2026-12-25) it took 1.47 mW. The final drivers with the stages that charge their gates take
+0.36 mW beside their loads' 0.99 mW (36%, against 35% in the plan), and the fixed chain 0.12 mW
+(0.1 mW in the plan):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - uW at tt
+   * - Input buffer
+     - 15.0
+   * - Chain c1 to c6
+     - 2.3, 2.3, 2.4, 5.4, 3.6, 8.3
+   * - clkb's first stage
+     - 10.7
+   * - Delay cells d1 to d5
+     - 7.9, 8.0, 11.7, 8.6, 3.3
+   * - Equaliser's end, two inverter pairs
+     - 4.7, 19.3, 8.3, 42.4
+   * - clk and clkb pre-drivers
+     - 24.7, 31.9
+   * - conn, connb and equalise decoders
+     - 29.9, 26.7, 50.7
+   * - equaliseb's inverter from clk
+     - 13.5
+   * - Final drivers with their loads: clk, clkb, conn, connb, equalise, equaliseb
+     - 139.2, 191.1, 194.1, 228.8, 148.0, 224.1 (loads alone 115.7, 166.2, 176.9, 215.8, 130.2,
+       181.8)
+
+VDDA, from the schematic slice in the slice fixture at tt (``make switched-capacitance``, VIN
+18.75 mV over a 1.2 V tap, two cycles):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - uA a slice
+     - mW, 15 slices
+   * - Tail (M8)
+     - 48.1
+     - 1.298
+   * - Latch regeneration, through the header (M20)
+     - 11.4
+     - 0.308
+   * - SR latch
+     - 3.9
+     - 0.104
+   * - Equaliser's draw from cm (ME1, ME2)
+     - 2.8
+     - 0.076
+   * - Slice from its vdd pin
+     - 66.6
+     - 1.799
+
+Over the ramp of the CI run of 2026-12-25 on commit 8ff658b the converter drew 3.89 mW at tt, the
+power row's figure: VDDA 2.04 mW, VDDD 1.69 mW (the clock block and the encoder) and the ladder
+0.17 mW, against 6.34 mW before the redraw. At ss_m40 and ff_125, where the row does not judge
+it, it drew 3.35 and 4.78 mW. The plan's budget was 3.85 mW at tt: VDDD came in under its 1.71 mW,
+while VDDA is the tail at 46 uA and not the 42.5 uA that a1's capacitance allowed (note 46), and
+the ladder is 400 Ohm a unit (note 45).
+
 The preamplifier as one equation
 --------------------------------
 
@@ -936,6 +1373,10 @@ are the rest (M1's drain, M11's drain and gate overlap, R1, the switches and dum
      - +274, -266
      - +295, -286
      - +244, -239
+
+The model's fitted gain (1.67 to 1.93 at tap 8, datasheet) is lower than A0, because it is fitted
+over the 89 MHz record through the tanh limit and weighted towards the zero crossings, not taken
+at DC.
 
 The plan's reckoning of 131 fF at a1 (56 of wiring, 45 of MC1, 30 of the latch's wiring) left out
 the devices and the latch's own devices; measured, a1 carries 219 to 225 fF while tracking. A

@@ -234,7 +234,7 @@ Review of the drawn slice and of CI time
 ----------------------------------------
 
 The drawn slice and the CI run were reviewed again (R18 to R28). The findings below are answered
-here; R21 to R23 and R27 come with the slice's next revision and are not answered yet, and R18,
+here; R21 to R23 and R27 are answered on the redrawn slice (last section), and R18,
 R24 to R26 are answered only in part. Figures are from the CI run of 2026-12-25 on commit a9898f8
 unless another run is named.
 
@@ -381,6 +381,78 @@ the CI run of 2026-12-25 on commit 8ff658b unless another run is named.
      - The overdrive sweep runs about slice 8's own trip point, in the trip deck's run, from 40 to
        0.3 mV on both sides (note 47). The 1.5 factor against the nominal fit is not a check yet.
      - Model bench: tau 43.7 and 55.2 ps at ss_m40 on the two samples (7.6 and 95.5 ps before).
+
+Review findings answered on the redrawn slice
+---------------------------------------------
+
+R21 to R23 and R27 (the drawn slice's review) and R34 and R35 (the redraw's plan) on the slice
+drawn side by side. Figures are from the CI run of 2026-12-25 on commit 7038ceb unless another run
+is named; the circuit is the same as in the CI run on commit 8ff658b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R21
+     - moderate
+     - At ss, 1.71 V, 125 C two of four returns from overrange keep the old decision.
+     - Not mended: the redrawn slice recovers no faster there. Kept listed with its figure
+       (overrange-ss-125).
+     - ``make crossings`` of 2026-12-25 on the final circuit: 2 wrong decisions at ss_125 and the
+       highest tap, 0 at the other four crossings and at the three corners.
+   * - R22
+     - moderate
+     - The 200-sample offset record ran on an earlier circuit.
+     - Run again on the final circuit.
+     - ``make offset-study`` of 2026-12-25: sigma 4.42 mV at ff_125 and 3.70 mV at ss_125 (5 mV
+       row), with a mean of -2.91 and -1.48 mV that the earlier record did not show; RMS 5.28 mV
+       at ff_125 (design notes, long offset record).
+   * - R23
+     - serious
+     - The converter's ENOB near 89 MHz on transistors read 3.65 to 3.70 bits on the slice before
+       the redraw.
+     - The redrawn slice, with a1's wiring at 36 fF (56 before), and a study that measures it:
+       ``make sine-record``, outside CI as R34 asks, with the ideal quantiser's ENOB and the lag
+       beside it.
+     - ``make sine-record`` of 2026-12-25, 128 samples at 89.06 MHz, nominal devices: 3.81, 3.82
+       and 3.87 bits at tt, ss_m40 and ff_125 (at least 3.75), against 3.95, 3.94 and 3.95 for
+       the ideal quantiser on the same samples.
+   * - R27
+     - serious
+     - The pole at a1/a2 lags a 90 MHz input by 0.67 to 0.84 ns; a1 carries at least 131 fF.
+     - The preamplifier written as one equation with a1 itemised (``make preamp``). One attempt
+       at the pole: MC1/MC2 at half width, rejected by the kickback bench. The lag stays listed
+       (preamp-lag).
+     - ``make preamp`` of 2026-12-25: A0 3.11 and 1.87, pole 112 and 136 MHz at ss_m40 and
+       ff_125, a1 225 fF while tracking (36 wiring, 45 MC1, 75 and 77 latch, 70 and 66 devices),
+       saturated swing +295/-286 and +244/-239 mV. Lag 584 to 658 ps rising and 669 to 736 ps
+       falling in the 89 MHz record. With MC1/MC2 halved on a copy: lag 529 to 637 ps, ENOB 3.88
+       and 3.86 bits at tt and ss_m40, input kick 3.29 mV at ff_125 against 3 mV.
+   * - R34
+     - serious
+     - CI's time is not comparable across machines in CPU-minutes.
+     - ``.ci/run`` times ``make ramp-piece`` before the sign-off and prints the whole run's CPU
+       time over it. The offset search's first pass stops at its first high decision, the ramp
+       bench runs the 89 MHz record with one nominal fit, and the slow decisions settle two
+       cycles; ``make sine-record`` runs outside CI.
+     - 194 ramp pieces (106.8 CPU-minutes, ramp piece 33.1 s), against 204 on commit 8ff658b; the
+       aim of 140 is not met and stays listed with its attempts (ci-cpu-time; design notes, CI
+       time). No row lost a sample, point, corner or resolution.
+   * - R35
+     - serious
+     - The latch fit was ill-conditioned under a sample's offset.
+     - The overdrive sweep about slice 8's own trip point (note 47), the other slices held away
+       from theirs, and the same deck with nominal devices in every model run; the bench fails
+       where a sample's tau lies outside a factor of 1.5 of the nominal one (note 49).
+     - Model bench: tau over the nominal fit's 1.064 and 1.053 at tt, 0.888 and 1.023 at ss_m40,
+       0.988 and 0.988 at ff_125; 0.891 to 1.084 under the bias fault, which model_enob still
+       caught (2.45 to 3.10 bits). model_enob 3.69, 3.64 and 3.70 bits and model_agreement 0.100,
+       0.100 and 0.033 LSB.
 
 Headroom
 --------

@@ -40,7 +40,7 @@ VIN, the six clock phases and vbn through one metal resistor a slice, from the d
 the kit's standard cells (the clock block's delay cells, the encoder and the benches' loads) are
 simulated from their SPICE netlists. The converter model (model/habcom_adc_model.sv) is fitted at
 each corner from block runs on the extracted slice and runs in Verilator. The figures below come
-from the CI run of 2026-12-25 on commit 8ff658b (`.ci/run` on a clean clone, with an empty HOME).
+from the CI run of 2026-12-25 on commit 7038ceb (`.ci/run` on a clean clone, with an empty HOME).
 Slice figures are the worst over the points that each row names, the clock rows the worse of the
 first and the last slice, and the model's ENOB the lower of its two mismatch samples.
 
@@ -62,11 +62,13 @@ first and the last slice, and the model's ENOB the lower of its two mismatch sam
 | Codes outside the adjacent pair, VIN just above taps 4 and 8 | 0 | 0 | 0 | 0 | extracted |
 | Switches open before the latch is powered (ps) | at least 20 | 222.7 | 308.3 | 176.5 | extracted |
 | Model ENOB, 90.19 MHz, 4096 samples, mismatch (bits) | at least 3.6 | 3.69 | 3.64 | 3.70 | model |
+| Model's latch tau, two samples, over the nominal fit's | within a factor of 1.5 | 1.064, 1.053 | 0.888, 1.023 | 0.988, 0.988 | extracted |
 | Model against the transistor ramp, transition levels (LSB) | 0.15 | 0.100 | 0.100 | 0.033 | model, extracted |
 | Model against transistors, codes apart on 15 samples of 88.9 MHz | 1 | 1 | 1 | 1 | model, extracted |
 | Encoder bench failures, unknown bits after reset | 0, 0 | 0, 0 | | | model |
 | Encoder setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.267, 0.246 | | | routed encoder |
 | Encoder routing violations | 0 | 0 | | | routed encoder |
+| Converter ENOB on transistors, 89.06 MHz, 128 samples (bits; `make sine-record`, outside CI) | at least 3.75 (plan) | 3.81 | 3.82 | 3.87 | extracted |
 
 In that run signoff/habcom.toml ended SIGNOFF PASS: every row was met, and the three planted
 faults were caught. The clock fault read clock_conn_lead at -118 to -174 ps. The bias diode at
@@ -75,8 +77,11 @@ from the wrong neighbour read logic_bench at 110 failures. signoff/habcom_slice.
 PASS: DRC and LVS of the slice and of the row of fifteen slices, extraction, its kickback row
 (2.77 mV at ff_125) and the layout fault, which LVS caught. At tt the power splits into VDDA
 2.04 mW, VDDD 1.69 mW and the ladder 0.17 mW. The kickback stretch goal of 1 mV at tt is missed
-(1.93 mV). The model's ENOB meets its row with little margin at ss_m40 (3.64 bits against 3.6),
-because the preamplifier's pole lags a 90 MHz input. The redrawn slice misses the wiring limits
+(1.93 mV). The model's ENOB meets its row with little margin at ss_m40 (3.64 bits against 3.6).
+The converter's own ENOB on transistors near 89 MHz, from `make sine-record` of 2026-12-25 on the
+same circuit with nominal devices, meets the plan's 3.75 bits at every corner; the preamplifier
+still lags the input by 0.58 to 0.74 ns against the plan's 0.55 ns (design notes, the
+preamplifier as one equation). The redrawn slice misses the wiring limits
 that the power budget set for it (8 fF a phase, 20 fF on a1 and a2, 15 fF on the latch nodes;
 design notes, note 42), and at the crossing ss, 1.71 V, 125 C two of four returns from overrange
 are wrong; the crossings table is in the design notes. signoff's values table (spec/values.csv)
@@ -146,41 +151,41 @@ ends by printing its CPU time in ramp pieces.
 
 ## CPU time of each bench
 
-From the CI run of 2026-12-25 on commit 8ff658b, with one ngspice thread a run, eight runs side by
+From the CI run of 2026-12-25 on commit 7038ceb, with one ngspice thread a run, eight runs side by
 side on 8 cores, and nothing else of ours on the machine.
 
 | Bench | Runs | CPU time (min) | Longest run (s) |
 |---|---|---|---|
-| ramp (with its nominal model fit) | 3 | 34.2 | 713 |
-| offset | 180 | 19.0 | 8 |
-| slow_decisions | 3 | 16.5 | 345 |
-| model | 6 | 7.0 | 87 |
-| sine_taps (with its nominal model fit) | 3 | 6.4 | 140 |
-| model, rerun under the bias fault | 6 | 6.2 | 76 |
-| kickback, drawn slice's configuration | 12 | 5.3 | 45 |
-| kickback | 12 | 4.6 | 25 |
-| overrange | 6 | 2.0 | not kept |
-| hold | 6 | 1.3 | not kept |
-| clock, and its rerun under the clock fault | 6 | 1.2 | not kept |
-| flow | 1 | 1.1 | not kept |
-| delay | 6 | 0.9 | not kept |
-| logic, and its rerun under the majority fault | 2 | 0.6 | not kept |
-| switch | 6 | 0.4 | not kept |
-| idle | 6 | 0.3 | not kept |
-| stability | 6 | 0.2 | not kept |
-| input_cap | 6 | 0.0 | not kept |
+| ramp (with the 89 MHz record and one nominal model fit) | 3 | 38.1 | 800 |
+| slow_decisions | 3 | 14.7 | 327 |
+| offset | 180 | 13.1 | 5 |
+| model, rerun under the bias fault | 6 | 11.4 | 132 |
+| model | 6 | 10.3 | 113 |
+| kickback, drawn slice's configuration | 12 | 5.2 | 44 |
+| kickback | 12 | 4.1 | 21 |
+| overrange | 6 | 1.8 | 18 |
+| clock, and its rerun under the clock fault | 6 | 1.2 | 14 |
+| hold | 6 | 1.2 | 13 |
+| flow | 1 | 1.1 | 67 |
+| delay | 6 | 0.7 | 7 |
+| logic, and its rerun under the majority fault | 2 | 0.5 | 15 |
+| switch | 6 | 0.4 | 6 |
+| idle | 6 | 0.2 | 3 |
+| stability | 6 | 0.2 | 2 |
+| input_cap | 6 | 0.0 | 0 |
 
 Each figure is the time from a run's deck (or a command bench's command line) being written to its
-log being closed, summed over the runs; the longest run of the smaller benches was not kept from
-that run's build folder. The whole `.ci/run` took 109.2 CPU-minutes (user and system time of the
-whole script) and 20.7 minutes of wall time on 8 cores. `make ramp-piece` (the first 60 ns of the
-ramp at tt), timed by `.ci/run` before the sign-off with nothing else of ours running, took 32.1 s
-of CPU, so the run took 204 ramp pieces. That is over the 140 that the plan allows (about 165 on
-commit 21b042c, by the design review's runs; the comparison run of commit 21b042c on this machine
-was cut off by the machine's restart and has no figure). The ramp, the offset bench and the slow
-decisions are 64% of it. On two cores the run would take about half its CPU time plus the longest
-run's tail; that is an estimate, not a run. The converter benches' steps are set by the converter's
-own edges, so a coarser step cap does not shorten them (design notes, CI time).
+log being closed, summed over the runs. The whole `.ci/run` took 106.8 CPU-minutes (user and system
+time of the whole script) and 24.0 minutes of wall time on 8 cores. `make ramp-piece` (the first
+60 ns of the ramp at tt), timed by `.ci/run` before the sign-off with nothing else of ours running,
+took 33.1 s of CPU, so the run took 194 ramp pieces, against 204 in the CI run on commit 8ff658b
+and the plan's 140. The ramp piece of commit 21b042c took 28.0 s and this commit's 29.6 s, one
+after the other on the idle machine, so the unit did not change with the redrawn slice. The ramp,
+the slow decisions and the offset bench are 62% of the run; the converter's records alone come to
+about 95 ramp pieces, because the rows set their length (256 cycles of ramp, six dwells of 16
+cycles, 15 samples of the sine) and a ramp piece is the same converter. The attempts on CI's time
+are in the design notes (CI time). On two cores the run would take about half its CPU time plus
+the longest run's tail; that is an estimate, not a run.
 
 ## Layout of the repository
 
