@@ -101,14 +101,13 @@ make ramp      # synthesises the encoder, verilates the model, draws and extract
 make test      # sets up the test environment under build/ and runs the tests
 ```
 
-In a fresh clone (2026-12-25, empty HOME, before the model) `make ramp` took 19.4 CPU-minutes on one
-core and printed its rows; at that time the ramp target did not yet run the 89 MHz record. It exits
-with an error while a row is missed.
-In a fresh clone of commit 05f08df (2026-12-25, empty HOME) `make sine_taps` synthesised the
-encoder, verilated the model, drew and extracted the slice, and printed its rows at tt (the tap
-movement and the model's codes against the transistors) in 2.2 CPU-minutes, and `make logic` ran
-the encoder's bench, its reset test and the flow in 1.6 CPU-minutes. `make ramp` was not run
-again in a fresh clone since the model came in.
+In a fresh clone of commit 1f134d6 (2026-12-25, empty HOME) `make ramp` synthesised the encoder,
+verilated the model, drew and extracted the slice and printed its rows at tt (the ramp's, power,
+the model's agreement, the tap movement and the model's codes) in 10.0 CPU-minutes on one core; it
+exits with an error while a row is missed. In another fresh clone of the same commit `make preamp`
+printed the preamplifier's figures at the three corners in 0.3 CPU-minutes, and `make sine_taps`
+printed its two rows at tt in 1.6 CPU-minutes. In a fresh clone of commit 05f08df `make logic` ran
+the encoder's bench, its reset test and the flow in 1.6 CPU-minutes.
 
 Every target that simulates the slice or the converter first runs `make slice`. It draws the
 slice (build/layout/habcom_slice.gds) and the row of fifteen abutted slices
