@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 from habcom_meas.spectrum import enob, ideal_codes  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
-from model_blocks import environment, fit_model, nominal_resolve, print_fit  # noqa: E402
+from model_blocks import corner, fit_model, nominal_resolve, print_fit  # noqa: E402
 from model_run import executable, run_record  # noqa: E402
 
 # 1847 periods in 4096 samples at 200 MS/s: 90.19 MHz, coherent, and 1847 is prime so every
@@ -27,10 +27,7 @@ TAU_FACTOR = 1.5
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        vdd = float(environment("SIGNOFF_VDD"))
-        vrefn = float(environment("SIGNOFF_VREFN"))
-        vrefp = float(environment("SIGNOFF_VREFP"))
+        folder, vdd, vrefn, vrefp = corner()
         parameters, figures = fit_model(folder, vdd, vrefn, vrefp)
         nominal = nominal_resolve(folder, vdd)
         figures["nominal_resolve_t0_ps"] = nominal.t0 * 1e12

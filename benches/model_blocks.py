@@ -36,6 +36,12 @@ def environment(name):
     return value
 
 
+def corner():
+    """The run folder, the supply and the ladder's ends that signoff gives a command bench."""
+    return (Path(environment("SIGNOFF_DIR")), float(environment("SIGNOFF_VDD")),
+            float(environment("SIGNOFF_VREFN")), float(environment("SIGNOFF_VREFP")))
+
+
 def standard_cells():
     return Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 

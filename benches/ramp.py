@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from habcom_meas.transfer import ramp_analysis  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
-from model_blocks import converter_deck, environment, fit_model, measure, print_fit, run_deck  # noqa: E402
+from model_blocks import corner, converter_deck, fit_model, measure, print_fit, run_deck  # noqa: E402
 from model_run import executable, run_record  # noqa: E402
 import sine_taps  # noqa: E402
 
@@ -41,10 +41,7 @@ SUPPLIES = [("v(vdda):-i(vdda)", "vdda_mw"), ("v(vddd):-i(vddd)", "vddd_mw"), ("
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        vdd = float(environment("SIGNOFF_VDD"))
-        vrefn = float(environment("SIGNOFF_VREFN"))
-        vrefp = float(environment("SIGNOFF_VREFP"))
+        folder, vdd, vrefn, vrefp = corner()
 
         # transistors, over the ramp and over the 89 MHz sine
         run_deck(converter_deck(DECK), "ramp", folder)

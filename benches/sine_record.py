@@ -21,7 +21,7 @@ from habcom_meas.reader import read_wrdata  # noqa: E402
 from habcom_meas.spectrum import enob, ideal_codes  # noqa: E402
 from habcom_meas.transfer import codes_from_bits, sample_record  # noqa: E402
 from habcom_meas.wave import MeasurementError, crossings  # noqa: E402
-from model_blocks import converter_deck, environment, run_deck  # noqa: E402
+from model_blocks import corner, converter_deck, run_deck  # noqa: E402
 
 DECK = ROOT / "benches" / "sine_record.sp"
 SAMPLES = 128
@@ -65,10 +65,7 @@ def fitted_gain_delay(codes, ideal):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        vdd = float(environment("SIGNOFF_VDD"))
-        vrefn = float(environment("SIGNOFF_VREFN"))
-        vrefp = float(environment("SIGNOFF_VREFP"))
+        folder, vdd, vrefn, vrefp = corner()
 
         record = read_wrdata(run_deck(converter_deck(DECK), "sine_record", folder))
         t = record.column("time")

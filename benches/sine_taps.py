@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from habcom_meas.reader import read_wrdata  # noqa: E402
 from habcom_meas.transfer import codes_from_bits, sample_record  # noqa: E402
 from habcom_meas.wave import MeasurementError  # noqa: E402
-from model_blocks import converter_deck, environment, fit_model, measure, print_fit, run_deck  # noqa: E402
+from model_blocks import corner, converter_deck, fit_model, measure, print_fit, run_deck  # noqa: E402
 from model_run import executable, run_record  # noqa: E402
 
 DECK = ROOT / "benches" / "sine_taps.sp"
@@ -68,10 +68,7 @@ def compare(folder, record, parameters, vdd, vrefn, vrefp):
 
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        vdd = float(environment("SIGNOFF_VDD"))
-        vrefn = float(environment("SIGNOFF_VREFN"))
-        vrefp = float(environment("SIGNOFF_VREFP"))
+        folder, vdd, vrefn, vrefp = corner()
         record = transistor_record(folder)
         # model, fitted from nominal block runs at this corner, over the same sine
         parameters, figures = fit_model(folder, vdd, vrefn, vrefp)
