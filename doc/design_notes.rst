@@ -691,6 +691,13 @@ Design failures and their fixes
     and 2.87 bits. The trip point that the overdrives are referred to is the midpoint of a 1 mV
     bracket, so the 0.3 and 0.5 mV points carry up to 0.5 mV of error; that is what is left of
     the spread between samples.
+50. **The 89 MHz record could not run alone.** When the ramp bench took over the 89 MHz record,
+    sine_taps.py kept importing the converter deck's helper from ramp.py, which now imported
+    sine_taps.py: the ramp bench ran, but sine_taps alone and the new sine_record study stopped
+    at the import (found on the first ``signoff sim`` of sine_record on a copy). The helper moved
+    to benches/model_blocks.py, which every converter bench imports. ``make sine_taps``,
+    ``make crossings`` and ``make sine-record`` ran after the fix; the last read every figure of
+    its table below as before.
 
 Attempts on the extracted slice's kickback
 ------------------------------------------
@@ -1169,7 +1176,10 @@ attempts, none of which moves a figure or drops a sample, point or corner:
      - Tau ratios 0.888 to 1.064; the bias fault is still caught (2.45 to 3.10 bits)
 
 The CI run of 2026-12-25 on commit 7038ceb took 106.8 CPU-minutes with a ramp piece of 33.1 s:
-194 ramp pieces. The ratio stays listed in signoff/pending (ci-cpu-time) with these attempts.
+194 ramp pieces. The last whole run, on commit 51134b9, read every figure the same and took 115.6
+CPU-minutes with a ramp piece of 39.9 s: 174 ramp pieces. The piece is timed once, so the ratio
+moves by about a tenth between runs of the same work. The ratio stays listed in signoff/pending
+(ci-cpu-time) with these attempts.
 Reaching 140 would take fewer runs than the rows name or converter records shorter than their
 rows. Even the bias fault's rerun on one corner (about 14 pieces) and the nominal latch reference
 left out (about 15) would leave the run near 165, and neither is done.
@@ -1452,7 +1462,9 @@ devices; the aim of 3.85 is met at ff_125 only. The review's run on the slice be
 had read 3.67, 3.65 and 3.70 bits on another record (issue 14's figures, not rerun here). The
 preamplifier still lags by 0.58 to 0.74 ns, about 100 ps longer when a2 - a1 falls than when it
 rises, against the plan's 0.55 ns, so the revision of the preamplifier that the plan asks for
-still has something to gain. The three runs took 17.3 CPU-minutes side by side.
+still has something to gain. The three runs took 17.3 CPU-minutes side by side. ``make
+sine-record`` on commit 51134b9 (after note 50) read every figure of this table the same, in 23.0
+CPU-minutes.
 
 Open items
 ----------

@@ -440,7 +440,8 @@ is named; the circuit is the same as in the CI run on commit 8ff658b.
        time over it. The offset search's first pass stops at its first high decision, the ramp
        bench runs the 89 MHz record with one nominal fit, and the slow decisions settle two
        cycles; ``make sine-record`` runs outside CI.
-     - 194 ramp pieces (106.8 CPU-minutes, ramp piece 33.1 s), against 204 on commit 8ff658b; the
+     - 194 ramp pieces (106.8 CPU-minutes, ramp piece 33.1 s), against 204 on commit 8ff658b, and
+       174 in the run on commit 51134b9 (ramp piece 39.9 s); the
        aim of 140 is not met and stays listed with its attempts (ci-cpu-time; design notes, CI
        time). No row lost a sample, point, corner or resolution.
    * - R35

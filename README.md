@@ -178,7 +178,10 @@ log being closed, summed over the runs. The whole `.ci/run` took 106.8 CPU-minut
 time of the whole script) and 24.0 minutes of wall time on 8 cores. `make ramp-piece` (the first
 60 ns of the ramp at tt), timed by `.ci/run` before the sign-off with nothing else of ours running,
 took 33.1 s of CPU, so the run took 194 ramp pieces, against 204 in the CI run on commit 8ff658b
-and the plan's 140. The ramp piece of commit 21b042c took 28.0 s and this commit's 29.6 s, one
+and the plan's 140. The last whole run, on commit 51134b9 (a refactor of the command benches and
+the documents after 7038ceb), read every figure the same, took 115.6 CPU-minutes with a ramp
+piece of 39.9 s, and so counted 174 ramp pieces: one 60 ns piece timed once moves the ratio by
+about a tenth from run to run. The ramp piece of commit 21b042c took 28.0 s and this commit's 29.6 s, one
 after the other on the idle machine, so the unit did not change with the redrawn slice. The ramp,
 the slow decisions and the offset bench are 62% of the run; the converter's records alone come to
 about 95 ramp pieces, because the rows set their length (256 cycles of ramp, six dwells of 16
