@@ -109,6 +109,8 @@ def wiring_farad(netlist, net):
             parts = line.split()
             if net in parts[1:3]:
                 total += spice_number(parts[3])
+    if total <= 0:
+        raise MeasurementError(f"the merged extraction has no capacitor on {net}")
     return total
 
 
@@ -137,11 +139,11 @@ def main():
         op = read_columns(run_deck(deck(True, ["op", f"let cmc1 = {device}"],
                                         "op.dat", "cmc1"), "op", folder))
         mc1 = float(op["cmc1"][0])
+        wiring = wiring_farad(netlist, A1)
     except (MeasurementError, KeyError) as error:
         print(f"preamp: {error}", file=sys.stderr)
         return 1
 
-    wiring = wiring_farad(netlist, A1)
     closed, opened = sides["closed"], sides["open"]
     latch = closed[2] - opened[2]
     devices = opened[2] - wiring - mc1
