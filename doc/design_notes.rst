@@ -1177,7 +1177,8 @@ attempts, none of which moves a figure or drops a sample, point or corner:
 
 The CI run of 2026-12-25 on commit 7038ceb took 106.8 CPU-minutes with a ramp piece of 33.1 s:
 194 ramp pieces. The last whole run, on commit 51134b9, read every figure the same and took 115.6
-CPU-minutes with a ramp piece of 39.9 s: 174 ramp pieces. The piece is timed once, so the ratio
+CPU-minutes with a ramp piece of 39.9 s: 174 ramp pieces; a run on commit 1deea34, documents
+only after it, read the same figures in 111.0 CPU-minutes with a piece of 34.4 s, 194 pieces. The piece is timed once, so the ratio
 moves by about a tenth between runs of the same work. The ratio stays listed in signoff/pending
 (ci-cpu-time) with these attempts.
 Reaching 140 would take fewer runs than the rows name or converter records shorter than their

@@ -181,7 +181,9 @@ took 33.1 s of CPU, so the run took 194 ramp pieces, against 204 in the CI run o
 and the plan's 140. The last whole run, on commit 51134b9 (a refactor of the command benches and
 the documents after 7038ceb), read every figure the same, took 115.6 CPU-minutes with a ramp
 piece of 39.9 s, and so counted 174 ramp pieces: one 60 ns piece timed once moves the ratio by
-about a tenth from run to run. The ramp piece of commit 21b042c took 28.0 s and this commit's 29.6 s, one
+about a tenth from run to run. A run on commit 1deea34 (documents only after 51134b9) read every
+figure the same in 111.0 CPU-minutes with a ramp piece of 34.4 s, 194 ramp pieces; about 20 s of
+CPU of a study (`make preamp`) ran beside its first minutes. The ramp piece of commit 21b042c took 28.0 s and this commit's 29.6 s, one
 after the other on the idle machine, so the unit did not change with the redrawn slice. The ramp,
 the slow decisions and the offset bench are 62% of the run; the converter's records alone come to
 about 95 ramp pieces, because the rows set their length (256 cycles of ramp, six dwells of 16
