@@ -71,7 +71,8 @@ high) and ff_125 (fast devices, 1.89 V, 125 C, resistors and capacitors low). Th
 these ranges (ss at 125 C, ff at -40 C, ff at 125 C and 1.71 V, and typical devices with the
 passives high or low) were run once outside CI on this circuit (``make crossings`` of 2026-12-25),
 and the design notes hold their table. At ss, 1.71 V, 125 C two of four returns from overrange
-keep the old decision.
+keep the old decision. After VIN has been held at 0 V, the lowest slice has not recovered when it
+next samples, and its first decision 5 mV above the lowest tap can be wrong.
 
 Timing
 ------
@@ -83,6 +84,14 @@ slices' clk, which lags CLK by 538 ps at tt, so D shows sample n from one clock 
 edge n + 1 until one clock chain after edge n + 2. The slice farthest from the clock block sees
 clk about 7 ps and conn about 9 ps after the nearest one (tt, the clock bench on the converter's
 row).
+
+Codes are valid only once the taps have settled after VREFP and VREFN come up. For sixteen units
+of resistance R held at both ends, with C on each tap, the ladder's slowest time constant is
+R C / (4 sin^2(pi/32)), about 26 R C. That is 46 ns with the design's 400 Ohm unit and 4.4 pF
+tap capacitor, and 66 ns with the unit and tap capacitance fitted at ss_m40 (439 Ohm and
+5.75 pF, in the model table below). Starting from zero, the taps come within a tenth of an LSB
+after about six of these time constants (0.28 and 0.40 us). These settling times are worked out
+from the linear ladder with the values above, not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +129,12 @@ Performance
 Slice rows are the worst over the points that each row names (the four kickback points, or the
 lowest and highest tap). The converter rows run the whole converter with fifteen extracted slices
 and the encoder as kit cells.
+
+The kickback rows hold the 300 mV step and read the input gate and the tap 195 to 235 ns after
+it, once the input has settled through 8 kOhm. Earlier in the run the gate is still settling from
+the step itself, with the clock running or stopped. After a step above the tap the source of the
+cut-off side (s2) relaxes over tens of nanoseconds, and M17 couples it to the input gate, so a
+peak read from the second cycle after the step exceeds 3 mV at ff_125.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +188,7 @@ and the encoder as kit cells.
      - 0
      - 0
      - extracted
-   * - Power, ladder included (mW)
+   * - Power, ladder included, slow ramp (mW)
      - 4 at tt
      - 3.89
      - 3.35 (not judged)
@@ -270,7 +285,7 @@ and the encoder as kit cells.
      - 0
      - 0
      - extracted
-   * - Wrong decisions after overrange (own row)
+   * - Wrong decisions after overrange, VIN from 0.5 V or 1.8 V (own row)
      - 0
      - 0
      - 0
@@ -289,11 +304,13 @@ which signoff/pending records with the other open items.
 Power
 -----
 
-Power is the mean over the ramp of VDDA I(VDDA) + VDDD I(VDDD) + 1.8 V I(VREFP), with the
+Power is the mean over the slow ramp of VDDA I(VDDA) + VDDD I(VDDD) + 1.8 V I(VREFP), with the
 converter on transistors: 3.89 mW at tt (the limit is 4 mW), 3.35 mW at ss_m40 and 4.78 mW at
 ff_125. At tt that is VDDA 2.04 mW, VDDD 1.69 mW and the ladder 0.17 mW. VDDA is mostly the
 fifteen tails of 46 uA; VDDD is the six clock phases, their drivers and the encoder (design notes,
-power budget).
+power budget). The decisions, the SR latches, the thermometer lines and the encoder switch with the
+input, so a busy input draws more. With a full-scale sine near 89 MHz at tt they switch on nearly
+every cycle, VDDA and VDDD both rise, and the converter draws more than 4 mW.
 
 Model
 -----

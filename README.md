@@ -42,7 +42,9 @@ simulated from their SPICE netlists. The converter model (model/habcom_adc_model
 each corner from block runs on the extracted slice and runs in Verilator. The figures below come
 from the CI run of 2026-12-25 on commit 7038ceb (`.ci/run` on a clean clone, with an empty HOME).
 Slice figures are the worst over the points that each row names, the clock rows the worse of the
-first and the last slice, and the model's ENOB the lower of its two mismatch samples.
+first and the last slice, and the model's ENOB the lower of its two mismatch samples. The kickback
+rows drive a 300 mV step through 8 kOhm, hold it and read 195 to 235 ns after it, once the input
+has settled (datasheet, Performance).
 
 | Figure | Limit | tt | ss_m40 | ff_125 | Source |
 |---|---|---|---|---|---|
@@ -52,13 +54,13 @@ first and the last slice, and the model's ENOB the lower of its two mismatch sam
 | CLK pin to valid output at 5 mV (ns) | none | 1.43 | 2.00 | 1.23 | extracted |
 | Offset sigma, 30 samples (mV) | 5 | 3.50 | 3.71 | 4.42 | extracted |
 | Loads' common-mode loop phase margin (deg) | 45 | 64.1 | 61.1 | 67.7 | extracted |
-| Overrange recovery, wrong decisions | 0 | 0 | 0 | 0 | extracted |
+| Overrange recovery from VIN at 0.5 V or 1.8 V, wrong decisions | 0 | 0 | 0 | 0 | extracted |
 | Hold error during reset (mV) | 180 | 9.44 | 8.62 | 9.31 | extracted |
 | Input capacitance per slice (fF) | 110 | 103.3 | 106.7 | 100.3 | extracted |
 | Largest tap movement, 89 MHz full-scale sine (mV) | 3.75 | 2.98 | 2.87 | 3.15 | extracted |
 | Ramp DNL (LSB, with the 1/15 LSB bracket) | 0.5 | 0.067 | 0.129 | 0.067 | extracted |
 | Ramp missing codes | 0 | 0 | 0 | 0 | extracted |
-| Power, ladder included (mW) | 4 at tt | 3.89 | 3.35 (not judged) | 4.78 (not judged) | extracted |
+| Power, ladder included, slow ramp (mW) | 4 at tt | 3.89 | 3.35 (not judged) | 4.78 (not judged) | extracted |
 | Codes outside the adjacent pair, VIN just above taps 4 and 8 | 0 | 0 | 0 | 0 | extracted |
 | Switches open before the latch is powered (ps) | at least 20 | 222.7 | 308.3 | 176.5 | extracted |
 | Model ENOB, 90.19 MHz, 4096 samples, mismatch (bits) | at least 3.6 | 3.69 | 3.64 | 3.70 | model |
